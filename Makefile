@@ -1,0 +1,60 @@
+# ==============================================================================
+# Makefile : netlists, benches, tests and plots of AROX
+# ==============================================================================
+
+PYTHON   ?= python3
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CORNER   ?= tt
+
+SCHEMATICS := $(wildcard cells/*.sch)
+NETLISTS   := $(patsubst cells/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+HEADERS    := build/corners/tt.spice build/corners/ss.spice build/corners/ff.spice
+
+.PHONY: all netlists headers lane channel decision test plots clean
+
+all: netlists headers
+
+# ------------------------------------------------------------------------------
+# Leaf cell netlists
+# ------------------------------------------------------------------------------
+
+netlists: $(NETLISTS)
+
+# xschem exits with no netlist when HOME has no .xschem folder
+build/xschem/%.spice: cells/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	    -o $(@D) -N $(@F) $< >/dev/null
+	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
+
+headers: $(HEADERS)
+
+$(HEADERS): arox/corners.py
+	$(PYTHON) -m arox.corners build/corners
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+
+lane: netlists headers
+	$(PYTHON) -m arox.lane --corner $(CORNER)
+
+channel: headers
+	$(PYTHON) -m arox.channel --corner $(CORNER)
+
+decision: netlists headers
+	$(PYTHON) -m arox.decision --corner $(CORNER)
+
+# ------------------------------------------------------------------------------
+# Tests and plots
+# ------------------------------------------------------------------------------
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+plots: all
+	$(PYTHON) -m arox.plots
+
+clean:
+	rm -rf build

@@ -1,0 +1,112 @@
+# ==============================================================================
+# spice.py : ngspice runs for the project's own benches
+# ==============================================================================
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from . import corners
+
+ROOT = Path(__file__).resolve().parent.parent
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|Timestep too small|"
+                   r"no such command|Unable to open input file|^Too (few|many) parameters for subcircuit|"
+                   r"could not find a valid modelname|unknown subckt", re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner_name():
+    return os.environ.get("SIGNOFF_CORNER", "tt")
+
+
+def model_header(corner=None):
+    """The signoff header when signoff runs the bench, else the project's own copy for the corner."""
+    given = os.environ.get("SIGNOFF_HEADER")
+    if given:
+        return Path(given)
+    path = ROOT / "build/corners" / f"{corner or corner_name()}.spice"
+    if not path.exists():
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(f"* {corner} corner models\n" + corners.header(corner or corner_name()))
+    return path
+
+
+def cell_netlist():
+    """The leaf cells: signoff's netlist when signoff runs the bench, else the xschem netlists of the build."""
+    given = os.environ.get("SIGNOFF_NETLIST")
+    if given:
+        return [Path(given)]
+    found = sorted((ROOT / "build/xschem").glob("*.spice"))
+    if not found:
+        raise SimulationError("no leaf cell netlists in build/xschem: run make netlists")
+    return found
+
+
+def supply(corner=None):
+    if os.environ.get("SIGNOFF_VDD"):
+        return float(os.environ["SIGNOFF_VDD"])
+    return corners.CORNERS[corner or corner_name()]["vdd"]
+
+
+def work_folder(name):
+    base = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build/work"
+    folder = base / name
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def includes(*extra):
+    """Include lines for the models, the leaf cells and the project's SPICE levels or bench models."""
+    lines = [f'.include "{model_header()}"']
+    lines += [f'.include "{path}"' for path in cell_netlist()]
+    lines += [f'.include "{ROOT / path}"' for path in extra]
+    return "\n".join(lines)
+
+
+def run(deck, folder, name="run", minutes=30):
+    """Run one deck in batch mode, one thread, and return its log. Any ngspice error raises."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                              env=environment, timeout=minutes * 60)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"ngspice ran over {minutes} minutes on {path}") from error
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.split("\n") if ERROR.search(line)]
+    if done.returncode != 0 or bad:
+        raise SimulationError(f"ngspice failed on {path}: {(bad or ['exit code %d' % done.returncode])[0]}")
+    return log
+
+
+def read_table(path, columns):
+    """Read a wrdata file (time and value pairs for each vector) as {name: array}, with one time axis."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"no data file {path}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(columns):
+        raise SimulationError(f"{path} has {data.shape[1]} columns, expected {2 * len(columns)}")
+    table = {"time": data[:, 0]}
+    for index, column in enumerate(columns):
+        table[column] = data[:, 2 * index + 1]
+    return table
+
+
+def measures(log):
+    """The 'name = number' lines of a log, as floats."""
+    found = {}
+    for name, value in re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b", log):
+        found[name.lower()] = float(value)
+    return found
