@@ -55,7 +55,7 @@ def supply(corner=None):
 
 
 def work_folder(name):
-    base = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build/work"
+    base = Path(os.environ["SIGNOFF_DIR"]).resolve() if os.environ.get("SIGNOFF_DIR") else ROOT / "build/work"
     folder = base / name
     folder.mkdir(parents=True, exist_ok=True)
     return folder

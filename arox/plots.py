@@ -1,0 +1,67 @@
+# ==============================================================================
+# plots.py : datasheet figures from the project's benches
+# ==============================================================================
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from . import channel, spice  # noqa: E402
+
+FOLDER = spice.ROOT / "doc/plots"
+
+
+def _caption(figure, text):
+    figure.text(0.01, 0.01, text, fontsize=7, color="0.3")
+
+
+# ------------------------------------------------------------------------------
+# Channel
+# ------------------------------------------------------------------------------
+
+def channel_loss(path):
+    """Victim insertion loss and both FEXT transfers, 10 MHz to 5 GHz, 40 ohm reference."""
+    frequency, s21 = channel.ac_run(spice.work_folder("channel/plot"), top=5e9)
+    shown = frequency >= 10e6
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    for name, label, style in (("thru", "victim S21", "-"), ("fext_a", "FEXT from line a", "-"),
+                               ("fext_b", "FEXT from line b", "--")):
+        axes.semilogx(frequency[shown] / 1e9, 20 * np.log10(np.abs(s21[name][shown])), style, label=label)
+    loss = channel.loss_db(frequency, s21["thru"], 800e6)
+    axes.plot(0.8, -loss, "ko", markersize=4)
+    axes.annotate(f"{loss:.2f} dB at 800 MHz", (0.8, -loss), textcoords="offset points", xytext=(6, 6), fontsize=8)
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel("transfer (dB, 40 ohm)")
+    axes.set_xlim(0.01, 5)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=8, loc="lower left")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    _caption(figure, "CHANNEL_DQ3 S21 and far-end crosstalk (bench channel, model view)")
+    figure.savefig(path)
+    plt.close(figure)
+
+
+# ------------------------------------------------------------------------------
+# Every plot
+# ------------------------------------------------------------------------------
+
+PLOTS = {
+    "channel_loss.png": channel_loss,
+}
+
+
+def main(argv=None):
+    FOLDER.mkdir(parents=True, exist_ok=True)
+    for name, plot in PLOTS.items():
+        plot(Path(FOLDER, name))
+        print(f"wrote {FOLDER / name}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
