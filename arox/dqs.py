@@ -98,16 +98,25 @@ def edge_delays(dqs_rise, dqs_fall, clk_rise, clk_fall, first, count):
     return np.array(delays), np.array(duty)
 
 
-def arrivals(dqs_edges, node_edges, first):
-    """Time from DQS crossing number first (rising) and first+1 (falling) to the same edge at one node."""
-    dqs_edges = np.asarray(dqs_edges, dtype=float)
-    node_edges = np.asarray(node_edges, dtype=float)
-    if dqs_edges.size < first + 2 or node_edges.size < first + 2:
-        raise MeasurementError("the pilot run ended before its edge left the delay line")
-    rise, fall = node_edges[first:first + 2] - dqs_edges[first:first + 2]
-    if rise <= 0 or fall <= 0:
-        raise MeasurementError("a node switched before its DQS edge")
-    return rise, fall
+def chase(start, node_edges):
+    """Follow one edge along the line: its time at each node after start, and the time it got there.
+
+    Each node switches once per edge within half a period of the node before it, so the first crossing
+    after the edge left the previous node is the same edge. This holds even where the first pulses after
+    power-up were swallowed, which pairing by count would not survive.
+    """
+    moment = start
+    found = []
+    for edges in node_edges:
+        edges = np.asarray(edges, dtype=float)
+        later = edges[edges > moment]
+        if later.size == 0:
+            raise MeasurementError("the run ended before its edge left the delay line")
+        if later[0] - moment > PERIOD / 2:
+            raise MeasurementError(f"an edge took {(later[0] - moment) * 1e12:.0f} ps from one node to the next")
+        moment = later[0]
+        found.append(moment - start)
+    return np.array(found), moment
 
 
 def loads_on(code, node):
@@ -308,11 +317,15 @@ def simulate(folder, name, switching, stop, volts):
 def pilot(folder, name, switching, span, volts):
     """Arrival at every inner node, and the whole delay, at one fixed code."""
     _, edges = simulate(folder, name, switching, (PILOT_LEAD + 1) * PERIOD + span, volts)
-    dqs_edges = merged(edges["dqs_rise"], edges["dqs_fall"])
-    found = np.array([arrivals(dqs_edges, edges["nodes"][index], 2 * PILOT_LEAD) for index in range(NODES)])
-    delay, _ = edge_delays(edges["dqs_rise"], edges["dqs_fall"], edges["clk_rise"], edges["clk_fall"],
-                           PILOT_LEAD, 1)
-    return found, delay[0], edges["dqs_rise"][0] - PERIOD / 4
+    if edges["dqs_rise"].size <= PILOT_LEAD:
+        raise MeasurementError("the pilot run holds too few DQS periods")
+    start = edges["dqs_rise"][PILOT_LEAD]
+    rise, last = chase(start, edges["nodes"])
+    fall, _ = chase(edges["dqs_fall"][edges["dqs_fall"] > start][0], edges["nodes"])
+    later = edges["clk_rise"][edges["clk_rise"] > last]
+    if later.size == 0:
+        raise MeasurementError("clk_even did not follow the pilot edge")
+    return np.column_stack([rise, fall]), later[0] - start, edges["dqs_rise"][0] - PERIOD / 4
 
 
 # ------------------------------------------------------------------------------
@@ -330,7 +343,9 @@ def main():
     dqs_rise = offset + PERIOD / 4 + PERIOD * np.arange(LEAD + CODES + 1)
     switching = switch_times(empty, full, dqs_rise)
 
-    stop = dqs_rise[LEAD + CODES] + longest + PERIOD / 2
+    # Runt pulses after power-up can hide one period from the full-load pilot, so the sweep runs on
+    # for two more periods.
+    stop = dqs_rise[LEAD + CODES] + longest + 2.5 * PERIOD
     table, edges = simulate(folder, "sweep", list(switching), stop, volts)
     check_switching(switching, edges["nodes"])
     delays, duty = edge_delays(edges["dqs_rise"], edges["dqs_fall"], edges["clk_rise"], edges["clk_fall"],

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import argparse
+import json
 import os
 import re
 import sys
@@ -27,6 +28,7 @@ SOURCE_OHMS = 50
 PIPELINE = 24
 STROBE_CODES = [0, 80, 160]
 MAX_STEP = "40p"
+RESPONSE_BITS = 16
 
 # Fixed seeds of the three lines
 VICTIM_SEED = 1
@@ -49,6 +51,7 @@ class Setup:
     stop: float = 0.0
     probes: list = field(default_factory=list)
     sweep_codes: list = field(default_factory=list)
+    name: str = "run"
 
     @property
     def ui(self):
@@ -137,11 +140,11 @@ def deck(setup, folder, standins=()):
     # Transient and the vectors kept
     vectors = " ".join(setup.probes)
     saved = " ".join(re.sub(r"^i\((\w+)\)$", r"\1#branch", probe) for probe in setup.probes)
-    lines += [f".save {saved}", ".option method=gear", f".tran 5p {setup.stop:.4g} 0 {MAX_STEP}", ".control"]
+    lines += [f".save {saved}", ".option method=gear reltol=2e-3", f".tran 5p {setup.stop:.4g} 0 {MAX_STEP}", ".control"]
     codes = setup.sweep_codes or [setup.dqs_code]
     for index, code in enumerate(codes):
         lines += [f"alterparam dqs_code={code}", "reset"] if setup.sweep_codes else []
-        lines += ["run", "linearize", f"wrdata data{index}.txt {vectors}", "destroy all"]
+        lines += ["run", "linearize", f"wrdata {setup.name}{index}.txt {vectors}", "destroy all"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -160,13 +163,14 @@ def _standin_file(folder, names):
 
 
 def simulate(setup, folder, name, standins=()):
+    setup.name = name
     text = deck(setup, folder, standins)
     if standins:
         text = _drop_cells(text, standins, folder)
     spice.run(text, folder, name, minutes=60)
     runs = max(1, len(setup.sweep_codes))
     columns = [re.sub(r"\W+", "_", probe).strip("_") for probe in setup.probes]
-    return [spice.read_table(Path(folder) / f"data{index}.txt", columns) for index in range(runs)]
+    return [spice.read_table(Path(folder) / f"{name}{index}.txt", columns) for index in range(runs)]
 
 
 def _drop_cells(text, names, folder):
@@ -186,7 +190,7 @@ def _drop_cells(text, names, folder):
 
 def edge_responses(corner, rate, folder, standins):
     """Rising and falling steps at the CTLE output, neighbours quiet, strobe idle."""
-    pattern = np.array([0] * 16 + [1] * 24 + [0] * 24)
+    pattern = np.array([0] * 12 + [1] * 20 + [0] * 20)
     setup = Setup(corner, rate, victim=pattern, strobe=False,
                   probes=["v(xlane.outp)", "v(xlane.outn)"])
     setup.stop = (len(pattern) + 1) * setup.ui
@@ -194,11 +198,12 @@ def edge_responses(corner, rate, folder, standins):
     time, wave = table["time"], table["v_xlane_outp"] - table["v_xlane_outn"]
     common = float(np.mean(table["v_xlane_outp"] + table["v_xlane_outn"]) / 2)
     ui = setup.ui
-    low = np.interp(16 * ui, time, wave)
-    high = np.interp(40 * ui, time, wave)
-    span = np.arange(0, 20 * ui, ui / 50)
-    rise = _settled(np.interp(span + 17 * ui, time, wave) - low, high - low)
-    fall = _settled(np.interp(span + 41 * ui, time, wave) - high, low - high)
+    # Bit k leaves the driver at (k + 1) UI; each step is kept for RESPONSE_BITS
+    low = np.interp(13 * ui, time, wave)
+    high = np.interp(33 * ui, time, wave)
+    span = np.arange(0, RESPONSE_BITS * ui, ui / 50)
+    rise = _settled(np.interp(span + 13 * ui, time, wave) - low, high - low)
+    fall = _settled(np.interp(span + 33 * ui, time, wave) - high, low - high)
     return {"low": low, "high": high, "rise": rise, "fall": fall, "step": ui / 50, "common": common}
 
 
@@ -376,6 +381,13 @@ def main(argv=None):
     current = energymeter.delivered(table["i_vdd"])
     window = (arguments.settle * ui, time[-1])
     energy = energymeter.per_bit(time, current, spice.supply(corner), rate, *window)
+
+    summary = {"corner": corner, "rate": rate, "t0": start, "bits": result.bits, "errors": result.errors,
+               "thresholds": {f"s{a}{b}": value for (a, b), value in thresholds.items()},
+               "phase_ui": opening.phase, "dqs_code": chosen["dqs_code"], "settle": arguments.settle,
+               "eye_height_mv": opening.eye_height * 1e3, "eye_width_ui": opening.eye_width_ui,
+               "standins": list(standins)}
+    (folder / "summary.json").write_text(json.dumps(summary, indent=1))
 
     print(f"dqs_code = {chosen['dqs_code']}")
     for key, value in chosen["slicer_codes"].items():

@@ -2,6 +2,7 @@
 # plots.py : datasheet figures from the project's benches
 # ==============================================================================
 
+import json
 import sys
 from pathlib import Path
 
@@ -47,11 +48,47 @@ def channel_loss(path):
 
 
 # ------------------------------------------------------------------------------
+# Eye at the CTLE output
+# ------------------------------------------------------------------------------
+
+def ctle_eye(path, folder=None):
+    """Two-UI overlay of the CTLE output from the lane's PRBS run, with the four thresholds."""
+    folder = Path(folder or spice.ROOT / "build/work/lane_tt")
+    summary = json.loads((folder / "summary.json").read_text())
+    columns = ["v_xlane_outp", "v_xlane_outn"]
+    table = spice.read_table(folder / "prbs0.txt", columns + ["v_deser_clk", "i_vdd"] + [
+        f"v_{prefix}_data{bit}" for prefix in ("ev", "od") for bit in range(4)])
+    ui = 1.0 / summary["rate"]
+    time, wave = table["time"], (table["v_xlane_outp"] - table["v_xlane_outn"]) * 1e3
+    start = summary["t0"] + summary["settle"] * ui
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    grid = np.linspace(0, 2 * ui, 201)
+    for first in np.arange(start, time[-1] - 2 * ui, ui):
+        axes.plot(grid / ui, np.interp(first + grid, time, wave), color="tab:blue", linewidth=0.3, alpha=0.4)
+    for name, level in sorted(summary["thresholds"].items()):
+        axes.axhline(level * 1e3, linewidth=0.8, linestyle="--", color="0.2")
+        axes.annotate(name.upper(), (1.98, level * 1e3), fontsize=7, ha="right", va="bottom")
+    axes.axvline(summary["phase_ui"], color="tab:red", linewidth=0.8)
+    axes.axvline(summary["phase_ui"] + 1, color="tab:red", linewidth=0.8)
+    axes.set_xlabel("time (UI)")
+    axes.set_ylabel("outp - outn (mV)")
+    axes.set_xlim(0, 2)
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    _caption(figure, f"CTLE output, lane bench at {summary['corner']}, schematic view, {summary['bits']} bits "
+                     f"compared, {summary['errors']} errors; inner eye {summary['eye_height_mv']:.0f} mV, "
+                     f"{summary['eye_width_ui']:.2f} UI")
+    figure.savefig(path)
+    plt.close(figure)
+
+
+# ------------------------------------------------------------------------------
 # Every plot
 # ------------------------------------------------------------------------------
 
 PLOTS = {
     "channel_loss.png": channel_loss,
+    "ctle_eye_tt.png": ctle_eye,
 }
 
 
