@@ -2,6 +2,7 @@
 # plots.py : datasheet figures from the project's benches
 # ==============================================================================
 
+import argparse
 import json
 import sys
 from pathlib import Path
@@ -16,6 +17,9 @@ from . import channel, spice  # noqa: E402
 
 FOLDER = spice.ROOT / "doc/plots"
 
+# The lumped ladder cuts off near 2.6 GHz
+VALID = 2e9
+
 
 def _caption(figure, text):
     figure.text(0.01, 0.01, text, fontsize=7, color="0.3")
@@ -26,9 +30,9 @@ def _caption(figure, text):
 # ------------------------------------------------------------------------------
 
 def channel_loss(path):
-    """Victim insertion loss and both FEXT transfers, 10 MHz to 5 GHz, 40 ohm reference."""
+    """Victim insertion loss and both FEXT transfers, 10 MHz to 2 GHz, 40 ohm reference."""
     frequency, s21 = channel.ac_run(spice.work_folder("channel/plot"), top=5e9)
-    shown = frequency >= 10e6
+    shown = (frequency >= 10e6) & (frequency <= VALID)
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     for name, label, style in (("thru", "victim S21", "-"), ("fext_a", "FEXT from line a", "-"),
                                ("fext_b", "FEXT from line b", "--")):
@@ -38,11 +42,13 @@ def channel_loss(path):
     axes.annotate(f"{loss:.2f} dB at 800 MHz", (0.8, -loss), textcoords="offset points", xytext=(6, 6), fontsize=8)
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("transfer (dB, 40 ohm)")
-    axes.set_xlim(0.01, 5)
+    axes.set_xlim(0.01, VALID / 1e9)
+    axes.set_ylim(-70, 2)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=8, loc="lower left")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
-    _caption(figure, "CHANNEL_DQ3 S21 and far-end crosstalk (bench channel, model view)")
+    _caption(figure, "CHANNEL_DQ3 S21 and far-end crosstalk, bench channel, channel model; the ten-section "
+                     "ladder holds to about 1.6 GHz")
     figure.savefig(path)
     plt.close(figure)
 
@@ -93,9 +99,19 @@ PLOTS = {
 
 
 def main(argv=None):
+    parser = argparse.ArgumentParser(description="datasheet figures")
+    parser.add_argument("--lane", default=str(spice.ROOT / "build/work/lane_tt"),
+                        help="folder of a lane run at tt (make lane writes build/work/lane_tt)")
+    parser.add_argument("--only", default="", help="one figure file name")
+    arguments = parser.parse_args(argv)
     FOLDER.mkdir(parents=True, exist_ok=True)
     for name, plot in PLOTS.items():
-        plot(Path(FOLDER, name))
+        if arguments.only and name != arguments.only:
+            continue
+        if plot is ctle_eye:
+            plot(Path(FOLDER, name), arguments.lane)
+        else:
+            plot(Path(FOLDER, name))
         print(f"wrote {FOLDER / name}")
     return 0
 

@@ -4,6 +4,9 @@ K {}
 V {}
 S {}
 E {}
+T {============================================================
+dqs_rx.sch : differential DQS receiver with CMOS restorer
+============================================================} -400 -520 0 0 0.3 0.3 {}
 
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=vss}

@@ -4,6 +4,9 @@ K {}
 V {}
 S {}
 E {}
+T {============================================================
+odt48.sch : 48 ohm on-die termination to VDDQ
+============================================================} -200 -320 0 0 0.3 0.3 {}
 C {iopin.sym} -200 -200 0 0 {name=p1 lab=pad}
 C {iopin.sym} -200 -180 0 0 {name=p2 lab=vddq}
 C {sky130_fd_pr/res_generic_po.sym} 100 0 0 0 {name=R1 W=40 L=39.85 model=res_generic_po spiceprefix=X mult=1}

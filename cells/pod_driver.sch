@@ -4,6 +4,9 @@ K {}
 V {}
 S {}
 E {}
+T {============================================================
+pod_driver.sch : DRAM-side 34 ohm pseudo-open-drain driver
+============================================================} -200 -420 0 0 0.3 0.3 {}
 C {iopin.sym} -200 -300 0 0 {name=p1 lab=vddq}
 C {iopin.sym} -200 -280 0 0 {name=p2 lab=vss}
 C {ipin.sym} -200 -260 0 0 {name=p3 lab=in}

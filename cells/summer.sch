@@ -4,6 +4,9 @@ K {}
 V {}
 S {}
 E {}
+T {============================================================
+summer.sch : degenerated summer taking the threshold DAC current
+============================================================} -300 -520 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -400 0 0 {name=p_vdd lab=vdd}
 C {iopin.sym} -300 -380 0 0 {name=p_vss lab=vss}
 C {ipin.sym} -300 -360 0 0 {name=p_inp lab=inp}

@@ -4,6 +4,9 @@ K {}
 V {}
 S {}
 E {}
+T {============================================================
+thr_dac.sch : sign-magnitude threshold current DAC
+============================================================} -300 -620 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -500 0 0 {name=p_vdd lab=vdd}
 C {iopin.sym} -300 -480 0 0 {name=p_vss lab=vss}
 C {iopin.sym} -300 -460 0 0 {name=p_iref lab=iref}

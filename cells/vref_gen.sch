@@ -4,6 +4,9 @@ K {}
 V {}
 S {}
 E {}
+T {============================================================
+vref_gen.sch : VREF at 12/17 of VDD
+============================================================} -400 -520 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=vss}
 C {opin.sym} -400 -360 0 0 {name=p3 lab=vref}

@@ -48,3 +48,82 @@ CORNER=ss` at another) and prints bits, errors, eye and energy. `make plots` red
 The project needs the `signoff` command, which judges every row of the specification:
 `signoff run signoff/arox.toml`. Only a run that ends in SIGNOFF PASS is signed off. Rows that are not
 met yet, and parts not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
+
+## 4 Blocks
+
+The receiver blocks and their ports, in SPICE order, are listed below. Buses are bit-blasted, most
+significant bit first.
+
+| Block | View | Ports | Function |
+|---|---|---|---|
+| odt48 | xschem | pad vddq | 48 ohm of res_generic_po to VDDQ |
+| vref_gen | xschem | vdd vss vref | 12/17 of VDD from identical poly units, MIM decoupled |
+| bias_gen | xschem | vdd vss pd nbias_ctle nbias_sum nbias_dqs iref_dac0 ... iref_dac9 | VDD/2 over high-resistance poly; 10 uA units |
+| ctle | xschem | vdd vss in vref cal nbias outp outn | degenerated pseudo-differential nfet pair, -6 dB at DC, +6.6 dB at 800 MHz, +-300 mV limit |
+| summer | xschem | vdd vss inp inn nbias idacp idacn outp outn | degenerated lvt pair of unity gain; DAC current enters the sources |
+| thr_dac | xschem | vdd vss iref sign mag7 ... mag0 ioutp ioutn | sign-magnitude cascoded current DAC, about 2.4 mV a code at the summer input |
+| strongarm | xschem | vdd vss clk inp inn q qb | StrongARM with buffered NAND SR latch |
+| sel_mux | xschem | vdd vss clk q00 q01 q10 q11 dother d dself | AOI22 first stage on dself, tristate output latch on dother, self latch |
+| deser4 | xschem | vdd vss clk deser_clk d e data3 ... data0 err3 ... err0 | 1:4 for data and error, data0 the oldest bit |
+| dqs_rx | xschem | vdd vss inp inn nbias clk | differential pair with matched converters and restorers |
+| delay_cell | xschem | vdd vss in out load7 ... load0 | inverting buffer with eight switched MIM loads |
+| clock_buffer | xschem | vdd vss in clk_even clk_odd deser_clk | true and complement drivers, Johnson divide-by-4 |
+| QUARTET | SPICE | vdd vss clk inp inn nbias idac00p ... idac11n dother d dself | four summer and strongarm pairs with sel_mux |
+| RX_PHASE | SPICE | vdd vss clk deser_clk inp inn nbias iref0 ... iref4, codes, dother d, words | one half-rate phase |
+| DELAY_LINE | SPICE | vdd vss in out code0 ... code159 | 20 delay_cell, thermometer code, bit k on cell k mod 20 |
+| AROX_LANE | SPICE | vdd vss vddq dq dqs_t dqs_c pd cal, DQS code, DAC codes, words, deser_clk | the IP top |
+
+The DRAM-side pod_driver (xschem, 34 ohm arms of transistor and res_generic_po), CHANNEL_DQ3 and
+CHANNEL_DQS (`bench_models/channel.spice`) are bench blocks. Each block's design, sizing and measured
+figures are described in `doc/blocks/`.
+
+## 5 Benches
+
+The benches are listed below. Each is a command that signoff runs at tt, ss and ff with its own model
+header and the leaf netlists, and each also runs by hand at the corner given in `SIGNOFF_CORNER`.
+
+| Bench | Command | What it does |
+|---|---|---|
+| lane | `python3 -m arox.lane` | characterises the corner, chooses the codes, runs PRBS7 through the whole lane and compares the bits |
+| decision | `python3 -m arox.decision` | both phases on transistors, every three-bit pattern with samples between the thresholds |
+| dac | `python3 -m arox.dac` | threshold of every code of one summer and thr_dac, input-referred |
+| dqs | `python3 -m arox.dqs` | delay from DQS to clk_even at each of the 161 codes |
+| channel | `benches/channel.sp` | insertion loss of CHANNEL_DQ3 at 800 MHz in a 40 ohm system |
+
+The lane bench works in three steps at the corner it runs. First, a transient of the whole lane with the
+strobe idle and the neighbours quiet records a rising and a falling step at the CTLE output. The sum of
+these edge responses over the PRBS7 pattern predicts the CTLE output, and its conditional levels give the
+four thresholds (the midpoint of the medians of each pattern's 1 and 0 levels) and the best sampling
+phase. Second, transients of the whole lane with the strobe running measure the delay from DQS to clk_even
+at three codes, and one run of the summer and thr_dac measures the DAC transfer at the CTLE's common mode.
+These give the DQS code that samples at the predicted eye centre and the DAC code of each threshold. No
+code is typed in by hand. Third, PRBS7 runs through driver, channel and lane with both neighbours sending
+PRBS9 and PRBS11 through 34 ohm, and the deserialised words of both phases are compared with the bits sent,
+at the latency that fits. The bench prints the bits compared, the errors, the inner eye at the CTLE output
+against the selected thresholds, its width, the distance of the DQS code from the transistor eye centre
+(`dqs_offset_ps`), and the receiver energy per bit from the VDD supply. Driver, termination and neighbours
+have supplies of their own, so they are excluded.
+
+The lane was first closed with every receiver block replaced by a behavioural stand-in from
+`bench_models/standins.spice` (`python3 -m arox.lane --standin odt48,vref_gen,...`), then with the
+transistor cells. Stand-ins are bench files only.
+
+## 6 No ideal element in the receiver
+
+`tests/test_netlist.py` flattens AROX_LANE from the built leaf netlists and the SPICE levels and counts
+every leaf element by kind. The test fails if any element is other than a kit device (sky130_fd_pr), a kit
+standard cell or a capacitor named `Cw...`, which marks an estimated wire load. It finds no behavioural
+source, controlled source, switch, ideal resistor or ideal delay in the receiver.
+
+## 7 Parts not built yet
+
+The training logic, the real-number model, the error-rate budget, the QUARTET layout and the planted
+faults are not built yet, and each stands in `signoff/pending`. Until the logic exists, the lane bench
+finds its own codes from edge responses at its corner. The rules below bind the logic when it is built.
+
+| Rule | Reason |
+|---|---|
+| Each DQ sends its own PRBS7 phase during training, with the phases of adjacent DQ chosen so that a neighbour's bits are independent of the victim's three-bit pattern (d(k), d(k-1), d(k-2)). The margin is computed with uncorrelated neighbours and the codes trained this way. | With one phase on every DQ, the LMS learns the neighbours' crosstalk as a post-cursor and leaves each threshold off by the coupled term in normal traffic. |
+| The DQS thermometer code moves by at most one step per word clock, everywhere: during a sweep, at its start and on the return to the centre. The logic bench asserts it. | A jump of many steps while DQS runs releases many loads at once and bunches the clock edges in flight, which shortens a deser clock period and can upset the divider, word pairing and FIFO pointers. |
+| Thresholds are clamped at 100 codes, and a threshold held at the clamp never counts as settled, so a post-cursor beyond reach ends in a time-out flag. | thr_dac gives at least 200 mV at 100 codes at every corner (bench dac, `range_mv`). |
+| The DQS range covers two UI at ff and centring takes the widest error-free window that the range ends do not cut. | An eye wider than 0.6 UI can otherwise leave both copies of its window cut (row dqs_range_two_ui). |
