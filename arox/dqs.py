@@ -18,7 +18,8 @@ CODES       = 161
 CODE_BITS   = 160
 CELLS       = 20
 NODES       = 2 * CELLS
-LEAD        = 6           # the floating load plates settle over the first edges
+SLOTS       = 8
+LEAD        = 6           # periods left for the line to settle after power-up
 DQS_HIGH    = 1.42        # pad levels after the channel, common mode 1.27 V
 DQS_LOW     = 1.12
 DQS_EDGE    = 200e-12
@@ -122,24 +123,26 @@ def chase(start, node_edges):
 def loads_on(code, node):
     """Loads switched on at one inner node at a code.
 
-    Bit k loads cell k mod 20 in slot k div 20, and even slots sit on the first inner node of the cell,
-    odd slots on the second. Nodes are counted along the line, two to a cell.
+    Bit k loads cell k mod 20 in slot k div 20, and every slot puts half its load on each inner node of
+    its cell. Nodes are counted along the line, two to a cell.
     """
-    cell, side = divmod(node, 2)
-    return sum(1 for slot in range(side, 8, 2) if CELLS * slot + cell < code)
+    cell = node // 2
+    return sum(1 for slot in range(SLOTS) if CELLS * slot + cell < code)
 
 
-def bit_node(bit):
-    return 2 * (bit % CELLS) + (bit // CELLS) % 2
+def bit_nodes(bit):
+    """The two inner nodes that code bit loads, first then second."""
+    cell = bit % CELLS
+    return 2 * cell, 2 * cell + 1
 
 
 def switch_times(empty, full, dqs_rise):
-    """Time to switch on each code bit, halfway through the quiet gap at its own node.
+    """Time to switch on each code bit, halfway through the quiet gap at its own cell.
 
-    Bit n must switch after the falling edge of DQS period n has passed its node and before the rising
-    edge of period n+1 arrives, so that period n sees code n exactly. empty and full hold the rising and
-    falling arrival at each inner node with every load off and every load on; the delay into each node is
-    taken linear in the loads on it.
+    Bit n must switch after the falling edge of DQS period n has passed the second node of its cell and
+    before the rising edge of period n+1 reaches the first, so that period n sees code n exactly. empty
+    and full hold the rising and falling arrival at each inner node with every load off and every load
+    on; the delay into each node is taken linear in the loads on it.
     """
     empty = np.asarray(empty, dtype=float)
     full = np.asarray(full, dtype=float)
@@ -149,9 +152,10 @@ def switch_times(empty, full, dqs_rise):
     extra = np.diff(np.vstack([np.zeros(2), full]), axis=0) - own
     times = []
     for bit in range(CODE_BITS):
-        node = bit_node(bit)
-        weight = np.array([loads_on(bit, index) / 4 for index in range(node + 1)])
-        rise, fall = empty[node] + weight @ extra[:node + 1]
+        first, second = bit_nodes(bit)
+        weight = np.array([loads_on(bit, index) / SLOTS for index in range(second + 1)])
+        arrival = empty[:second + 1] + np.cumsum(weight[:, None] * extra[:second + 1], axis=0)
+        rise, fall = arrival[first, 0], arrival[second, 1]
         start = dqs_rise[LEAD + bit]
         times.append(start + (PERIOD / 2 + fall + PERIOD + rise) / 2)
 
@@ -183,14 +187,16 @@ def clear_of_corners(times, spacing=20e-12):
 
 
 def check_switching(times, node_edges):
-    """Every load must switch at least GUARD away from any edge at its node."""
+    """Every load must switch at least GUARD away from any edge at both nodes of its cell."""
     for bit, moment in enumerate(times):
-        edges = np.asarray(node_edges[bit_node(bit)], dtype=float)
-        if edges.size == 0:
-            raise MeasurementError(f"no edges at inner node {bit_node(bit)}")
-        nearest = np.min(np.abs(edges - moment))
-        if nearest < GUARD:
-            raise MeasurementError(f"code bit {bit} switched {nearest * 1e12:.0f} ps from an edge at its node")
+        for node in bit_nodes(bit):
+            edges = np.asarray(node_edges[node], dtype=float)
+            if edges.size == 0:
+                raise MeasurementError(f"no edges at inner node {node}")
+            nearest = np.min(np.abs(edges - moment))
+            if nearest < GUARD:
+                raise MeasurementError(f"code bit {bit} switched {nearest * 1e12:.0f} ps from an edge at "
+                                       f"inner node {node}")
 
 
 # ------------------------------------------------------------------------------

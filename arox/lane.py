@@ -401,6 +401,8 @@ def main(argv=None):
     print(f"eye_width_ui = {opening.eye_width_ui:.4f}")
     print(f"dqs_offset_ps = {(chosen['residual'] + ui / 2 - opening.phase * ui) * 1e12:.1f}")
     print(f"energy_pj = {energy:.4f}")
+    spent = os.times()
+    print(f"cpu_minutes = {(spent.children_user + spent.children_system + spent.user + spent.system) / 60:.1f}")
     return 0
 
 

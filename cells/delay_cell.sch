@@ -4,6 +4,9 @@ K {}
 V {}
 S {}
 E {}
+T {============================================================
+delay_cell.sch : inverting delay cell with eight switched MOS loads
+============================================================} -400 -520 0 0 0.3 0.3 {}
 
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=vss}
@@ -47,89 +50,105 @@ C {lab_pin.sym} 2020 -30 0 1 {name=l18 lab=vdd}
 C {lab_pin.sym} 2020 30 0 1 {name=l19 lab=out}
 C {lab_pin.sym} 2020 0 0 1 {name=l20 lab=vdd}
 T {drives the next cell} 2060 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 0 0 0 {name=MN3 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 0 0 0 {name=MN3 L=0.15 W=0.7 nf=1 mult=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 nrd=0.4143 nrs=0.4143 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2480 0 0 0 {name=l21 lab=second}
 C {lab_pin.sym} 2520 -30 0 1 {name=l22 lab=out}
 C {lab_pin.sym} 2520 30 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 2520 0 0 1 {name=l24 lab=vss}
-T {drives the next cell} 2560 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 0 0 0 {name=C0 W=1.4 L=1.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 3000 -30 0 1 {name=l25 lab=first}
-C {lab_pin.sym} 3000 30 0 1 {name=l26 lab=side0}
-T {linear load, one step of delay} 3060 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 0 0 0 {name=MS0 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3480 0 0 0 {name=l27 lab=load0}
-C {lab_pin.sym} 3520 -30 0 1 {name=l28 lab=side0}
-C {lab_pin.sym} 3520 30 0 1 {name=l29 lab=vss}
-C {lab_pin.sym} 3520 0 0 1 {name=l30 lab=vss}
-T {grounds the load, well below the driver} 3560 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=C1 W=1.4 L=1.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 0 170 0 1 {name=l31 lab=second}
-C {lab_pin.sym} 0 230 0 1 {name=l32 lab=side1}
-T {linear load, one step of delay} 60 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=MS1 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 480 200 0 0 {name=l33 lab=load1}
-C {lab_pin.sym} 520 170 0 1 {name=l34 lab=side1}
-C {lab_pin.sym} 520 230 0 1 {name=l35 lab=vss}
-C {lab_pin.sym} 520 200 0 1 {name=l36 lab=vss}
-T {grounds the load, well below the driver} 560 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 200 0 0 {name=C2 W=1.4 L=1.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1000 170 0 1 {name=l37 lab=first}
-C {lab_pin.sym} 1000 230 0 1 {name=l38 lab=side2}
-T {linear load, one step of delay} 1060 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=MS2 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 200 0 0 {name=l39 lab=load2}
-C {lab_pin.sym} 1520 170 0 1 {name=l40 lab=side2}
-C {lab_pin.sym} 1520 230 0 1 {name=l41 lab=vss}
-C {lab_pin.sym} 1520 200 0 1 {name=l42 lab=vss}
-T {grounds the load, well below the driver} 1560 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 200 0 0 {name=C3 W=1.4 L=1.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 2000 170 0 1 {name=l43 lab=second}
-C {lab_pin.sym} 2000 230 0 1 {name=l44 lab=side3}
-T {linear load, one step of delay} 2060 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 200 0 0 {name=MS3 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2480 200 0 0 {name=l45 lab=load3}
-C {lab_pin.sym} 2520 170 0 1 {name=l46 lab=side3}
-C {lab_pin.sym} 2520 230 0 1 {name=l47 lab=vss}
-C {lab_pin.sym} 2520 200 0 1 {name=l48 lab=vss}
-T {grounds the load, well below the driver} 2560 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 200 0 0 {name=C4 W=1.4 L=1.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 3000 170 0 1 {name=l49 lab=first}
-C {lab_pin.sym} 3000 230 0 1 {name=l50 lab=side4}
-T {linear load, one step of delay} 3060 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 200 0 0 {name=MS4 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3480 200 0 0 {name=l51 lab=load4}
-C {lab_pin.sym} 3520 170 0 1 {name=l52 lab=side4}
-C {lab_pin.sym} 3520 230 0 1 {name=l53 lab=vss}
-C {lab_pin.sym} 3520 200 0 1 {name=l54 lab=vss}
-T {grounds the load, well below the driver} 3560 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=C5 W=1.4 L=1.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 0 370 0 1 {name=l55 lab=second}
-C {lab_pin.sym} 0 430 0 1 {name=l56 lab=side5}
-T {linear load, one step of delay} 60 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 400 0 0 {name=MS5 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 480 400 0 0 {name=l57 lab=load5}
-C {lab_pin.sym} 520 370 0 1 {name=l58 lab=side5}
-C {lab_pin.sym} 520 430 0 1 {name=l59 lab=vss}
-C {lab_pin.sym} 520 400 0 1 {name=l60 lab=vss}
-T {grounds the load, well below the driver} 560 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 400 0 0 {name=C6 W=1.4 L=1.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1000 370 0 1 {name=l61 lab=first}
-C {lab_pin.sym} 1000 430 0 1 {name=l62 lab=side6}
-T {linear load, one step of delay} 1060 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 400 0 0 {name=MS6 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 400 0 0 {name=l63 lab=load6}
-C {lab_pin.sym} 1520 370 0 1 {name=l64 lab=side6}
-C {lab_pin.sym} 1520 430 0 1 {name=l65 lab=vss}
-C {lab_pin.sym} 1520 400 0 1 {name=l66 lab=vss}
-T {grounds the load, well below the driver} 1560 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 400 0 0 {name=C7 W=1.4 L=1.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 2000 370 0 1 {name=l67 lab=second}
-C {lab_pin.sym} 2000 430 0 1 {name=l68 lab=side7}
-T {linear load, one step of delay} 2060 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 400 0 0 {name=MS7 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2480 400 0 0 {name=l69 lab=load7}
-C {lab_pin.sym} 2520 370 0 1 {name=l70 lab=side7}
-C {lab_pin.sym} 2520 430 0 1 {name=l71 lab=vss}
-C {lab_pin.sym} 2520 400 0 1 {name=l72 lab=vss}
-T {grounds the load, well below the driver} 2560 390 0 0 0.2 0.2 {}
+T {slow fall trims the clock duty} 2560 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MC0a L=0.5 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 200 0 0 {name=l73 lab=load0}
+C {lab_pin.sym} 20 170 0 1 {name=l74 lab=first}
+C {lab_pin.sym} 20 230 0 1 {name=l75 lab=first}
+C {lab_pin.sym} 20 200 0 1 {name=l76 lab=vss}
+T {gate area gives half a step, twin on second} 60 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=MC0b L=0.5 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 200 0 0 {name=l77 lab=load0}
+C {lab_pin.sym} 1020 170 0 1 {name=l78 lab=second}
+C {lab_pin.sym} 1020 230 0 1 {name=l79 lab=second}
+C {lab_pin.sym} 1020 200 0 1 {name=l80 lab=vss}
+T {gate area gives half a step, twin on first} 1060 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 200 0 0 {name=MC1a L=0.5 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1980 200 0 0 {name=l81 lab=load1}
+C {lab_pin.sym} 2020 170 0 1 {name=l82 lab=first}
+C {lab_pin.sym} 2020 230 0 1 {name=l83 lab=first}
+C {lab_pin.sym} 2020 200 0 1 {name=l84 lab=vss}
+T {gate area gives half a step, twin on second} 2060 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 200 0 0 {name=MC1b L=0.5 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2980 200 0 0 {name=l85 lab=load1}
+C {lab_pin.sym} 3020 170 0 1 {name=l86 lab=second}
+C {lab_pin.sym} 3020 230 0 1 {name=l87 lab=second}
+C {lab_pin.sym} 3020 200 0 1 {name=l88 lab=vss}
+T {gate area gives half a step, twin on first} 3060 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 200 0 0 {name=MC2a L=0.5 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3980 200 0 0 {name=l89 lab=load2}
+C {lab_pin.sym} 4020 170 0 1 {name=l90 lab=first}
+C {lab_pin.sym} 4020 230 0 1 {name=l91 lab=first}
+C {lab_pin.sym} 4020 200 0 1 {name=l92 lab=vss}
+T {gate area gives half a step, twin on second} 4060 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5000 200 0 0 {name=MC2b L=0.5 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4980 200 0 0 {name=l93 lab=load2}
+C {lab_pin.sym} 5020 170 0 1 {name=l94 lab=second}
+C {lab_pin.sym} 5020 230 0 1 {name=l95 lab=second}
+C {lab_pin.sym} 5020 200 0 1 {name=l96 lab=vss}
+T {gate area gives half a step, twin on first} 5060 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6000 200 0 0 {name=MC3a L=0.5 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5980 200 0 0 {name=l97 lab=load3}
+C {lab_pin.sym} 6020 170 0 1 {name=l98 lab=first}
+C {lab_pin.sym} 6020 230 0 1 {name=l99 lab=first}
+C {lab_pin.sym} 6020 200 0 1 {name=l100 lab=vss}
+T {gate area gives half a step, twin on second} 6060 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 7000 200 0 0 {name=MC3b L=0.5 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6980 200 0 0 {name=l101 lab=load3}
+C {lab_pin.sym} 7020 170 0 1 {name=l102 lab=second}
+C {lab_pin.sym} 7020 230 0 1 {name=l103 lab=second}
+C {lab_pin.sym} 7020 200 0 1 {name=l104 lab=vss}
+T {gate area gives half a step, twin on first} 7060 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MC4a L=0.5 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 400 0 0 {name=l105 lab=load4}
+C {lab_pin.sym} 20 370 0 1 {name=l106 lab=first}
+C {lab_pin.sym} 20 430 0 1 {name=l107 lab=first}
+C {lab_pin.sym} 20 400 0 1 {name=l108 lab=vss}
+T {gate area gives half a step, twin on second} 60 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 400 0 0 {name=MC4b L=0.5 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 400 0 0 {name=l109 lab=load4}
+C {lab_pin.sym} 1020 370 0 1 {name=l110 lab=second}
+C {lab_pin.sym} 1020 430 0 1 {name=l111 lab=second}
+C {lab_pin.sym} 1020 400 0 1 {name=l112 lab=vss}
+T {gate area gives half a step, twin on first} 1060 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 400 0 0 {name=MC5a L=0.5 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1980 400 0 0 {name=l113 lab=load5}
+C {lab_pin.sym} 2020 370 0 1 {name=l114 lab=first}
+C {lab_pin.sym} 2020 430 0 1 {name=l115 lab=first}
+C {lab_pin.sym} 2020 400 0 1 {name=l116 lab=vss}
+T {gate area gives half a step, twin on second} 2060 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 400 0 0 {name=MC5b L=0.5 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2980 400 0 0 {name=l117 lab=load5}
+C {lab_pin.sym} 3020 370 0 1 {name=l118 lab=second}
+C {lab_pin.sym} 3020 430 0 1 {name=l119 lab=second}
+C {lab_pin.sym} 3020 400 0 1 {name=l120 lab=vss}
+T {gate area gives half a step, twin on first} 3060 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 400 0 0 {name=MC6a L=0.5 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3980 400 0 0 {name=l121 lab=load6}
+C {lab_pin.sym} 4020 370 0 1 {name=l122 lab=first}
+C {lab_pin.sym} 4020 430 0 1 {name=l123 lab=first}
+C {lab_pin.sym} 4020 400 0 1 {name=l124 lab=vss}
+T {gate area gives half a step, twin on second} 4060 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5000 400 0 0 {name=MC6b L=0.5 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4980 400 0 0 {name=l125 lab=load6}
+C {lab_pin.sym} 5020 370 0 1 {name=l126 lab=second}
+C {lab_pin.sym} 5020 430 0 1 {name=l127 lab=second}
+C {lab_pin.sym} 5020 400 0 1 {name=l128 lab=vss}
+T {gate area gives half a step, twin on first} 5060 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6000 400 0 0 {name=MC7a L=0.5 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5980 400 0 0 {name=l129 lab=load7}
+C {lab_pin.sym} 6020 370 0 1 {name=l130 lab=first}
+C {lab_pin.sym} 6020 430 0 1 {name=l131 lab=first}
+C {lab_pin.sym} 6020 400 0 1 {name=l132 lab=vss}
+T {gate area gives half a step, twin on second} 6060 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 7000 400 0 0 {name=MC7b L=0.5 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6980 400 0 0 {name=l133 lab=load7}
+C {lab_pin.sym} 7020 370 0 1 {name=l134 lab=second}
+C {lab_pin.sym} 7020 430 0 1 {name=l135 lab=second}
+C {lab_pin.sym} 7020 400 0 1 {name=l136 lab=vss}
+T {gate area gives half a step, twin on first} 7060 390 0 0 0.2 0.2 {}

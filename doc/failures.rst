@@ -100,9 +100,15 @@ A note whose fix has not been made says so.
 - delay_cell of three inverters with four MIM loads on each inner node (ss, DQS bench). tt and ff met every
   bound, but at ss the steps alternated between about 14 and 30 ps above code 100 and reached 39.7 ps, with
   a range of 3.8 ns against 1.5 ns at ff. Each loaded node at ss takes so long that an edge starts before
-  the previous one has settled, and the first pulses after power-up were swallowed at code 160. Cutting the
-  load cannot mend it, since the ff range would fall below 1250 ps first. Planned fix, not yet run: five
-  inverters a cell with two loads on each of four inner nodes.
+  the previous one has settled, and the first pulses after power-up were swallowed at code 160. A smaller
+  load would drop the ff range below 1250 ps first, in part because a load's MIM capacitance is 6.0 fF at ss
+  and 3.8 fF at ff. Replaced by MOS loads on both nodes (note 7).
+
+- delay_cell with each load split into two MOS capacitors, one on each inner node (DQS bench, all corners).
+  The steps were even (ss 16.8 ps at most, ff range 1507 ps), but the clk_even duty error at ff reached
+  -23.3 ps. The line no longer shifts the duty, so the -21 ps that dqs_rx and clock_buffer leave at ff
+  showed, where the old line had offset it. Fixed by a 0.7 um pull-down in the output inverter of the cell,
+  whose slower falling edge at the clock buffer input trims the duty by about +9 ps at ff.
 
 5. Driver and channel (bench blocks)
 ------------------------------------
@@ -119,3 +125,31 @@ A note whose fix has not been made says so.
   and the DQS line 10.21 dB, because a lumped ladder adds loss of its own as the frequency nears its cutoff
   (about 2.6 GHz here). Fix: the first skin branch is trimmed to 1.56 ohm and 0.443 nH per 30 ps on the DQ
   lines and 1.61 ohm and 0.462 nH on the DQS lines, which brings both back to 9.50 dB.
+
+6. Lane bench
+-------------
+
+- Lane bench, superposed edge responses. The first prediction of the CTLE output from the rising and falling
+  step responses drifted upward over the PRBS7 pattern, so the predicted 1 level sat near +350 mV against a
+  settled +247 mV and the thresholds came out about 90 mV high (edge run of python3 -m arox.lane at tt). Cause:
+  the recorded steps had not settled to the same magnitude (+493 mV against -488 mV after 20 UI), and every
+  pair of edges added the difference. Fix: each response's tail is tapered onto the exact step between the
+  two levels, so a rise and a fall cancel.
+
+- Lane bench, memory. The first PRBS run on stand-ins grew to 4.3 GB and ran for over ten minutes, because
+  ngspice kept every node. Fix: the deck saves only the probed vectors.
+
+- Lane bench, CPU time. With a 10 ps maximum step and the 40-section channel the whole lane cost about 16
+  CPU seconds a nanosecond (python3 -m arox.lane at tt, 112 ns of PRBS in 42 minutes). A 5 ns benchmark
+  showed the channel forcing the step down (414 time points against 243 with the channel replaced by
+  resistors). Fix: a 40 ps maximum step (the step responses then differ by at most 26 mV on the steep edge
+  and 2 mV elsewhere), reltol of 2e-3 in the lane deck, and a channel of ten 120 ps sections. The bench
+  still exceeds the planned 12 CPU minutes a corner.
+
+- Lane bench under signoff. The first signoff sim of the lane stopped all three corners at the bench's
+  25-minute limit. Fix: the lane bench is given 60 minutes.
+
+- Stand-in CTLE. Written as an XSPICE s_xfer with its coefficients in the wrong order, it gave a derivative
+  gain, and once corrected it still slowed the stand-in lane to a crawl. Fix: a zero and two poles of ideal
+  RC sections and buffers, in the bench-only stand-in file. A stand-in latch written as d_latch failed to
+  load, because this ngspice names the model d_dlatch.

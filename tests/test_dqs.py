@@ -132,20 +132,21 @@ def test_missing_clock_edges_fail():
 # Load switching
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("code, node, loads", [(0, 0, 0), (1, 0, 1), (1, 1, 0), (20, 38, 1), (21, 0, 1),
-                                               (21, 1, 1), (41, 0, 2), (160, 39, 4), (159, 38, 4),
-                                               (159, 39, 3)])
+@pytest.mark.parametrize("code, node, loads", [(0, 0, 0), (1, 0, 1), (1, 1, 1), (1, 2, 0), (20, 38, 1),
+                                               (20, 39, 1), (21, 0, 2), (21, 1, 2), (41, 0, 3), (160, 39, 8),
+                                               (159, 38, 7), (159, 37, 8)])
 def test_loads_on(code, node, loads):
     assert dqs.loads_on(code, node) == loads
 
 
-@pytest.mark.parametrize("bit, node", [(0, 0), (19, 38), (20, 1), (39, 39), (45, 10), (159, 39)])
-def test_bit_node(bit, node):
-    assert dqs.bit_node(bit) == node
+@pytest.mark.parametrize("bit, nodes", [(0, (0, 1)), (19, (38, 39)), (20, (0, 1)), (39, (38, 39)),
+                                        (45, (10, 11)), (159, (38, 39))])
+def test_bit_nodes(bit, nodes):
+    assert dqs.bit_nodes(bit) == nodes
 
 
-def test_every_load_counted_once():
-    assert sum(dqs.loads_on(dqs.CODE_BITS, node) for node in range(dqs.NODES)) == dqs.CODE_BITS
+def test_every_load_counted_on_both_nodes():
+    assert sum(dqs.loads_on(dqs.CODE_BITS, node) for node in range(dqs.NODES)) == 2 * dqs.CODE_BITS
 
 
 def test_switching_near_an_edge_fails():
@@ -155,8 +156,52 @@ def test_switching_near_an_edge_fails():
         dqs.check_switching([1.05e-9], edges)
 
 
+@pytest.mark.parametrize("late", [0, 1])
+def test_switching_near_an_edge_at_either_node_fails(late):
+    edges = [np.array([1e-9, 1.6e-9])] * dqs.NODES
+    edges[late] = np.array([1.25e-9])
+    with pytest.raises(dqs.MeasurementError):
+        dqs.check_switching([1.3e-9], edges)
+
+
+def test_switch_times_sit_in_the_quiet_gap():
+    # rising edges take 10 ps a node and falling ones 15 ps when empty, twice that when full
+    nodes = np.arange(1, dqs.NODES + 1)
+    empty = np.column_stack([10 * nodes, 15 * nodes]) * PS
+    full = 2 * empty
+    dqs_rise = dqs.PERIOD / 4 + dqs.PERIOD * np.arange(dqs.LEAD + dqs.CODES + 1)
+    times = dqs.switch_times(empty, full, dqs_rise)
+    start = dqs_rise[dqs.LEAD]
+    assert times[0] == pytest.approx(start + (dqs.PERIOD / 2 + 30 * PS + dqs.PERIOD + 10 * PS) / 2, abs=1e-15)
+
+    # bit 20 finds one slot of eight on in cell 0, so its nodes are an eighth of the way to full
+    later = start + dqs.PERIOD * 20
+    expected = later + (dqs.PERIOD / 2 + 33.75 * PS + dqs.PERIOD + 11.25 * PS) / 2
+    assert times[20] == pytest.approx(expected, abs=1e-15)
+
+
+def test_switch_times_need_every_node():
+    with pytest.raises(dqs.MeasurementError):
+        dqs.switch_times(np.zeros((dqs.NODES - 1, 2)), np.zeros((dqs.NODES, 2)), np.zeros(dqs.CODES + 10))
+
+
 def test_code_edges_leave_dqs_corners():
     corner = dqs.dqs_corners()[2] + 40 * dqs.PERIOD
     moved = dqs.clear_of_corners([corner + 1e-13, corner + 0.3e-9])
     assert moved[0] == pytest.approx(corner + 1e-13 + 30e-12, abs=1e-15)
     assert moved[1] == pytest.approx(corner + 0.3e-9, abs=1e-15)
+
+
+def test_chase_follows_one_edge_past_a_lost_pulse():
+    # node 1 lost the first pulse, so counting would pair it with the wrong edge
+    nodes = [np.array([0.10, 0.70, 1.35]) * 1e-9, np.array([1.50, 2.10]) * 1e-9]
+    found, last = dqs.chase(1.25e-9, nodes)
+    assert found / PS == pytest.approx([100, 250], abs=1e-3)
+    assert last == pytest.approx(1.5e-9)
+
+
+def test_chase_fails_on_a_missing_edge():
+    with pytest.raises(dqs.MeasurementError):
+        dqs.chase(1e-9, [np.array([1.1e-9]), np.array([0.5e-9])])
+    with pytest.raises(dqs.MeasurementError):
+        dqs.chase(1e-9, [np.array([1.1e-9]), np.array([2.0e-9])])
