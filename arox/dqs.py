@@ -341,7 +341,7 @@ def pilot(folder, name, switching, span, volts):
 def main():
     corner = spice.corner_name()
     volts = spice.supply()
-    folder = spice.work_folder("dqs")
+    folder = spice.work_folder(f"dqs/{corner}")
 
     # pilots with every load off and on set the switching times of the sweep
     empty, _, offset = pilot(folder, "empty", None, PILOT_SPAN[0], volts)

@@ -26,7 +26,7 @@ DQS_STEPS = 160
 EDGE = 60e-12
 SOURCE_OHMS = 50
 PIPELINE = 24
-STROBE_CODES = [0, 80, 160]
+STROBE_CODES = [0, 40, 80, 120, 160]
 MAX_STEP = "40p"
 RESPONSE_BITS = 16
 
@@ -241,19 +241,25 @@ def strobe_timing(corner, rate, folder, standins, codes):
                   probes=["v(xlane.clk_even)"])
     setup.stop = 28 * setup.ui
     tables = simulate(setup, folder, "strobe", standins)
-    vdd = spice.supply(corner)
-    delays = []
-    for table in tables:
-        time, clock = table["time"], table["v_xlane_clk_even"]
-        rising = _crossings(time, clock, vdd / 2, rising=True)
-        late = rising[rising > 16 * setup.ui]
-        if len(late) < 2:
-            raise spice.SimulationError("clk_even does not toggle in the strobe run")
+    return np.array(codes), np.array([strobe_delay(table, setup.ui, spice.supply(corner)) for table in tables])
 
-        # DQS_t rises at the start of every even bit, one UI after the pattern's delay
-        launch = setup.ui
-        delays.append((late[0] - launch) % (2 * setup.ui))
-    return np.array(codes), np.unwrap(np.array(delays) * np.pi / setup.ui) * setup.ui / np.pi
+
+def strobe_delay(table, ui, vdd):
+    """Delay from a DQS_t rise at the driver input to the clk_even rise it causes.
+
+    DQS_t rises at (2 m + 1) UI and sits high from the start, so the first clk_even rise after its first
+    fall at 2 UI is the one caused by the rise at 3 UI. That edge fixes the whole periods of the delay,
+    and the later, settled edges give its fraction.
+    """
+    time, clock = table["time"], table["v_xlane_clk_even"]
+    rising = _crossings(time, clock, vdd / 2, rising=True)
+    first = rising[rising > 2 * ui]
+    late = rising[rising > 16 * ui]
+    if len(first) == 0 or len(late) < 2:
+        raise spice.SimulationError("clk_even does not toggle in the strobe run")
+    coarse = first[0] - 3 * ui
+    settled = (late[0] - ui) % (2 * ui)
+    return settled + 2 * ui * round((coarse - settled) / (2 * ui))
 
 
 def _crossings(time, wave, level, rising):
@@ -267,25 +273,39 @@ def _crossings(time, wave, level, rising):
 # Codes from the edge responses
 # ------------------------------------------------------------------------------
 
+def _predicted_eye(time, wave, pattern, ui, latency):
+    """Smallest conditional eye and the four thresholds of the predicted CTLE output at one latency."""
+    samples = np.interp(np.arange(3, len(pattern) - 10) * ui + latency, time, wave)
+    current = pattern[3:len(pattern) - 10]
+    previous, older = pattern[2:len(pattern) - 11], pattern[1:len(pattern) - 12]
+    heights, thresholds = [], {}
+    for a in (0, 1):
+        for b in (0, 1):
+            chosen = (previous == a) & (older == b)
+            ones, zeros = samples[chosen & (current == 1)], samples[chosen & (current == 0)]
+            thresholds[(a, b)] = (np.median(ones) + np.median(zeros)) / 2
+            heights.append(ones.min() - zeros.max())
+    return min(heights), thresholds
+
+
 def choose_codes(response, timing, ui, transfer):
     """Thresholds at the best phase of the predicted eye, and the DQS code that samples there."""
     pattern = prbs.prbs(7, 254 + 40, VICTIM_SEED)
     time, wave = superpose(response, pattern, ui)
-    best = None
-    for latency in np.arange(0, 8 * ui, ui / 50):
-        samples = np.interp(np.arange(3, len(pattern) - 10) * ui + latency, time, wave)
-        current = pattern[3:len(pattern) - 10]
-        previous, older = pattern[2:len(pattern) - 11], pattern[1:len(pattern) - 12]
-        heights, thresholds = [], {}
-        for a in (0, 1):
-            for b in (0, 1):
-                chosen = (previous == a) & (older == b)
-                ones, zeros = samples[chosen & (current == 1)], samples[chosen & (current == 0)]
-                thresholds[(a, b)] = (np.median(ones) + np.median(zeros)) / 2
-                heights.append(ones.min() - zeros.max())
-        if best is None or min(heights) > best[0]:
-            best = (min(heights), latency, thresholds)
-    height, latency, thresholds = best
+    latencies = np.arange(0, 8 * ui, ui / 50)
+    found = [_predicted_eye(time, wave, pattern, ui, latency) for latency in latencies]
+    heights = np.array([height for height, _ in found])
+
+    # Sample in the middle of the opening above half the best height, not at its first maximum
+    peak = int(np.argmax(heights))
+    low = high = peak
+    while low > 0 and heights[low - 1] >= heights[peak] / 2:
+        low -= 1
+    while high < len(heights) - 1 and heights[high + 1] >= heights[peak] / 2:
+        high += 1
+    middle = (low + high) // 2
+    latency = latencies[middle]
+    height, thresholds = found[middle]
 
     codes, delays = timing
     fine = np.arange(codes[0], codes[-1] + 1)
@@ -312,7 +332,7 @@ def prbs_run(corner, rate, folder, standins, chosen, settle, compared):
             setup.codes[(phase, slicer)] = chosen["slicer_codes"][slicer]
         setup.codes[(phase, "err")] = chosen["error_code"]
     words = [f"v({prefix}_{kind}{bit})" for prefix in PHASES.values() for kind in ("data",) for bit in range(4)]
-    setup.probes = ["v(xlane.outp)", "v(xlane.outn)", "v(deser_clk)", "i(vdd)"] + words
+    setup.probes = ["v(xlane.outp)", "v(xlane.outn)", "v(deser_clk)", "i(vdd)", "v(xlane.clk_even)"] + words
     setup.stop = (total + 1) * setup.ui
     table = simulate(setup, folder, "prbs", standins)[0]
     return setup, table
@@ -330,6 +350,16 @@ def received_bits(table, setup, settle):
         words[prefix] = [[int(np.interp(edge, time, table[f"v_{prefix}_data{bit}"]) > vdd / 2) for bit in range(4)]
                          for edge in edges]
     return words
+
+
+def sampling_offset(table, centre, ui, settle):
+    """Signed distance of the clk_even rises from the transistor eye centre at the CTLE output, modulo a UI."""
+    vdd = spice.supply()
+    rising = _crossings(table["time"], table["v_xlane_clk_even"], vdd / 2, rising=True)
+    rising = rising[rising > settle * ui]
+    if len(rising) == 0:
+        raise spice.SimulationError("clk_even does not toggle in the PRBS run")
+    return float(np.median((rising - centre + ui / 2) % ui - ui / 2))
 
 
 def main(argv=None):
@@ -399,7 +429,7 @@ def main(argv=None):
     print(f"latency_bits = {result.latency}")
     print(f"eye_height_mv = {opening.eye_height * 1e3:.2f}")
     print(f"eye_width_ui = {opening.eye_width_ui:.4f}")
-    print(f"dqs_offset_ps = {(chosen['residual'] + ui / 2 - opening.phase * ui) * 1e12:.1f}")
+    print(f"dqs_offset_ps = {sampling_offset(table, start + opening.phase * ui, ui, arguments.settle) * 1e12:.1f}")
     print(f"energy_pj = {energy:.4f}")
     spent = os.times()
     print(f"cpu_minutes = {(spent.children_user + spent.children_system + spent.user + spent.system) / 60:.1f}")

@@ -62,7 +62,7 @@ def ctle_eye(path, folder=None):
     folder = Path(folder or spice.ROOT / "build/work/lane_tt")
     summary = json.loads((folder / "summary.json").read_text())
     columns = ["v_xlane_outp", "v_xlane_outn"]
-    table = spice.read_table(folder / "prbs0.txt", columns + ["v_deser_clk", "i_vdd"] + [
+    table = spice.read_table(folder / "prbs0.txt", columns + ["v_deser_clk", "i_vdd", "v_xlane_clk_even"] + [
         f"v_{prefix}_data{bit}" for prefix in ("ev", "od") for bit in range(4)])
     ui = 1.0 / summary["rate"]
     time, wave = table["time"], (table["v_xlane_outp"] - table["v_xlane_outn"]) * 1e3

@@ -153,3 +153,18 @@ A note whose fix has not been made says so.
   gain, and once corrected it still slowed the stand-in lane to a crawl. Fix: a zero and two poles of ideal
   RC sections and buffers, in the bench-only stand-in file. A stand-in latch written as d_latch failed to
   load, because this ngspice names the model d_dlatch.
+
+- Lane bench, DQS code at tt. The lane at tt made 34 errors in 274 bits with a 324 mV eye at the CTLE output
+  (signoff sim of bench lane, code 98), while ss and ff were error-free. A probe run showed both phases
+  sampling about 290 ps after the eye centre, almost at the crossing. Cause: the strobe delay was measured
+  at three codes modulo one DQS period and unwrapped across them, but at tt 80 codes add 1.2 ns, more than
+  the half period that unwrapping can follow. Fix: the first clk_even rise after the strobe starts fixes the
+  whole periods of each delay, five codes are measured, and the bench prints the measured distance of the
+  clk_even rises from the transistor eye centre (dqs_offset_ps). A delay on dother inside sel_mux, tried
+  first on the suspicion of a hold race between the phases, changed nothing in the same probe run and was
+  taken out.
+
+- Lane bench, sampling phase. The first code choice took the first latency at which the predicted eye was
+  largest, which for a flat-topped eye is its early edge. Fix: the middle of the opening above half the best
+  height.
+
