@@ -29,7 +29,57 @@ xschem leaf cells. The driver and channels are bench blocks.
 
 ## 2 Results
 
-RESULTS_TABLE
+The figures below are schematic-view transistor results, except the channel (the project's own channel
+model). Unless a row says otherwise they come from one run of `.ci/run` on a clean clone on 2026-12-19
+(`signoff run signoff/arox.toml`, bench named in each row). No layout is drawn yet, so no figure comes from
+an extracted netlist, and no figure comes from the real-number model, which is not built yet.
+
+| Figure | tt | ss | ff | Limit | Bench |
+|---|---|---|---|---|---|
+| PRBS7 errors at 1.6 Gb/s, both neighbours switching | 0 | 0 | 0 (a) | 0 | lane |
+| PRBS7 bits compared | 273 | 276 | 271 (a) | at least 254 | lane |
+| inner eye height at the CTLE output, against the selected thresholds | 327 mV | 283 mV | 395 mV (a) | at least 60 mV | lane |
+| eye width at the selected thresholds | 0.80 UI | 0.74 UI | 0.90 UI (a) | at least 0.4 UI | lane |
+| clk_even rises from the transistor eye centre (`dqs_offset_ps`) | -34 ps | -34 ps | | | lane |
+| receiver energy per bit, driver and termination excluded | 6.97 pJ | 6.27 pJ | | at most 18 pJ (budget 15) | lane |
+| lane bench CPU time | 39 min | 29 min | over 60 min | budget 12 min | lane |
+| wrong decisions over every three-bit pattern, both phases | 0 of 25 | 0 of 25 | 0 of 25 | 0 | decision |
+| largest threshold DAC step at the summer input | 2.46 mV | 2.26 mV | 3.56 mV | at most 4 mV | dac |
+| DAC reach at the training clamp of 100 codes (smaller side) | 242 mV | 220 mV | 268 mV | at least 200 mV | dac |
+| DAC reach at 255 codes (smaller side) | 576 mV | 484 mV | 702 mV | plan: 350 mV | dac |
+| largest DQS delay step | 13.2 ps | 20.1 ps | 10.8 ps | at most 30 ps (budget 25) | dqs |
+| DQS delay range | 1774 ps | 2135 ps | 1513 ps | at least 625 ps; project row 1250 ps | dqs |
+| DQS delay reversals | 0 | 0 | 0 | 0 | dqs |
+| duty-cycle error at clk_even | 6.9 ps | 12.4 ps | 15.6 ps | plan: 20 ps | dqs |
+| DQ channel insertion loss at 800 MHz, pads included, 40 ohm | 9.50 dB | | | at least 9.0 dB | channel |
+
+(a) In that CI run the ff lane bench did not finish within the bench's 60-minute limit (its characterisation
+and its 318-bit transient take longer at -40 C), so signoff reported no ff lane figure and the run ended in
+SIGNOFF FAIL on that item alone; the limit is now 100 minutes. The ff figures shown come from an earlier
+`signoff sim signoff/arox.toml lane` run of the same lane with the previous delay_cell (switched MIM loads)
+and the previous DQS code search.
+
+The figures of the eye plot below name their run. The channel's loss and crosstalk are in
+`doc/plots/channel_loss.png`.
+
+![CTLE eye at tt](doc/plots/ctle_eye_tt.png)
+
+The energy of the blocks at tt, from their own benches, is listed below; the lane's 6.97 pJ/bit is the
+whole receiver supply in the PRBS run.
+
+| Block | pJ/bit at tt | Plan | Bench |
+|---|---|---|---|
+| ctle and vref_gen | 1.03 | 2.2 | benches/dev/ctle.sp |
+| ten summers | 1.52 | 2.0 | dac |
+| ten thr_dac at mean code | 0.57 | 0.8 | dac |
+| dqs_rx | 0.55 | 1.2 | dqs |
+| DELAY_LINE at mid code | 1.31 | 2.5 | dqs |
+| clock_buffer | 0.65 | 1.5 | dqs |
+| bias_gen | 0.19 | 0.4 | benches/dev/bias_gen.sp |
+
+The lane bench exceeds its plan of 12 CPU minutes a corner, and a CI run takes about 70 minutes on 8 cores
+against the aim of 30. odt48 spans -17% to +27% over the corners against the plan's +-15%. Both stand in
+`signoff/pending`. A short run proves no low error rate: each lane figure rests on the bits counted above.
 
 ## 3 Set-up
 
