@@ -13,6 +13,26 @@ CORNERS = {
     "ff": {"process": "ff", "vdd": 1.89, "temp": -40, "rescap": "low"},
 }
 
+# Crossed corners, run outside CI: process against temperature, passives
+# against transistors, and VDD against VDDQ at opposite ends of their 5%
+CROSSED = {
+    "ss_cold":   {"process": "ss", "vdd": 1.71, "temp": -40, "rescap": "high"},
+    "ff_hot":    {"process": "ff", "vdd": 1.71, "temp": 125, "rescap": "low"},
+    "ss_rc_low": {"process": "ss", "vdd": 1.71, "temp": 125, "rescap": "low"},
+    "ff_rc_high": {"process": "ff", "vdd": 1.89, "temp": -40, "rescap": "high"},
+    "vddq_high": {"process": "tt", "vdd": 1.71, "vddq": 1.89, "temp": 25, "rescap": "typical"},
+    "vddq_low":  {"process": "tt", "vdd": 1.89, "vddq": 1.71, "temp": 25, "rescap": "typical"},
+}
+
+
+def setting(corner):
+    """The corner's process, supplies, temperature and passives, locked or crossed."""
+    if corner in CORNERS:
+        return CORNERS[corner]
+    if corner in CROSSED:
+        return CROSSED[corner]
+    raise KeyError(f"unknown corner {corner!r}; known: {', '.join(list(CORNERS) + list(CROSSED))}")
+
 
 def kit_library():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
@@ -35,17 +55,17 @@ def _section(path, name):
 
 def header(corner):
     """Model cards, temperature and supply of one corner, without the slow .lib call."""
-    if corner not in CORNERS:
-        raise KeyError(f"unknown corner {corner!r}; known: {', '.join(CORNERS)}")
-    setting = CORNERS[corner]
-    lines = list(_section(kit_library(), setting["process"]))
+    values = setting(corner)
+    lines = list(_section(kit_library(), values["process"]))
 
     # The kit pairs passive corners with tt only, so swap them in by hand
-    if setting["rescap"] != "typical":
-        side = setting["rescap"]
+    if values["rescap"] != "typical":
+        side = values["rescap"]
         lines = [line.replace("res_nom", f"res_{side}").replace("cap_nom", f"cap_{side}")
                  .replace("res_typical__cap_typical", f"res_{side}__cap_{side}") for line in lines]
-    lines += [f".temp {setting['temp']}", f".param vdd={setting['vdd']}"]
+    lines += [f".temp {values['temp']}", f".param vdd={values['vdd']}"]
+    if "vddq" in values:
+        lines.append(f".param vddq={values['vddq']}")
     return "\n".join(lines) + "\n"
 
 
@@ -53,5 +73,5 @@ if __name__ == "__main__":
     import sys
     folder = Path(sys.argv[1])
     folder.mkdir(parents=True, exist_ok=True)
-    for name in CORNERS:
+    for name in list(CORNERS) + list(CROSSED):
         (folder / f"{name}.spice").write_text(f"* {name} corner models\n" + header(name))

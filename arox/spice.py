@@ -51,7 +51,16 @@ def cell_netlist():
 def supply(corner=None):
     if os.environ.get("SIGNOFF_VDD"):
         return float(os.environ["SIGNOFF_VDD"])
-    return corners.CORNERS[corner or corner_name()]["vdd"]
+    return corners.setting(corner or corner_name())["vdd"]
+
+
+def supply_q(corner=None):
+    """VDDQ: equal to VDD at the locked corners, apart from it at the crossed ones."""
+    if os.environ.get("SIGNOFF_VDDQ"):
+        return float(os.environ["SIGNOFF_VDDQ"])
+    name = corner or corner_name()
+    setting = corners.setting(name) if (name in corners.CORNERS or name in corners.CROSSED) else {}
+    return setting.get("vddq", supply(corner))
 
 
 def work_folder(name):
