@@ -3,11 +3,14 @@
 # ==============================================================================
 
 import argparse
+import re
+import resource
 import sys
+from pathlib import Path
 
 import numpy as np
 
-from . import spice
+from . import prbs, spice
 
 REFERENCE = 40.0          # ohm, at both ends of every line
 UI        = 625e-12
@@ -18,6 +21,21 @@ TOP       = 10e9          # ac sweep end
 SPAN      = 8e-9          # transient length
 
 BENCH_MODEL = "bench_models/channel.spice"
+
+# Per-unit-length values, per 30 ps cell of line
+TRACE = {"l": 1.2e-9, "cg": 0.66e-12, "cm": 0.045e-12, "kl": 0.1, "kl2": 0.02, "r": 0.1,
+         "rs1": 1.8, "ls1": 0.51e-9, "rs2": 3.0, "ls2": 0.16e-9, "rd": 600.0, "cd": 0.19e-12}
+JOINT = {"l": 1.4e-9, "cg": 0.42e-12, "cm": 0.045e-12, "kl": 0.15, "kl2": 0.03, "r": 0.05}
+TRACE_CELLS = 40          # 1.2 ns of trace
+JOINT_CELLS = 2           # about 53 ps of connector
+PAD         = 200e-15     # pad and ESD at each end of each line
+
+# The uncoupled DQS line loses no energy to neighbours, so its second skin
+# branch is 25 % stronger to follow the DQ victim up to 2.4 GHz.
+DQS_SKIN2 = 1.25
+
+SECTIONS       = 100      # trace sections of 12 ps
+JOINT_SECTIONS = 4        # connector sections of about 13 ps
 
 
 # ------------------------------------------------------------------------------
@@ -89,6 +107,168 @@ def pulse_from_s21(frequency, s21, time, width=UI, edge=EDGE, start=START, ampli
 
 
 # ------------------------------------------------------------------------------
+# Model text
+# ------------------------------------------------------------------------------
+
+def _values(values):
+    return " ".join(f"{name}={value:.6g}" for name, value in values.items())
+
+
+def _fraction(value):
+    return f"{value:.6g}"
+
+
+def _subcircuits():
+    trace = dict(TRACE)
+    dqs = dict(TRACE, c=TRACE["cg"] + 2 * TRACE["cm"], rs2=TRACE["rs2"] * DQS_SKIN2, ls2=TRACE["ls2"] * DQS_SKIN2)
+    for name in ("cg", "cm", "kl", "kl2"):
+        dqs.pop(name)
+    series3 = {name: trace[name] for name in ("l", "kl", "kl2", "r", "rs1", "ls1", "rs2", "ls2")}
+    shunt3 = {name: trace[name] for name in ("cg", "cm", "rd", "cd")}
+    joint_series3 = {name: JOINT[name] for name in ("l", "kl", "kl2", "r")}
+    joint_shunt3 = {name: JOINT[name] for name in ("cg", "cm")}
+    series1 = {name: dqs[name] for name in ("l", "r", "rs1", "ls1", "rs2", "ls2")}
+    shunt1 = {name: dqs[name] for name in ("c", "rd", "cd")}
+    joint_series1 = {name: JOINT[name] for name in ("l", "r")}
+    joint_shunt1 = {"c": JOINT["cg"] + 2 * JOINT["cm"]}
+
+    lines = ["* " + "-" * 78, "* Coupled sections", "* " + "-" * 78, ""]
+    lines += [f".subckt CHANNEL_SERIES3 ai vi bi ao vo bo", f"+ n=1 {_values(series3)}"]
+    for line in "avb":
+        lines += [f"R{line}    {line}i  {line}1  {{n*r}}",
+                  f"Rs{line}1  {line}1  {line}2  {{n*rs1}}",
+                  f"Ls{line}1  {line}1  {line}2  {{n*ls1}}",
+                  f"Rs{line}2  {line}2  {line}3  {{n*rs2}}",
+                  f"Ls{line}2  {line}2  {line}3  {{n*ls2}}",
+                  f"L{line}    {line}3  {line}o  {{n*l}}"]
+    lines += ["Kav   La  Lv  {kl}", "Kvb   Lv  Lb  {kl}", "Kab   La  Lb  {kl2}", ".ends", ""]
+
+    lines += [f".subckt CHANNEL_SHUNT3 a v b", f"+ n=1 {_values(shunt3)}"]
+    for line in "avb":
+        lines += [f"C{line}    {line}   0    {{n*cg}}",
+                  f"Rd{line}   {line}   d{line}   {{rd/n}}",
+                  f"Cd{line}   d{line}  0    {{n*cd}}"]
+    lines += ["Cav   a   v    {n*cm}", "Cvb   v   b    {n*cm}", ".ends", ""]
+
+    lines += [f".subckt CHANNEL_JOINT_SERIES3 ai vi bi ao vo bo", f"+ n=1 {_values(joint_series3)}"]
+    for line in "avb":
+        lines += [f"R{line}    {line}i  {line}1  {{n*r}}", f"L{line}    {line}1  {line}o  {{n*l}}"]
+    lines += ["Kav   La  Lv  {kl}", "Kvb   Lv  Lb  {kl}", "Kab   La  Lb  {kl2}", ".ends", ""]
+
+    lines += [f".subckt CHANNEL_JOINT_SHUNT3 a v b", f"+ n=1 {_values(joint_shunt3)}"]
+    lines += [f"C{line}    {line}   0    {{n*cg}}" for line in "avb"]
+    lines += ["Cav   a   v    {n*cm}", "Cvb   v   b    {n*cm}", ".ends", ""]
+
+    lines += ["* " + "-" * 78, "* Single-line sections", "* " + "-" * 78, ""]
+    lines += [f".subckt CHANNEL_SERIES1 i o", f"+ n=1 {_values(series1)}",
+              "R     i   n1  {n*r}", "Rs1   n1  n2  {n*rs1}", "Ls1   n1  n2  {n*ls1}",
+              "Rs2   n2  n3  {n*rs2}", "Ls2   n2  n3  {n*ls2}", "L     n3  o   {n*l}", ".ends", ""]
+    lines += [f".subckt CHANNEL_SHUNT1 a", f"+ n=1 {_values(shunt1)}",
+              "C     a   0   {n*c}", "Rd    a   d   {rd/n}", "Cd    d   0   {n*cd}", ".ends", ""]
+    lines += [f".subckt CHANNEL_JOINT_SERIES1 i o", f"+ n=1 {_values(joint_series1)}",
+              "R     i   n1  {n*r}", "L     n1  o   {n*l}", ".ends", ""]
+    lines += [f".subckt CHANNEL_JOINT_SHUNT1 a", f"+ n=1 {_values(joint_shunt1)}",
+              "C     a   0   {n*c}", ".ends", ""]
+    return lines
+
+
+def _ladder(near, far, prefixes, sections, joint_sections):
+    """Pi ladder of trace sections, then connector sections, with the shunts of adjacent halves merged."""
+    suffix = "3" if len(prefixes) == 3 else "1"
+    tag = "" if len(prefixes) == 3 else prefixes[0]
+    trace, joint = TRACE_CELLS / sections, JOINT_CELLS / joint_sections
+    count = sections + joint_sections
+    nodes = [near] + [[f"{prefix}{index}" for prefix in prefixes] for index in range(1, count)] + [far]
+    lengths = [trace] * sections + [joint] * joint_sections
+    lines = []
+    for index, node in enumerate(nodes):
+        shares = {"trace": 0.0, "joint": 0.0}
+        for section in (index - 1, index):
+            if 0 <= section < count:
+                shares["trace" if section < sections else "joint"] += lengths[section] / 2
+        place = " ".join(node)
+        if shares["trace"]:
+            lines.append(f"XS{tag}{index} {place} CHANNEL_SHUNT{suffix} n={_fraction(shares['trace'])}")
+        if shares["joint"]:
+            lines.append(f"XJS{tag}{index} {place} CHANNEL_JOINT_SHUNT{suffix} n={_fraction(shares['joint'])}")
+        if index == count:
+            break
+        after = " ".join(nodes[index + 1])
+        if index < sections:
+            lines.append(f"XT{tag}{index + 1} {place} {after} CHANNEL_SERIES{suffix} n={_fraction(trace)}")
+        else:
+            lines.append(f"XJ{tag}{index + 1 - sections} {place} {after} CHANNEL_JOINT_SERIES{suffix} "
+                         f"n={_fraction(joint)}")
+    return lines
+
+
+def model_text(sections=SECTIONS, joint_sections=JOINT_SECTIONS):
+    """The bench model file: CHANNEL_DQ3 and CHANNEL_DQS as converged RLGC ladders."""
+    if sections < 1 or joint_sections < 1:
+        raise ValueError("every ladder needs at least one section")
+    rule = "* " + "=" * 78
+    lines = [rule, "* channel.spice : DQ and DQS board channel bench models", rule, "",
+             "* Generated by python3 -m arox.channel --write-model from the values in",
+             "* arox/channel.py. Change them there and regenerate.", "",
+             f"* Every line is {sections} pi sections of {1e12 * TRACE_CELLS * 30e-12 / sections:.3g} ps of trace and "
+             f"{joint_sections} of connector.",
+             "* Values are given per 30 ps cell and scaled by n, the cells in a section, and",
+             "* the shunts of adjacent half sections are merged at each inner node. The",
+             "* R||L branches raise the series resistance with frequency as the skin effect",
+             "* does, and Rd-Cd adds a conductance rising with frequency for the dielectric",
+             "* loss. Inductive coupling exceeds capacitive coupling, so far-end crosstalk",
+             "* appears.", ""]
+    lines += _subcircuits()
+
+    lines += ["* " + "-" * 78, "* DQ victim with both neighbours", "* " + "-" * 78, "",
+              "* 1.2 ns of trace from the DRAM, then the connector at the receiver end",
+              ".subckt CHANNEL_DQ3 near_a near_v near_b far_a far_v far_b"]
+    lines += [f"Cpad_n{line} near_{line} 0 {PAD:.6g}" for line in "avb"]
+    lines += _ladder(["near_a", "near_v", "near_b"], ["far_a", "far_v", "far_b"], ["a", "v", "b"],
+                     sections, joint_sections)
+    lines += [f"Cpad_f{line} far_{line} 0 {PAD:.6g}" for line in "avb"]
+    lines += [".ends", ""]
+
+    lines += ["* " + "-" * 78, "* DQS pair", "* " + "-" * 78, "",
+              "* Two uncoupled lines of the same length, following the DQ victim's loss",
+              ".subckt CHANNEL_DQS near_t near_c far_t far_c"]
+    lines += [f"Cpad_n{line} near_{line} 0 {PAD:.6g}" for line in "tc"]
+    for line in "tc":
+        lines += _ladder([f"near_{line}"], [f"far_{line}"], [line], sections, joint_sections)
+    lines += [f"Cpad_f{line} far_{line} 0 {PAD:.6g}" for line in "tc"]
+    lines += [".ends"]
+    return "\n".join(lines) + "\n"
+
+
+def write_model(path=None, sections=SECTIONS, joint_sections=JOINT_SECTIONS):
+    path = Path(path or spice.ROOT / BENCH_MODEL)
+    path.write_text(model_text(sections, joint_sections))
+    return path
+
+
+def element_count(text):
+    """Elements of CHANNEL_DQ3 and CHANNEL_DQS once flattened, as {name: count}."""
+    blocks = {}
+    for match in re.finditer(r"(?ims)^\.subckt\s+(\w+)[^\n]*\n(.*?)^\.ends", text):
+        blocks[match[1].upper()] = [line.split() for line in match[2].split("\n")
+                                    if line.strip() and not line.lstrip().startswith(("*", "+"))]
+
+    def count(name, stack=()):
+        if name not in blocks:
+            raise ValueError(f"no subcircuit {name}")
+        if name in stack:
+            raise ValueError(f"subcircuit {name} instantiates itself")
+        total = 0
+        for words in blocks[name]:
+            if words[0][0] in "xX":
+                total += count([word for word in words if "=" not in word][-1].upper(), stack + (name,))
+            else:
+                total += 1
+        return total
+
+    return {name: count(name) for name in ("CHANNEL_DQ3", "CHANNEL_DQS")}
+
+# ------------------------------------------------------------------------------
 # Simulations
 # ------------------------------------------------------------------------------
 
@@ -104,7 +284,7 @@ def _terminated(name, drive):
     return "\n".join(lines)
 
 
-def ac_run(folder=None, step=STEP, top=TOP):
+def ac_run(folder=None, step=STEP, top=TOP, model=None):
     """S21 of the victim and both far-end crosstalk transfers into the victim, 40 ohm reference.
 
     Returns the frequencies (0, step, ... top) and a dict of complex arrays: thru, fext_a, fext_b
@@ -113,7 +293,7 @@ def ac_run(folder=None, step=STEP, top=TOP):
     folder = folder or spice.work_folder("channel")
     points = int(round(top / step)) + 1
     deck = f"""AROX channel ac
-.include "{spice.ROOT / BENCH_MODEL}"
+.include "{model or spice.ROOT / BENCH_MODEL}"
 Vthru  src_thru  0 dc 0 ac 1
 Vfexta src_fexta 0 dc 0 ac 1
 Vfextb src_fextb 0 dc 0 ac 1
@@ -155,12 +335,12 @@ wrdata channel_ac.txt thru_re thru_im fexta_re fexta_im fextb_re fextb_im dqs_re
     return frequency, s21
 
 
-def pulse_run(folder=None, width=UI, edge=EDGE, start=START, span=SPAN):
+def pulse_run(folder=None, width=UI, edge=EDGE, start=START, span=SPAN, model=None):
     """Transient of a 1 V one-UI pulse through the reference impedance into the victim; returns time and v(far_v)."""
     folder = folder or spice.work_folder("channel")
     rise, fall = start + edge, start + width
     deck = f"""AROX channel pulse
-.include "{spice.ROOT / BENCH_MODEL}"
+.include "{model or spice.ROOT / BENCH_MODEL}"
 Vthru src_thru 0 pwl(0 0 {start:g} 0 {rise:g} 1 {fall:g} 1 {fall + edge:g} 0)
 {_terminated("thru", "v")}
 .control
@@ -178,15 +358,105 @@ wrdata channel_pulse.txt v(src_thru) v(thru_far_v)
     return table["time"], table["far"]
 
 
-def pulse_check(folder=None):
+def pulse_check(folder=None, model=None):
     """Transient pulse response, its prediction from S21, and the largest difference between them."""
     folder = folder or spice.work_folder("channel")
-    frequency, s21 = ac_run(folder)
-    time, far = pulse_run(folder)
+    frequency, s21 = ac_run(folder, model=model)
+    time, far = pulse_run(folder, model=model)
     predicted = pulse_from_s21(frequency, s21["thru"], time)
     return {"frequency": frequency, "s21": s21, "time": time, "transient": far, "predicted": predicted,
             "error": float(np.max(np.abs(far - predicted)))}
 
+
+# ------------------------------------------------------------------------------
+# Cursors and convergence
+# ------------------------------------------------------------------------------
+
+CURSORS = (-1, 0, 1, 2, 3, 4)
+FOLLOW_TOP = 2.4e9
+
+
+def cursors(frequency, s21, amplitude=1.0):
+    """Pulse cursors at the far end for a one-UI pulse, from S21: {k: volts} at the peak plus k UI."""
+    frequency, s21 = _checked(frequency, s21)
+    time = np.arange(0, 1 / (frequency[1] - frequency[0]) / 4, 1e-12)
+    wave = pulse_from_s21(frequency, s21, time, amplitude=amplitude)
+    peak = time[int(np.argmax(wave))]
+    if peak + max(CURSORS) * UI > time[-1]:
+        raise ValueError("the pulse peaks too late for its cursors to fit the FFT window")
+    return {k: float(np.interp(peak + k * UI, time, wave)) for k in CURSORS}
+
+
+def largest_difference_db(frequency, first, second, top=FOLLOW_TOP):
+    """Largest |S21| difference in dB between two transfers from 10 MHz up to top."""
+    frequency, first = _checked(frequency, first)
+    _, second = _checked(frequency, second)
+    chosen = (frequency >= 10e6) & (frequency <= top)
+    if not np.any(chosen):
+        raise ValueError(f"no data between 10 MHz and {top:g} Hz")
+    if np.any(first[chosen] == 0) or np.any(second[chosen] == 0):
+        raise ValueError("a transfer is zero in the compared band")
+    return float(np.max(np.abs(20 * np.log10(np.abs(first[chosen]) / np.abs(second[chosen])))))
+
+
+def convergence(folder=None, sections=SECTIONS, joint_sections=JOINT_SECTIONS):
+    """S21 and pulse cursors of the ladder at N and 2N sections, from ngspice ac runs of generated models."""
+    folder = folder or spice.work_folder("channel/convergence")
+    found = {}
+    for scale in (1, 2):
+        place = Path(folder) / f"x{scale}"
+        place.mkdir(parents=True, exist_ok=True)
+        model = write_model(place / "channel.spice", scale * sections, scale * joint_sections)
+        frequency, s21 = ac_run(place, model=model)
+        found[scale] = {"frequency": frequency, "s21": s21, "cursors": cursors(frequency, s21["thru"])}
+    frequency = found[1]["frequency"]
+    main = found[2]["cursors"][0]
+    return {"coarse": found[1], "fine": found[2],
+            "thru_db": largest_difference_db(frequency, found[1]["s21"]["thru"], found[2]["s21"]["thru"]),
+            "dqs_db": largest_difference_db(frequency, found[1]["s21"]["dqs"], found[2]["s21"]["dqs"]),
+            "fext_db": max(largest_difference_db(frequency, found[1]["s21"][name], found[2]["s21"][name])
+                           for name in ("fext_a", "fext_b")),
+            "cursor_change": max(abs(found[1]["cursors"][k] - found[2]["cursors"][k]) for k in CURSORS) / main}
+
+def lane_transient(folder=None, model=None, bits=50, vddq=None):
+    """CPU cost of the channel alone in the lane's transient: PRBS7 victim, PRBS9 and PRBS11 neighbours, DQS.
+
+    Drivers are 34 ohm sources with 100 ps edges, every far end 48 ohm to VDDQ, and the lane's solver
+    options. Returns the CPU seconds of ngspice, its time points and the bits simulated.
+    """
+    folder = folder or spice.work_folder("channel/lane_transient")
+    vddq = spice.supply_q() if vddq is None else vddq
+    low = vddq * 34 / (34 + 48)
+    patterns = {"dq": prbs.prbs(7, bits, 1), "na": prbs.prbs(9, bits, 1), "nb": prbs.prbs(11, bits, 1),
+                "dqs_t": np.arange(bits) % 2 == 0, "dqs_c": np.arange(bits) % 2 == 1}
+    lines = ["AROX channel in a lane transient", f'.include "{model or spice.ROOT / BENCH_MODEL}"',
+             f"Vddq vddq 0 {vddq:g}"]
+    for name, bits_of in patterns.items():
+        points = prbs.pwl(np.asarray(bits_of, dtype=int), UI, 100e-12, 0.0, vddq, delay=UI)
+        lines += [f"V{name} {name}_src 0 PWL({prbs.pwl_text(points)})", f"R{name} {name}_src {name}_near 34"]
+    lines += ["Xchannel na_near dq_near nb_near na_far dq_far nb_far CHANNEL_DQ3",
+              "Xstrobe dqs_t_near dqs_c_near dqs_t_far dqs_c_far CHANNEL_DQS"]
+    lines += [f"Rodt_{name} {name}_far vddq 48" for name in patterns]
+    stop = (bits + 4) * UI
+    lines += [".save v(dq_far) v(dqs_t_far) v(dqs_c_far)", ".option method=gear reltol=2e-3 klu",
+              f".tran 5p {stop:.4g} 0 40p", ".control", "set num_threads=1", "run",
+              "let points = length(time)", 'echo "points = $&points"',
+              "wrdata lane_transient.txt v(dq_far)", ".endc", ".end"]
+    (folder / "lane_transient.txt").unlink(missing_ok=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = spice.run("\n".join(lines) + "\n", folder, "lane_transient")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    table = spice.read_table(folder / "lane_transient.txt", ["far"])
+    if table["time"][-1] < 0.99 * stop:
+        raise spice.SimulationError(f"channel transient stopped at {table['time'][-1]:g} s")
+    found = spice.measures(log)
+    if "points" not in found:
+        raise spice.SimulationError("the channel transient printed no point count")
+    seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    low_seen, high_seen = float(np.min(table["far"])), float(np.max(table["far"]))
+    if not (low - 0.15 < low_seen and high_seen < vddq + 0.15 and high_seen - low_seen > 0.3 * (vddq - low)):
+        raise spice.SimulationError(f"far end swings {low_seen:.3f} to {high_seen:.3f} V, not a data eye")
+    return {"cpu_s": seconds, "points": int(found["points"]), "bits": bits}
 
 # ------------------------------------------------------------------------------
 # Command line
@@ -196,19 +466,53 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="channel loss and pulse response")
     parser.add_argument("--corner", default=spice.corner_name(), choices=["tt", "ss", "ff"],
                         help="accepted for symmetry with the other benches; the channel is passive")
-    parser.parse_args(argv)
+    parser.add_argument("--write-model", action="store_true", help=f"regenerate {BENCH_MODEL} and stop")
+    parser.add_argument("--convergence", action="store_true", help="compare the ladder at N and 2N sections")
+    parser.add_argument("--cost", metavar="MODEL", nargs="*",
+                        help="elements and CPU time of a 50-bit lane-like transient, this model and any given")
+    arguments = parser.parse_args(argv)
+
+    if arguments.write_model:
+        print(f"wrote {write_model()}")
+        return 0
+
+    if arguments.convergence:
+        found = convergence()
+        print(f"sections = {SECTIONS}")
+        print(f"halving_thru_db = {found['thru_db']:.4f}")
+        print(f"halving_dqs_db = {found['dqs_db']:.4f}")
+        print(f"halving_fext_db = {found['fext_db']:.4f}")
+        print(f"halving_cursor_pct = {100 * found['cursor_change']:.3f}")
+        for k in CURSORS:
+            print(f"cursor_{k:+d}_mv = {1e3 * found['coarse']['cursors'][k]:.2f} "
+                  f"(2N: {1e3 * found['fine']['cursors'][k]:.2f})")
+        return 0
+
+    if arguments.cost is not None:
+        for index, model in enumerate([spice.ROOT / BENCH_MODEL] + [Path(name) for name in arguments.cost]):
+            counted = element_count(Path(model).read_text())
+            run = lane_transient(spice.work_folder(f"channel/cost{index}"), model=Path(model).resolve())
+            print(f"{model}: CHANNEL_DQ3 {counted['CHANNEL_DQ3']} and CHANNEL_DQS {counted['CHANNEL_DQS']} "
+                  f"elements, {run['bits']} bits in {run['cpu_s']:.2f} CPU s, {run['points']} time points")
+        return 0
 
     result = pulse_check()
     frequency, s21 = result["frequency"], result["s21"]
     time, far = result["time"], result["transient"]
     peak = int(np.argmax(far))
+    pulse = cursors(frequency, s21["thru"])
     print(f"loss_db = {loss_db(frequency, s21['thru'], 800e6):.3f}")
+    print(f"loss_1g6_db = {loss_db(frequency, s21['thru'], 1.6e9):.3f}")
+    print(f"loss_2g4_db = {loss_db(frequency, s21['thru'], 2.4e9):.3f}")
     print(f"fext_a_db = {-loss_db(frequency, s21['fext_a'], 800e6):.2f}")
     print(f"fext_b_db = {-loss_db(frequency, s21['fext_b'], 800e6):.2f}")
     print(f"dqs_loss_db = {loss_db(frequency, s21['dqs'], 800e6):.3f}")
+    print(f"dqs_follow_db = {largest_difference_db(frequency, s21['thru'], s21['dqs']):.3f}")
     print(f"pulse_peak_mv = {1e3 * far[peak]:.1f}")
     print(f"pulse_delay_ps = {1e12 * (time[peak] - (START + (UI + EDGE) / 2)):.0f}")
-    print(f"pulse_error_mv = {1e3 * result['error']:.2f}")
+    print(f"pulse_error_mv = {1e3 * result['error']:.3f}")
+    for k in CURSORS:
+        print(f"cursor_{'m' if k < 0 else 'p'}{abs(k)}_mv = {1e3 * pulse[k]:.2f}")
     return 0
 
 
