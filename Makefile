@@ -58,3 +58,5 @@ plots: all
 
 clean:
 	rm -rf build
+
+include rtl/rtl.mk
