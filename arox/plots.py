@@ -31,14 +31,23 @@ def _caption(figure, text):
 # ------------------------------------------------------------------------------
 
 def channel_loss(path):
-    """Victim and DQS insertion loss and both FEXT transfers, 10 MHz to 2.4 GHz, 40 ohm reference."""
-    frequency, s21 = channel.ac_run(spice.work_folder("channel/plot"), top=5e9)
+    """Bench model against the converged ladder: victim and DQS S21, FEXT, NEXT and the near-end reflection."""
+    found = channel.comparison(spice.work_folder("channel/plot"))
+    frequency = found["frequency"]
+    (model3, model1), (ladder3, ladder1) = found["model"], found["ladder"]
     shown = (frequency >= 10e6) & (frequency <= VALID)
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
-    for name, label, style in (("thru", "victim S21", "-"), ("dqs", "DQS line S21", ":"),
-                               ("fext_a", "FEXT from line a", "-"), ("fext_b", "FEXT from line b", "--")):
-        axes.semilogx(frequency[shown] / 1e9, 20 * np.log10(np.abs(s21[name][shown])), style, label=label)
-    loss = channel.loss_db(frequency, s21["thru"], 800e6)
+    curves = (("victim S21", model3[:, 4, 1], ladder3[:, 4, 1], "tab:blue"),
+              ("DQS line S21", model1[:, 1, 0], ladder1[:, 1, 0], "tab:cyan"),
+              ("FEXT from line a", model3[:, 4, 0], ladder3[:, 4, 0], "tab:orange"),
+              ("NEXT from line a", model3[:, 1, 0], ladder3[:, 1, 0], "tab:green"),
+              ("victim near-end S11", model3[:, 1, 1], ladder3[:, 1, 1], "tab:red"))
+    for label, fitted, reference, colour in curves:
+        axes.semilogx(frequency[shown] / 1e9, 20 * np.log10(np.abs(fitted[shown])), color=colour, label=label)
+        axes.semilogx(frequency[shown] / 1e9, 20 * np.log10(np.abs(reference[shown])), ":", color="k",
+                      linewidth=0.8)
+    axes.plot([], [], ":", color="k", linewidth=0.8, label="converged ladder")
+    loss = channel.loss_db(frequency, model3[:, 4, 1], 800e6)
     axes.plot(0.8, -loss, "ko", markersize=4)
     axes.annotate(f"{loss:.2f} dB at 800 MHz", (0.8, -loss), textcoords="offset points", xytext=(6, 6), fontsize=8)
     axes.set_xlabel("frequency (GHz)")
@@ -46,10 +55,10 @@ def channel_loss(path):
     axes.set_xlim(0.01, VALID / 1e9)
     axes.set_ylim(-70, 2)
     axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=8, loc="lower left")
+    axes.legend(fontsize=7, loc="lower left")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
-    _caption(figure, f"CHANNEL_DQ3 and CHANNEL_DQS, channel model of {channel.SECTIONS} sections, "
-                     f"python3 -m arox.plots, no corner (passive), {date.today()}")
+    _caption(figure, f"CHANNEL_DQ3 and CHANNEL_DQS, vector fit against converged ladder, "
+                     f"python3 -m arox.plots, no corner, {date.today()}")
     figure.savefig(path)
     plt.close(figure)
 

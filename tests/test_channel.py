@@ -106,7 +106,7 @@ def test_fft_needs_even_grid_from_zero():
         channel.pulse_from_s21(frequency, np.ones(100, dtype=complex), [0.0])
 
 
-# The transient and the FFT of S21 agree to about 0.3 mV. A bound of 2 % of
+# The transient and the FFT of S21 agree to about 0.1 mV. A bound of 2 % of
 # the pulse peak (about 6.6 mV) leaves room for the time step, and still fails
 # a doubled loss or a pulse 30 ps late.
 def test_channel_pulse_matches_fft_of_s21():
@@ -155,8 +155,15 @@ def test_difference_db_both_orders():
         channel.largest_difference_db(frequency, first, second[:-1])
 
 
-def test_model_file_is_generated_from_the_values():
-    assert (spice.ROOT / channel.BENCH_MODEL).read_text() == channel.model_text()
+def test_model_file_is_generated_from_the_ladder():
+    folder = spice.work_folder("channel/test_generated")
+    written = (spice.ROOT / channel.BENCH_MODEL).read_text()
+    fresh = channel.model_text(folder)
+    number = r"[-+]?\d+\.?\d*(?:[eE][-+]?\d+)?"
+    assert re.sub(number, "#", written) == re.sub(number, "#", fresh)
+    written_values = np.array([float(value) for value in re.findall(number, written)])
+    fresh_values = np.array([float(value) for value in re.findall(number, fresh)])
+    assert np.allclose(written_values, fresh_values, rtol=1e-6, atol=1e-12)
 
 
 def test_element_count():
@@ -180,7 +187,7 @@ X1 a b LEAF
 
 
 def test_ladder_keeps_length_and_pads():
-    text = channel.model_text(8, 2)
+    text = channel.ladder_text(8, 2)
     series, shunt, joint_series, joint_shunt, pads = 21, 11, 9, 5, 6
     assert channel.element_count(text)["CHANNEL_DQ3"] == 8 * series + 9 * shunt + 2 * joint_series + \
         3 * joint_shunt + pads
@@ -227,13 +234,141 @@ def test_dqs_follows_dq_to_2g4():
 
 def test_lane_transient_counts_and_fails(tmp_path):
     model = tmp_path / "short.spice"
-    model.write_text(channel.model_text(4, 1))
+    model.write_text(channel.ladder_text(4, 1))
     run = channel.lane_transient(spice.work_folder("channel/test_cost"), model=model, bits=12, vddq=1.8)
     assert run["bits"] == 12
     assert run["points"] > 12 * 4
     assert run["cpu_s"] >= 0
 
     broken = tmp_path / "broken.spice"
-    broken.write_text(channel.model_text(4, 1).replace(".subckt CHANNEL_DQS", ".subckt CHANNEL_DQX"))
+    broken.write_text(channel.ladder_text(4, 1).replace(".subckt CHANNEL_DQS", ".subckt CHANNEL_DQX"))
     with pytest.raises(spice.SimulationError):
         channel.lane_transient(spice.work_folder("channel/test_cost_broken"), model=broken, bits=12, vddq=1.8)
+
+
+# ------------------------------------------------------------------------------
+# Vector fit
+# ------------------------------------------------------------------------------
+
+def two_port(frequency, thru_gain=1.0):
+    """A known reciprocal two-port: a real pole and a pair, the thru delayed by the fit's delay."""
+    s = 2j * np.pi * frequency
+    real = 2 * np.pi * 0.4e9
+    pair = 2 * np.pi * complex(-0.4e9, 1.1e9)
+    shape = real / (s + real)
+    ripple = 0.2 * (pair / (s - pair) + pair.conjugate() / (s - pair.conjugate()))
+    thru = thru_gain * (shape + 0.1 * ripple) * np.exp(-s * channel.DELAY)
+    reflection = 0.05 * shape + 0.03 * ripple * np.exp(-2 * s * channel.DELAY)
+    return np.array([[reflection, thru], [thru, reflection]]).transpose(2, 0, 1)
+
+
+def test_vector_fit_recovers_a_known_two_port():
+    frequency = np.arange(0, 4e9 + 1, 10e6)
+    known = two_port(frequency)
+    poles, table = channel.fit_matrix(frequency, known, count=6)
+    fitted = channel.fitted_s_matrix(frequency, poles, table)
+    assert np.max(np.abs(fitted - known)) < 1e-5
+    assert channel.largest_difference_db(frequency, fitted[:, 1, 0], known[:, 1, 0]) < 1e-3
+
+    # The same data without the delay taken out must not fit with these poles
+    late = known.copy()
+    late[:, 1, 0] = late[:, 0, 1] = known[:, 1, 0] * np.exp(-2j * np.pi * frequency * 200e-12)
+    poles, table = channel.fit_matrix(frequency, late, count=6)
+    assert np.max(np.abs(channel.fitted_s_matrix(frequency, poles, table) - late)) > 1e-3
+
+
+def test_fit_is_scaled_to_passive():
+    frequency = np.arange(0, 4e9 + 1, 10e6)
+    gaining = two_port(frequency, thru_gain=1.03)
+    assert np.max(np.linalg.svd(gaining, compute_uv=False)) > 1.02
+    poles, table = channel.fit_matrix(frequency, gaining, count=6)
+    assert channel.largest_singular_value(channel.passivity_grid(), poles, table) <= channel.PASSIVE + 1e-12
+    assert abs(channel.fitted_s_matrix([0.0], poles, table)[0, 1, 0]) < 1.0
+    assert np.all(np.array([pole.real for pole in poles]) < 0)
+
+
+@pytest.mark.parametrize("change", ["nan", "short", "odd"])
+def test_fit_rejects_garbled_data(change):
+    frequency = np.arange(0, 4e9 + 1, 10e6)
+    matrix = two_port(frequency)
+    if change == "nan":
+        matrix[40, 1, 0] = np.nan
+    elif change == "short":
+        matrix = matrix[:-1]
+    else:
+        matrix = matrix[:, :, :1]
+    with pytest.raises(ValueError):
+        channel.fit_matrix(frequency, matrix, count=6)
+
+
+def test_realised_fit_matches_its_formula_in_ngspice():
+    frequency = np.arange(0, 4e9 + 1, 10e6)
+    poles, table = channel.fit_matrix(frequency, two_port(frequency), count=6)
+    text = "\n".join(channel._fitted_subcircuit("TWO_PORT", ["near", "far"], poles, table, channel.DELAY, 0.0))
+    folder = spice.work_folder("channel/test_realised")
+    deck = f"""Realised two-port
+{text}
+V1 src 0 dc 0 ac 1
+R1 src near {channel.REFERENCE:g}
+R2 far 0 {channel.REFERENCE:g}
+X1 near far TWO_PORT
+.control
+set num_threads=1
+ac lin 401 0 4e9
+let s11_re = real(2 * v(near) - 1)
+let s11_im = imag(2 * v(near) - 1)
+let s21_re = real(2 * v(far))
+let s21_im = imag(2 * v(far))
+wrdata realised.txt s11_re s11_im s21_re s21_im
+.endc
+.end
+"""
+    (folder / "realised.txt").unlink(missing_ok=True)
+    spice.run(deck, folder, "realised")
+    table_read = spice.read_table(folder / "realised.txt", ["s11_re", "s11_im", "s21_re", "s21_im"])
+    formula = channel.fitted_s_matrix(table_read["time"], poles, table)
+    assert np.max(np.abs(table_read["s21_re"] + 1j * table_read["s21_im"] - formula[:, 1, 0])) < 1e-5
+    assert np.max(np.abs(table_read["s11_re"] + 1j * table_read["s11_im"] - formula[:, 0, 0])) < 1e-5
+
+
+# ------------------------------------------------------------------------------
+# Bench model against the converged ladder
+# ------------------------------------------------------------------------------
+
+# The ladder is generated and run in the work folder. Every entry of both
+# S-matrices is compared up to 2.4 GHz, so crosstalk and the pads' reflections
+# are held as well as the thru. A ladder of ten 120 ps sections must fail.
+def test_bench_model_matches_converged_ladder():
+    folder = spice.work_folder("channel/test_comparison")
+    found = channel.comparison(folder)
+    assert found["thru_db"] < 0.1
+    assert found["outer_db"] < 0.1
+    assert found["dqs_db"] < 0.1
+    assert found["entry_error"] < 0.005
+    assert found["dqs_entry_error"] < 0.005
+    assert found["cursor_change"] < 0.02
+    assert found["dqs_cursor_change"] < 0.02
+    assert found["singular"] <= 1 + 1e-6
+    frequency, (model3, model1) = found["frequency"], found["model"]
+    assert channel.loss_db(frequency, model3[:, 4, 1], 800e6) >= 9.0
+    assert channel.loss_db(frequency, model1[:, 1, 0], 800e6) >= 9.0
+
+    coarse = channel.write_ladder(folder / "coarse.spice", 10, 1)
+    _, coarse3, _ = channel.s_matrix_run(spice.work_folder("channel/test_comparison/coarse"), model=coarse)
+    ladder3 = found["ladder"][0]
+    assert channel.largest_difference_db(frequency, coarse3[:, 4, 1], ladder3[:, 4, 1]) > 0.1
+
+
+# The model and the ladder differ by about 20 mV at most, on the edges, where
+# 2 ps of timing is 20 mV. Growth would show as a larger difference over the
+# last 100 bits than over the first.
+def test_bench_model_stays_bounded_over_long_prbs():
+    found = channel.stability(spice.work_folder("channel/test_stability"))
+    assert found["early_mv"] < 30
+    assert found["late_mv"] < 30
+    assert found["late_mv"] < 1.5 * found["early_mv"] + 2
+    assert found["strobe_late_mv"] < 30
+    assert found["neighbour_late_mv"] < 30
+    vddq = spice.supply_q()
+    assert found["low_v"] > vddq * 34 / (34 + 48) - 0.1
+    assert found["high_v"] < vddq + 0.1
