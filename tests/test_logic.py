@@ -1,0 +1,165 @@
+# ==============================================================================
+# test_logic.py : logic bench log, cases and training result
+# ==============================================================================
+
+from pathlib import Path
+
+import pytest
+
+from arox import logic
+
+CASES = Path(__file__).parent / "cases"
+
+
+def _log(name="nominal", failures=(), drop=None, flags="00000000"):
+    lines = [f"case {name}", "train_done = 1", "train_clocks = 17339", f"flags = 0x{flags}",
+             "timeout_flags = 0", "dqs_code = 23"]
+    lines += [f"latency {dq} = {dq % 3}" for dq in range(8)]
+    for dq in range(8):
+        for phase in range(2):
+            for slicer in range(5):
+                lines.append(f"code {dq} {phase} {slicer} = {10 * slicer - 20 + phase} trim {slicer - 2}")
+    lines += ["word_offset trained = 55"]
+    lines += [f"failure: {text}" for text in failures]
+    lines += ["assertions = 0", f"failures = {len(failures)}", f"end case {name}"]
+    if drop:
+        lines = [line for line in lines if not line.startswith(drop)]
+    return "\n".join(lines) + "\n"
+
+
+def test_parse_reads_every_figure():
+    result = logic.parse(_log(), "nominal")
+    assert result["train_clocks"] == 17339
+    assert result["dqs_code"] == 23
+    assert result["failures"] == 0
+    assert result["latency"][4] == 1
+    assert result["codes"][(3, 1, 4)] == 21
+    assert result["codes"][(3, 0, 0)] == -20
+    assert result["trims"][(3, 1, 0)] == -2
+    assert result["flags"] == 0
+
+
+def test_parse_counts_failures_and_flags():
+    result = logic.parse(_log(failures=["no time-out flag", "DQ 3 words sit 2 bits from DQ 0's"],
+                              flags="00000a34"), "nominal")
+    assert result["failures"] == 2
+    assert result["flags"] == 0xa34
+    assert result["failure_lines"][1].startswith("DQ 3")
+
+
+@pytest.mark.parametrize("drop", ["failures =", "assertions =", "end case", "case nominal", "flags ="])
+def test_log_with_a_missing_line_fails(drop):
+    with pytest.raises(logic.BenchError):
+        logic.parse(_log(drop=drop), "nominal")
+
+
+def test_log_of_another_case_fails():
+    with pytest.raises(logic.BenchError):
+        logic.parse(_log(name="skew_half"), "nominal")
+
+
+def test_failure_count_must_match_its_lines():
+    text = _log(failures=["a"]).replace("failures = 1", "failures = 0")
+    with pytest.raises(logic.BenchError):
+        logic.parse(text, "nominal")
+
+
+def test_coupled_term_in_both_orders():
+    nominal = logic.parse(_log(), "nominal")
+    moved = logic.parse(_log(), "nominal")
+    moved["codes"][(3, 1, 2)] += 5
+    moved["codes"][(3, 0, 1)] -= 2
+    assert logic._coupled_term(nominal, moved) == 5
+    assert logic._coupled_term(moved, nominal) == 5
+    # The error slicer and other DQ do not count
+    moved = logic.parse(_log(), "nominal")
+    moved["codes"][(3, 0, 4)] += 9
+    moved["codes"][(2, 0, 0)] += 9
+    assert logic._coupled_term(nominal, moved) == 0
+
+
+def test_margin_samples(tmp_path):
+    path = tmp_path / "margin.txt"
+    path.write_text("even 0.12 0.03 1\nodd -0.1 -0.02 0\neven -0.2 -0.06 0\n")
+    samples = logic._margin_samples(path)
+    assert samples["even"][1] == (-0.2, -0.06, 0)
+    assert samples["odd"][0][0] == pytest.approx(-0.1)
+    path.write_text("even 0.12 0.03 1\n")
+    with pytest.raises(logic.BenchError):
+        logic._margin_samples(path)
+    path.write_text("even 0.12 0.03 1\nodd x 0.03 1\n")
+    with pytest.raises(ValueError):
+        logic._margin_samples(path)
+
+
+def test_every_case_has_its_parameter_set():
+    names = [case.name for case in logic.BENCH_CASES]
+    assert len(names) == len(set(names))
+    for case in logic.BENCH_CASES:
+        assert (CASES / f"{case.params}.txt").is_file()
+
+
+def test_missing_tool_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(logic.shutil, "which", lambda name: None)
+    with pytest.raises(logic.BenchError, match="verilator"):
+        logic.build(tmp_path)
+
+
+def test_missing_sources_fail(tmp_path):
+    with pytest.raises(logic.BenchError):
+        logic.sources(tmp_path)
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / "rtl" / "arox_pkg.sv").write_text("package arox_pkg; endpackage\n")
+    with pytest.raises(logic.BenchError, match="arox_model"):
+        logic.sources(tmp_path)
+
+
+def test_missing_reset_test_fails(tmp_path):
+    with pytest.raises(logic.BenchError, match="reset_tb"):
+        logic.reset_test(tmp_path, root=tmp_path)
+
+
+def test_garbled_parameter_file_stops_training(tmp_path):
+    path = tmp_path / "p.txt"
+    path.write_text((CASES / "model_nominal.txt").read_text().replace("rate 1.6e+09", "rate fast"))
+    with pytest.raises(ValueError):
+        logic.train(path, tmp_path / "run")
+
+
+def _equation_samples(params, times, shift=0.0):
+    pattern = logic.prbs(7, 127 + 900, seed=1)
+    lanes = {lane: pattern[9 * lane:9 * lane + 800] for lane in (2, 3, 4)}
+    grid, wave = logic.superpose(params.responses, lanes[3], {"a": lanes[2], "b": lanes[4]})
+    levels = logic.np.clip(logic.np.interp(times, grid, wave), -params.ctle_limit, params.ctle_limit)
+    return "\n".join(f"{t:.12e} {v + shift:.9e}" for t, v in zip(times, levels)) + "\n"
+
+
+def test_equation_error_known_answer(tmp_path):
+    params = logic.modelparams.synthetic()
+    path = logic.modelparams.write(params, tmp_path / "p.txt")
+    times = 20 * params.ui + logic.np.arange(150) * 1.25e-9 + 0.3e-9
+    samples = tmp_path / "samples.txt"
+    samples.write_text(_equation_samples(params, times))
+    assert logic.equation_error(path, samples) < 1e-7
+    samples.write_text(_equation_samples(params, times, shift=1e-3))
+    assert logic.equation_error(path, samples) == pytest.approx(1e-3, rel=1e-3)
+    # Samples late enough that the sum starts from a later bit
+    late = times + 400 * params.ui
+    samples.write_text(_equation_samples(params, late))
+    assert logic.equation_error(path, samples) < 1e-7
+    # A swapped pair of neighbours shows
+    swapped = logic.modelparams.synthetic()
+    swapped.responses.neighbours = {"a": params.responses.neighbours["b"], "b": params.responses.neighbours["a"]}
+    samples.write_text(_equation_samples(swapped, times))
+    assert logic.equation_error(path, samples) > 1e-4
+
+
+def test_equation_samples_garbled_fail(tmp_path):
+    path = logic.modelparams.write(logic.modelparams.synthetic(), tmp_path / "p.txt")
+    samples = tmp_path / "samples.txt"
+    samples.write_text("1e-8 0.1\n" * 20)
+    with pytest.raises(logic.BenchError):
+        logic.equation_error(path, samples)
+    samples.write_text("1e-8 0.1 7\n" * 200)
+    with pytest.raises(logic.BenchError):
+        logic.equation_error(path, samples)
