@@ -120,12 +120,12 @@ C {lab_pin.sym} 1580 400 0 0 {name=l61 lab=pg}
 C {lab_pin.sym} 1620 370 0 1 {name=l62 lab=vdd}
 C {lab_pin.sym} 1620 400 0 1 {name=l63 lab=vdd}
 T {mirror unit} 1660 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 400 0 0 {name=MNB0 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 400 0 0 {name=MNB0 L=0.5 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 370 0 1 {name=l64 lab=nbias_ctle}
 C {lab_pin.sym} 1980 400 0 0 {name=l65 lab=nbias_ctle}
 C {lab_pin.sym} 2020 430 0 1 {name=l66 lab=vss}
 C {lab_pin.sym} 2020 400 0 1 {name=l67 lab=vss}
-T {unit diode, consumers scale W} 2060 340 0 0 0.2 0.2 {}
+T {W/L 16 diode, low vdsat for the CTLE tails} 2060 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MNP0 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l68 lab=nbias_ctle}
 C {lab_pin.sym} -20 600 0 0 {name=l69 lab=pd}

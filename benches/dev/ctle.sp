@@ -13,7 +13,7 @@
 * ------------------------------------------------------------------------------
 
 Vctle  vdd_ctle 0 {vdd}
-Vvref  vdd_vref 0 {vdd}
+Vvref  vddq_vref 0 {vdd}
 Vbias  vdd_bias 0 {vdd}
 Vodt   vddq     0 {vdd}
 Vss    vss      0 0
@@ -21,9 +21,9 @@ Vpd    pd       0 0
 Vcal   cal      0 0
 
 Xbias vdd_bias vss pd nbias_ctle nbias_sum nbias_dqs d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 bias_gen
-Xvref vdd_vref vss vref vref_gen
+Xvref vddq_vref vss pd vref vref_gen
 Xodt  pad vddq odt48
-Xctle vdd_ctle vss pad vref cal nbias_ctle outp outn ctle
+Xctle vdd_ctle vss vddq pad vref cal pd nbias_ctle outp outn ctle
 
 * thr_dac reference diodes on the bias outputs
 .subckt dac_diode a vss
