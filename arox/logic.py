@@ -40,6 +40,7 @@ class Case:
 BENCH_CASES = (
     Case("nominal",         "model_nominal", {}),
     Case("beyond_reach",    "model_reach",   {"expect_timeout": 1}),
+    Case("clamp_20",        "model_nominal", {"clamp": 20, "expect_timeout": 1, "expect_flags": 1 << 2}),
     Case("stuck_low",       "model_nominal", {"stuck_low": 1 << 3, "expect_timeout": 1}),
     Case("stuck_high",      "model_nominal", {"stuck_high": 1 << 5, "expect_timeout": 1}),
     Case("dqs_stopped",     "model_nominal", {"dqs_stop": 2, "expect_timeout": 1}),

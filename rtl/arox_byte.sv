@@ -276,13 +276,14 @@ module arox_byte
   logic [4:0]  point;
   logic [5:0]  dwell_count;
   logic [4:0]  bad_words;
+  logic [11:0] bad_bits;
   logic [7:0]  run_start;
   logic [7:0]  run_length;
   logic [7:0]  best_start;
   logic [7:0]  best_length;
   logic [7:0]  any_start;
   logic [7:0]  any_length;
-  logic [4:0]  least_bad;
+  logic [11:0] least_bad;
   logic [4:0]  least_point;
   logic [11:0] verify_count;
   logic        verify_bad;
@@ -328,6 +329,8 @@ module arox_byte
   logic               lms_write;
   logic               refresh_write;
   logic [DQ-1:0]      word_error;
+  logic [4:0]         check_count [DQ];
+  logic [7:0]         word_bits;
   logic [DQ-1:0]      found;
   logic [DQ-1:0]      spread_ok;
   logic [6:0]         tau_min;
@@ -349,6 +352,11 @@ module arox_byte
   assign sample  = read && discard == 0 && !walking;
 
   assign any_error = |word_error;
+
+  always_comb begin
+    word_bits = '0;
+    for (int i = 0; i < DQ; i++) word_bits = word_bits + {3'b000, check_count[i]};
+  end
 
   assign slot_phase = slot[2];
   assign slot_a     = slot[1];
@@ -470,6 +478,7 @@ module arox_byte
       point          <= '0;
       dwell_count    <= '0;
       bad_words      <= '0;
+      bad_bits       <= '0;
       run_start      <= '0;
       run_length     <= '0;
       best_start     <= '0;
@@ -592,7 +601,10 @@ module arox_byte
               end
             end
 
-          // Coarse DQS: every eighth code, widest run of clean points
+          // Coarse DQS: every eighth code, widest run of clean points. Without
+          // one the point with the fewest PRBS bit errors is taken, because at
+          // 2 Gb/s the eye at threshold 0 is closed at every code and a count
+          // of bad words would only find a tie.
           COARSE:
             if (entry) begin
               point       <= '0;
@@ -605,19 +617,19 @@ module arox_byte
               if (!walking && discard == 0) begin
                 phase       <= DWELL;
                 dwell_count <= '0;
-                bad_words   <= '0;
+                bad_bits    <= '0;
               end
             end else if (sample) begin
-              logic [4:0] bad;
-              logic [7:0] start;
-              logic [7:0] length;
-              logic [7:0] widest_start;
-              logic [7:0] widest_length;
-              logic [4:0] fewest;
-              logic [4:0] fewest_point;
-              bad           = bad_words + {4'b0000, any_error};
+              logic [11:0] bad;
+              logic [7:0]  start;
+              logic [7:0]  length;
+              logic [7:0]  widest_start;
+              logic [7:0]  widest_length;
+              logic [11:0] fewest;
+              logic [4:0]  fewest_point;
+              bad           = bad_bits + {4'b0000, word_bits};
               dwell_count  <= dwell_count + 6'd1;
-              bad_words    <= bad;
+              bad_bits     <= bad;
               if (dwell_count == 6'(COARSE_DWELL - 1)) begin
                 start         = run_length == 0 ? {3'b000, point} : run_start;
                 length        = run_length + 8'd1;
@@ -903,7 +915,8 @@ module arox_byte
                  | (ones4[16+q] && ones4[16+q-4]);
     end
 
-    assign word_error[i] = |check;
+    assign word_error[i]  = |check;
+    assign check_count[i] = count16(check);
 
     always_ff @(posedge word_clk)
       if (initialising)

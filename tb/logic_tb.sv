@@ -21,6 +21,7 @@ module logic_tb;
   real   dq_skew, dqs_skew, word_phase, word_period;
   int    stuck_low, stuck_high, lag_mask, expect_timeout, expect_assertions, dqs_stop, extra_edge;
   int    same_phase, code_write, trims, jump, margin_count, expect_all_steps, allow_flags;
+  int    clamp_codes, expect_flags;
 
   // ----------------------------------------------------------------------------
   // Byte and model
@@ -251,6 +252,46 @@ module logic_tb;
         end
   endtask
 
+  // Host write of a CODE register during data
+  // The error slicer code of DQ 3, even phase, is moved by 4 codes in adapt, away from an LMS sweep.
+  // Every engine's vote count must hold for the DISCARD word clocks that follow, so no stale sample
+  // reaches LMS. Training must still end clean.
+  int host_writes = 0;
+
+  task automatic write_code_during_data();
+    logic [9:0]  address;
+    logic [8:0]  written;
+    logic [3:0]  count_before [2 * DQ];
+    int          hold;
+    address = REG_CODE + 10'(16 * LANE_DQ + 4);
+    wait (dut.state == 4'd3);
+    clocks(200);
+    @(negedge word_clk);
+    while (dut.updating || dut.discard != 0 || dut.entry) @(negedge word_clk);
+    written = 9'(code_value(slicer_code(LANE_DQ, 0, 4)) >= 0 ? slicer_code(LANE_DQ, 0, 4) + 9'd4
+                                                              : slicer_code(LANE_DQ, 0, 4) - 9'd4);
+    reg_addr  = address;
+    reg_wdata = {23'd0, written};
+    reg_write = 1'b1;
+    @(negedge word_clk);
+    reg_write = 1'b0;
+    host_writes++;
+    if (slicer_code(LANE_DQ, 0, 4) != written)
+      fail($sformatf("CODE write of 0x%03h read back as 0x%03h on dac_code", written, slicer_code(LANE_DQ, 0, 4)));
+    hold = int'(dut.discard_set);
+    if (int'(dut.discard) != hold)
+      fail($sformatf("discard is %0d after a CODE write, DISCARD is %0d", dut.discard, hold));
+    for (int e = 0; e < 2 * DQ; e++) count_before[e] = dut.count[e];
+    for (int k = 0; k < hold; k++) begin
+      if (dut.sample) fail($sformatf("a sample was taken %0d word clocks after a CODE write", k));
+      @(negedge word_clk);
+      for (int e = 0; e < 2 * DQ; e++)
+        if (dut.count[e] > count_before[e])
+          fail($sformatf("engine %0d voted %0d word clocks after a CODE write", e, k + 1));
+    end
+    $display("host_code_writes = %0d", host_writes);
+  endtask
+
   // The byte's own check of the one-step rule, without the logic in the loop
   task automatic jump_case();
     clocks(4);
@@ -285,6 +326,8 @@ module logic_tb;
     if (!$value$plusargs("jump=%d", jump)) jump = 0;
     if (!$value$plusargs("expect_all_steps=%d", expect_all_steps)) expect_all_steps = 0;
     if (!$value$plusargs("allow_flags=%d", allow_flags)) allow_flags = 0;
+    if (!$value$plusargs("clamp=%d", clamp_codes)) clamp_codes = -1;
+    if (!$value$plusargs("expect_flags=%d", expect_flags)) expect_flags = 0;
     dq_skew *= 1e-12;
     dqs_skew *= 1e-12;
     word_phase *= 1e-12;
@@ -309,8 +352,16 @@ module logic_tb;
       jump_case();
     end else begin
       if (dqs_stop == 1) dqs_stop_at = $realtime * 1e-12;
+      if (clamp_codes >= 0) begin
+        @(negedge word_clk);
+        reg_addr  = REG_CLAMP;
+        reg_wdata = clamp_codes;
+        reg_write = 1'b1;
+        @(negedge word_clk) reg_write = 1'b0;
+      end
       @(negedge word_clk) train_start = 1'b1;
       @(negedge word_clk) train_start = 1'b0;
+      if (code_write) fork write_code_during_data(); join_none
       train_clocks = 1;
       while (!train_done && train_clocks < MAX_CLOCKS) begin
         @(posedge word_clk);
@@ -322,6 +373,8 @@ module logic_tb;
       if (!train_done) fail($sformatf("training did not end within %0d word clocks", MAX_CLOCKS));
       if (expect_timeout) begin
         if (flags[FLAG_TIMEOUT_GLOBAL:0] == 0) fail("no time-out flag");
+        if ((flags & expect_flags) != expect_flags)
+          fail($sformatf("flags 0x%08h lack the expected 0x%08h", flags, expect_flags));
         if (expect_all_steps && flags[FLAG_TIMEOUT_GLOBAL-1:0] != '1 && !flags[FLAG_TIMEOUT_GLOBAL])
           fail($sformatf("flags 0x%08h: not every step ran to its time-out", flags));
       end else begin
@@ -351,6 +404,7 @@ module logic_tb;
       end
     end
 
+    if (code_write && host_writes == 0) fail("no CODE write was made during data");
     if (assertion_count != expect_assertions)
       fail($sformatf("%0d model assertions where %0d are expected", assertion_count, expect_assertions));
     $display("assertions = %0d", assertion_count);

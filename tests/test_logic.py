@@ -163,3 +163,10 @@ def test_equation_samples_garbled_fail(tmp_path):
     samples.write_text("1e-8 0.1 7\n" * 200)
     with pytest.raises(logic.BenchError):
         logic.equation_error(path, samples)
+
+
+def test_case_options_are_read_by_the_bench():
+    text = (logic.ROOT / "tb" / "logic_tb.sv").read_text()
+    for case in logic.BENCH_CASES:
+        for key in case.options:
+            assert f'"{key}=' in text, f"{case.name}: +{key} is not read by tb/logic_tb.sv"
