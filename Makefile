@@ -13,7 +13,7 @@ HEADERS    := build/corners/tt.spice build/corners/ss.spice build/corners/ff.spi
 
 .PHONY: all netlists headers lane channel decision test plots clean
 
-all: netlists headers
+all: netlists headers logic-build
 
 # ------------------------------------------------------------------------------
 # Leaf cell netlists

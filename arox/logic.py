@@ -93,14 +93,25 @@ def _run(command, cwd, log):
     return result.returncode, result.stdout
 
 
+BUILT = Path("build") / "logic"
+
+
 def build(folder, root=ROOT):
-    """Verilate and compile the bench into folder, unless the same sources were built there."""
+    """Verilate and compile the bench into folder, unless make built the same sources already.
+
+    make all builds the bench once into build/logic; a run folder gets its own build only when the
+    sources differ from those, as under a planted fault.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     files = sources(root)
     digest = hashlib.sha256()
     for path in files:
         digest.update(path.name.encode() + path.read_bytes())
+    built = root / BUILT / "obj"
+    if (built / "logic_tb").is_file() and (built / "sources.sha256").is_file() \
+            and (built / "sources.sha256").read_text() == digest.hexdigest():
+        return built / "logic_tb"
     binary = folder / "obj" / "logic_tb"
     stamp = folder / "obj" / "sources.sha256"
     if binary.is_file() and stamp.is_file() and stamp.read_text() == digest.hexdigest():
@@ -375,9 +386,13 @@ def main(argv=None):
     parser.add_argument("--folder", help="run folder (default $SIGNOFF_DIR or build/logic)")
     parser.add_argument("--case", action="append", help="run only these cases")
     parser.add_argument("--train", help="one nominal training on this parameter file")
+    parser.add_argument("--build", action="store_true", help="only build the bench into build/logic")
     arguments = parser.parse_args(argv)
     folder = Path(arguments.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
     try:
+        if arguments.build:
+            print(f"bench = {build(ROOT / BUILT)}")
+            return 0
         if arguments.train:
             result = train(arguments.train, folder)
             for key in ("dqs_code", "latency_ui", "word_order", "train_clocks", "flags", "cpu_s"):

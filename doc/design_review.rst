@@ -55,34 +55,38 @@ The table below lists the nine findings of the first review.
      - Degrades margin at ff
      - DELAY_LINE of 20 cells and 160 unary steps, step at most 25 ps at ss, range of two UI at ff
        (see S1); centring on the widest window that the range ends do not cut.
-     - Bench ``dqs`` (rows dqs_range, dqs_step, dqs_monotonic). The logic case with the eye centre near
-       code 0 is not built yet.
+     - Bench ``dqs`` (rows dqs_range, dqs_step, dqs_monotonic); logic bench case ``centre_near_0``
+       (row logic_bench).
    * - R5
      - The training budget was counted in 200 MHz clocks, so the step time-outs summed to 56,000 word
        clocks, over the 50,000 limit.
      - Blocks training_time
      - Word clock of 100 MHz; budget 23,000; step time-outs sum to 45,000 and a global time-out sits at
        48,000.
-     - Not built yet (logic and model).
+     - Logic bench cases ``every_timeout`` (47,002 word clocks, every step flagged) and ``nominal``;
+       row training_time of bench ``model``.
    * - R6
      - A free-running 100 MHz core clock cannot absorb 2 Gb/s, and at 1.6 Gb/s a 100 ppm offset
        exhausts the FIFO slack in about 40,000 clocks.
      - Blocks the 2 Gb/s stretch row
      - The word clock comes from the controller clock at one sixteenth of the data rate, so the FIFO
        absorbs phase only.
-     - Not built yet (logic bench at 1.6 and 2 Gb/s).
+     - Logic bench cases ``word_phase_1g6`` and ``rate_2g``, each with an arbitrary phase between the
+       word and deser clocks (row logic_bench).
    * - R7
      - A DQ stuck low passes a self-synchronising PRBS7 check, and a stopped DQS delivers no words, so
        training reports done.
      - False done, caught by no row
      - The checker counts seven zeros or eight ones in a row as an error; every step counts its words
        and times out on a shortfall.
-     - Not built yet (logic bench cases stuck low, stuck high, stopped DQS).
+     - Logic bench cases ``stuck_low``, ``stuck_high`` and ``dqs_stopped``, each ending in time-out
+       flags (row logic_bench).
    * - R8
      - The out-of-range time-out can never fire when every level is clipped inside the DAC's reach.
      - Blocks logic_timeout
      - Thresholds clamp at 100 codes; thr_dac reaches at least 350 mV at every corner.
-     - Bench ``dac`` prints ``reach_mv`` at every corner. The clamp and time-out are not built yet.
+     - Bench ``dac`` prints the reach at every corner. Logic bench cases ``beyond_reach`` (row
+       logic_timeout) and ``clamp_20`` (the adapt time-out at a clamp of 20 codes).
    * - R9
      - Offset runs, the flow, the 2 Gb/s lane and faults that rerun lane rows take CI past 30 minutes.
      - Degrades the CI aim
@@ -110,8 +114,8 @@ the specification. Each held for the plan.
        link. About one skew in five fails.
      - Blocks training at ff
      - DELAY_LINE range of at least 1250 ps (two UI) at ff, with the step limit at ss kept.
-     - Project row ``dqs_range_two_ui`` of bench ``dqs``. The centring test with the skew swept over
-       one UI needs the logic bench, which is not built yet.
+     - Project row ``dqs_range_two_ui`` of bench ``dqs``; logic bench cases ``skew_quarter``,
+       ``skew_half`` and ``skew_three_q``, which sweep the DQS-to-DQ skew over one UI.
    * - S2
      - The clamp of 100 codes gives only 137 mV at a corner whose step is 1.37 mV, below the required
        200 mV, so a post-cursor of 190 mV times out.
@@ -126,12 +130,13 @@ the specification. Each held for the plan.
      - Each DQ sends its own PRBS7 phase, with adjacent phases chosen so that a neighbour's bits do not
        correlate with the victim's three-bit pattern, and the margin is computed with uncorrelated
        neighbours.
-     - Not built yet (logic and model). The lane bench already drives its neighbours with PRBS9 and
-       PRBS11 from fixed seeds.
+     - Logic bench case ``one_phase`` (the codes trained with one phase on every DQ move by the
+       coupled term, 3 codes); the budget of bench ``model`` takes uncorrelated neighbours.
    * - S4
      - A jump of the DQS code back to the centre releases many loads at once while DQS runs, bunching
        the clock edges and shortening one deser period from 5 ns to about 3 ns.
      - Wrong state in the divider and FIFO
      - The thermometer code moves by at most one step per word clock everywhere, including the return
        to the centre and the start of a sweep.
-     - Not built yet (assertion in the logic bench).
+     - The model's one-step assertion on ``dqs_code`` in every logic bench case; case
+       ``dqs_step_assert`` and the planted fault ``logic_dqs_jump``.

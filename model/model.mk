@@ -4,7 +4,11 @@
 
 LOGIC_DIR ?= build/logic
 
-.PHONY: logic logic_sets
+.PHONY: logic logic_sets logic-build
+
+# The bench binary that every training run uses
+logic-build:
+	$(PYTHON) -m arox.logic --build
 
 # Every bench case, the reset test in Icarus and the summary figures
 logic:
