@@ -100,9 +100,21 @@ def test_every_case_has_its_parameter_set():
 
 
 def test_missing_tool_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(logic, "BUILT", tmp_path / "nothing_built")
     monkeypatch.setattr(logic.shutil, "which", lambda name: None)
     with pytest.raises(logic.BenchError, match="verilator"):
         logic.build(tmp_path)
+
+
+def test_built_bench_needs_the_same_sources(monkeypatch, tmp_path):
+    built = tmp_path / "built" / "obj"
+    built.mkdir(parents=True)
+    (built / "logic_tb").write_text("")
+    (built / "sources.sha256").write_text("stale")
+    monkeypatch.setattr(logic, "BUILT", tmp_path / "built")
+    monkeypatch.setattr(logic.shutil, "which", lambda name: None)
+    with pytest.raises(logic.BenchError, match="verilator"):
+        logic.build(tmp_path / "run")
 
 
 def test_missing_sources_fail(tmp_path):
