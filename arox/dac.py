@@ -1,8 +1,10 @@
 # ==============================================================================
-# dac.py : threshold DAC and summer bench
+# dac.py : threshold DAC transfer and settling benches
 # ==============================================================================
 
+import os
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -12,23 +14,30 @@ from . import spice
 # Bench settings
 # ------------------------------------------------------------------------------
 
-SWEEP       = 0.84     # V, differential input on each side of zero
+BENCHES     = Path(__file__).resolve().parent.parent / "benches"
+SWEEP       = 0.90     # V, largest differential input on each side of zero
 SWEEP_STEP  = 0.06     # V, coarse because the crossing is found on a cubic through four points
+EXPECTED    = 2.3e-3   # V, nominal step that centres the first pass
+COARSE      = 51       # codes between the sweeps of the first pass
+COARSE_SPAN = 0.24     # V, each side of the expected threshold in the first pass
+FINE_SPAN   = 0.09     # V, each side of the interpolated threshold in the second pass
+CODE_SETTLE = 6e-9     # s, first input step after a code change, longer than the slowest settling
+STEP_SETTLE = 1e-9     # s, every later input step
 CLAMP       = 100      # training clamp in codes
 FULL        = 255
-MEAN_CODE   = 128
 SUMMERS     = 10
 BIT_RATE    = 1.6e9
-BIAS_LENGTH = 91       # um of res_high_po_0p35, about 10 uA into the nbias diode at tt
-IREF_LENGTH = 106      # um, about 10 uA into the DAC reference at tt
-SPLIT       = 9        # um, input common-mode resistors
-AC_CODES    = (0, CLAMP, -CLAMP)
 
 CODES = tuple(range(-FULL, FULL + 1))
 
-# Drive at the CTLE's own output common mode of each corner, because the summer's headroom near full
-# scale depends on it
-INPUT_CM = {"tt": 1.21, "ss": 1.15, "ff": 1.27}
+# One-code steps of the settling bench, each held for one window
+STEPS = ((63, 64), (64, 63), (127, 128), (128, 127),
+         (-63, -64), (-64, -63), (-127, -128), (-128, -127),
+         (0, -1), (-1, 0))
+WINDOW = 12e-9         # s, one step each
+START  = 3e-9          # s, first edge
+EDGE   = 50e-12        # s, code pin edges
+FINAL  = 1e-9          # s, the end of each window taken as the settled level
 
 
 class MeasurementError(ValueError):
@@ -36,7 +45,7 @@ class MeasurementError(ValueError):
 
 
 # ------------------------------------------------------------------------------
-# Measurement
+# Transfer measurement
 # ------------------------------------------------------------------------------
 
 def crossing(swept, output):
@@ -76,10 +85,24 @@ def thresholds(swept, output, code):
         raise MeasurementError("columns differ in length")
     found = {}
     for value in np.unique(code):
-        if value != round(value):
+        if abs(value - round(value)) > 1e-6:
             raise MeasurementError(f"code {value} is not an integer")
         rows = code == value
         found[int(round(value))] = crossing(swept[rows], output[rows])
+    return found
+
+
+def slopes(swept, output, code, threshold):
+    """Gain of each code at its threshold, from the two sweep points around it."""
+    swept, output, code = (np.asarray(column, dtype=float) for column in (swept, output, code))
+    found = {}
+    for value, level in threshold.items():
+        rows = code == value
+        x, y = swept[rows], output[rows]
+        index = np.searchsorted(x, level)
+        if index == 0 or index >= x.size:
+            raise MeasurementError(f"code {value} was not swept across its threshold")
+        found[value] = float((y[index] - y[index - 1]) / (x[index] - x[index - 1]))
     return found
 
 
@@ -99,29 +122,6 @@ def figures(threshold):
     }
 
 
-def bandwidth(frequency, gain):
-    """Frequency where the gain falls 3 dB below its value at the first point, log-interpolated."""
-    frequency = np.asarray(frequency, dtype=float)
-    gain = np.abs(np.asarray(gain, dtype=float))
-    if frequency.ndim != 1 or frequency.shape != gain.shape or frequency.size < 2:
-        raise MeasurementError("frequency and gain must be equal one-dimensional arrays")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(gain))) or np.any(frequency <= 0):
-        raise MeasurementError("frequency or gain holds a value that is not usable")
-    if np.any(np.diff(frequency) <= 0):
-        raise MeasurementError("frequency does not rise")
-    if gain[0] <= 0:
-        raise MeasurementError("no gain at the first frequency")
-    relative = gain / gain[0]
-    below = np.nonzero(relative < 10 ** (-3 / 20))[0]
-    if not len(below):
-        raise MeasurementError("the gain never falls 3 dB within the sweep")
-    index = below[0]
-    level = np.log(10 ** (-3 / 20))
-    low, high = np.log(relative[index - 1]), np.log(relative[index])
-    fraction = (level - low) / (high - low)
-    return float(np.exp(np.log(frequency[index - 1]) + fraction * np.log(frequency[index] / frequency[index - 1])))
-
-
 def at_thresholds(swept, column, code, threshold):
     """A swept quantity of each code, interpolated at that code's threshold."""
     swept, column, code = (np.asarray(values, dtype=float) for values in (swept, column, code))
@@ -135,99 +135,214 @@ def at_thresholds(swept, column, code, threshold):
 
 
 # ------------------------------------------------------------------------------
-# Deck
+# Settling measurement
+# ------------------------------------------------------------------------------
+
+def step_response(time, output, edge, end, gain, band):
+    """Glitch and settling of one code step, both referred to the slicer input.
+
+    The glitch is the largest distance of the output from its settled level after the edge, and the
+    settling time runs from the edge to the last instant at which that distance exceeds band.
+    """
+    time, output = np.asarray(time, dtype=float), np.asarray(output, dtype=float)
+    if time.ndim != 1 or time.shape != output.shape or not np.all(np.isfinite(output)):
+        raise MeasurementError("time and output must be equal one-dimensional finite arrays")
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError("time does not rise")
+    if gain <= 0 or band <= 0:
+        raise MeasurementError("gain and band must be positive")
+    if not time[0] <= edge < end - FINAL or end > time[-1] + 1e-15:
+        raise MeasurementError(f"the window {edge} to {end} s is not inside the run")
+    inside = (time >= edge) & (time <= end)
+    tail = (time >= end - FINAL) & (time <= end)
+    if np.count_nonzero(tail) < 3 or np.count_nonzero(inside) < 10:
+        raise MeasurementError("too few points in the window")
+    if np.ptp(output[tail]) / gain > band:
+        raise MeasurementError("the output still moves by more than one step at the end of its window")
+    settled = output[tail].mean()
+    distance = np.abs(output[inside] - settled) / gain
+    late = np.nonzero(distance > band)[0]
+    settle = 0.0 if not len(late) else time[inside][late[-1]] - edge
+    if len(late) and time[inside][late[-1]] > end - FINAL:
+        raise MeasurementError("the output has not settled by the end of its window")
+    return {"glitch": float(distance.max()), "settle": float(settle)}
+
+
+def worst_steps(responses):
+    """The largest glitch and the longest settling over a list of step responses, with their steps."""
+    if not responses:
+        raise MeasurementError("no step responses")
+    glitch = max(responses, key=lambda item: item[1]["glitch"])
+    settle = max(responses, key=lambda item: item[1]["settle"])
+    return {"glitch": glitch[1]["glitch"], "glitch_step": glitch[0],
+            "settle": settle[1]["settle"], "settle_step": settle[0]}
+
+
+# ------------------------------------------------------------------------------
+# Decks
 # ------------------------------------------------------------------------------
 
 def levels(code, vdd):
-    """Source levels of the sign and magnitude pins for a signed code."""
+    """Pin levels of sign and magnitude for a signed code."""
     magnitude = abs(code)
-    setting = {"vsign": vdd if code < 0 else 0.0}
+    if magnitude > FULL:
+        raise MeasurementError(f"code {code} is outside the DAC")
+    setting = {"sign": vdd if code < 0 else 0.0}
     for bit in range(8):
-        setting[f"vmag{bit}"] = vdd if magnitude >> bit & 1 else 0.0
+        setting[f"mag{bit}"] = vdd if magnitude >> bit & 1 else 0.0
     return setting
 
 
-def set_code(code, vdd):
-    return [f"alter {name} dc = {level}" for name, level in levels(code, vdd).items()]
+def code_sources(steps, vdd, threshold):
+    """PWL sources for the code pins and the input: each step's first code, then its second code at the
+    window's edge, with the input between the two thresholds."""
+    points = {name: [] for name in levels(0, vdd)}
+    inputs = []
+    for index, (before, after) in enumerate(steps):
+        middle = (threshold[before] + threshold[after]) / 2
+        inputs += [(index * WINDOW + EDGE, middle), ((index + 1) * WINDOW, middle)]
+        start = index * WINDOW
+        edge = START + index * WINDOW
+        for name, level in levels(before, vdd).items():
+            points[name] += [(start + EDGE, level), (edge, level)]
+        for name, level in levels(after, vdd).items():
+            points[name] += [(edge + EDGE, level), ((index + 1) * WINDOW, level)]
+    lines = []
+    for name, series in points.items():
+        text = " ".join(f"{time:.4e} {level:.4g}" for time, level in series)
+        lines.append(f"V{name} {name} 0 pwl(0 {series[0][1]:.4g} {text})")
+    lines.append(f"Vdiff inp inn pwl(0 {inputs[0][1]:.5f} " + " ".join(f"{at:.4e} {level:.5f}" for at, level in inputs) + ")")
+    return "\n".join(lines) + "\n"
 
 
-def deck(vdd, common_mode, codes=CODES, ac_codes=AC_CODES):
-    magnitude = " ".join(f"mag{bit}" for bit in range(7, -1, -1))
-    lines = [
-        "* threshold DAC and summer bench",
-        spice.includes(),
-        "",
-        "* supply and bias",
-        "Vdd vdd 0 {vdd}",
-        "Vsummer vdd vdd_summer 0",
-        "Vdac vdd vdd_dac 0",
-        "Viref vdd iref_top 0",
-        f"XRbias vdd nbias 0 sky130_fd_pr__res_high_po_0p35 L={BIAS_LENGTH} mult=1 m=1",
-        "XMbias nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 "
-        "nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1",
-        f"XRiref iref_top iref 0 sky130_fd_pr__res_high_po_0p35 L={IREF_LENGTH} mult=1 m=1",
-        "",
-        "* input, differential source across a kit-resistor common-mode split",
-        f"Vcm cm 0 {common_mode}",
-        f"XRsplitp cm inp 0 sky130_fd_pr__res_high_po_0p35 L={SPLIT} mult=1 m=1",
-        f"XRsplitn cm inn 0 sky130_fd_pr__res_high_po_0p35 L={SPLIT} mult=1 m=1",
-        "Vdiff inp inn dc 0 ac 1",
-        "",
-        "* code pins",
-        "Vsign sign 0 0",
-    ]
-    lines += [f"Vmag{bit} mag{bit} 0 0" for bit in range(8)]
-    lines += [
-        "",
-        "* summer and DAC",
-        "Xsummer vdd_summer 0 inp inn nbias idacp idacn outp outn summer",
-        f"Xdac vdd_dac 0 iref sign {magnitude} idacp idacn thr_dac",
-        "",
-        "* StrongARM input gates and estimated wire",
-        "XMloadp 0 outp 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 "
-        "nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1",
-        "XMloadn 0 outn 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 "
-        "nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1",
-        "Cwp outp 0 10f",
-        "Cwn outn 0 10f",
-        "",
-        ".control",
-        "set num_threads=1",
-        "",
-        "* operating point at code 0",
-        "op",
-        "let summer_a = i(vsummer)",
-        "let dac_supply_a = i(vdac)",
-        "let iref_a = i(viref)",
-        "let nbias_v = v(nbias)",
-        "print summer_a dac_supply_a iref_a nbias_v",
-        "",
-        "* small-signal gain",
-    ]
-    for code in ac_codes:
-        lines += set_code(code, vdd)
-        lines += ["ac dec 40 1e6 2e10", "let gain = mag(v(outp) - v(outn))", f"wrdata ac_{code + FULL}.txt gain"]
-    lines += ["", "* threshold of every code", "set appendwrite"]
+def input_levels(centre, span):
+    """Input steps of one code: SWEEP_STEP apart, symmetric about centre, inside the largest input."""
+    count = int(round(2 * span / SWEEP_STEP)) + 1
+    values = centre + (np.arange(count) - (count - 1) / 2) * SWEEP_STEP
+    return values[np.abs(values) <= SWEEP + 1e-9]
+
+
+def transfer_stimulus(codes, vdd, centres, span):
+    """PWL sources for the code pins and the input steps, and the instant that ends every input step."""
+    pins = {name: [] for name in levels(0, vdd)}
+    steps, samples = [], []
+    time = 0.0
     for code in codes:
-        lines += set_code(code, vdd)
-        lines += [f"dc vdiff {-SWEEP} {SWEEP + SWEEP_STEP / 2} {SWEEP_STEP}",
-                  "let difference = v(outp) - v(outn)",
-                  "let common = (v(outp) + v(outn)) / 2",
-                  "let supply = i(vsummer)",
-                  f"let code = difference * 0 + {code}",
-                  "wrdata sweep.txt difference common supply code",
-                  "destroy all"]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+        for name, level in levels(code, vdd).items():
+            pins[name] += [(time + EDGE, level)]
+        inputs = input_levels(centres[code], span)
+        for index, value in enumerate(inputs):
+            steps += [(time + EDGE, value)]
+            time += CODE_SETTLE if index == 0 else STEP_SETTLE
+            steps += [(time, value)]
+            samples.append((time, code, value))
+        for name in pins:
+            pins[name] += [(time, pins[name][-1][1])]
+    lines = []
+    for name, series in pins.items():
+        lines.append(f"V{name} {name} 0 pwl(0 {series[0][1]:.4g} " +
+                     " ".join(f"{at:.5e} {level:.4g}" for at, level in series) + ")")
+    lines.append(f"Vdiff inp inn pwl(0 {steps[0][1]:.4f} " + " ".join(f"{at:.5e} {level:.4f}" for at, level in steps) + ")")
+    lines.append(f".param transfer_stop={time:.5e}")
+    return "\n".join(lines) + "\n", samples
 
 
-def transfer(folder, common_mode, codes):
-    """Input-referred threshold in volts of each code, at the corner of the environment."""
+def sampled(table, samples):
+    """The columns of a transient table at the end of every input step, as concatenated sweeps."""
+    at = np.array([sample[0] for sample in samples])
+    if table["time"][-1] < at[-1] - 1e-12:
+        raise MeasurementError("the run ended before its last input step")
+    found = {name: np.interp(at, table["time"], column) for name, column in table.items() if name != "time"}
+    found["swept"] = np.array([sample[2] for sample in samples])
+    found["code"] = np.array([sample[1] for sample in samples], dtype=float)
+    return found
+
+
+def setup(corner, folder):
+    """The include file of every deck: models, cells and VDDQ of the corner."""
+    lines = [f'* models and cells at {corner}', spice.includes(), f".param vddq={spice.supply_q(corner)}"]
+    (Path(folder) / "setup.inc").write_text("\n".join(lines) + "\n")
+
+
+def run_deck(name, corner, folder, minutes=10):
+    """Run benches/NAME.sp at the corner in the folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    setup(corner, folder)
+    deck = (BENCHES / f"{name}.sp").read_text()
+    return spice.run(deck, folder, name=name, minutes=minutes)
+
+
+def _environment(corner):
+    """Pin the corner for spice.py's helpers, which read SIGNOFF_CORNER."""
+    if corner != spice.corner_name() and not os.environ.get("SIGNOFF_HEADER"):
+        os.environ["SIGNOFF_CORNER"] = corner
+
+
+def sweep_pass(corner, folder, codes, centres, span):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("sweep.txt"):
         stale.unlink()
-    spice.run(deck(spice.supply(), common_mode, codes, ac_codes=()), folder, name="transfer", minutes=10)
-    sweep = spice.read_table(folder / "sweep.txt", ["difference", "common", "supply", "code"])
-    return thresholds(sweep["time"], sweep["difference"], sweep["code"])
+    # Code 0 first, so that the operating point is that of code 0
+    order = sorted(codes, key=lambda code: (code < 0, abs(code)))
+    stimulus, samples = transfer_stimulus(order, spice.supply(corner), centres, span)
+    (folder / "codes.inc").write_text(stimulus)
+    log = run_deck("dac_transfer", corner, folder)
+    return log, sampled(spice.read_table(folder / "sweep.txt", ["difference", "common", "supply", "input"]), samples)
+
+
+def sweep_table(corner, folder, codes=CODES):
+    """Sweeps of the codes, centred on thresholds interpolated from a first pass over a few codes."""
+    _environment(corner)
+    folder = Path(folder)
+    coarse = list(range(-FULL, FULL + 1, COARSE))
+    _, first = sweep_pass(corner, folder / "coarse", coarse, {code: code * EXPECTED for code in coarse}, COARSE_SPAN)
+    found = thresholds(first["swept"], first["difference"], first["code"])
+    levels_found = [found[code] for code in coarse]
+    if np.any(np.diff(levels_found) <= 0):
+        raise MeasurementError("the first pass over the DAC codes is not monotonic")
+    centres = dict(zip(codes, np.interp(codes, coarse, levels_found)))
+    return sweep_pass(corner, folder, codes, centres, FINE_SPAN)
+
+
+def transfer(corner, folder):
+    """Threshold at the slicer input in volts of every code from -255 to 255, indexed by code + 255."""
+    _, table = sweep_table(corner, folder)
+    found = thresholds(table["swept"], table["difference"], table["code"])
+    figures(found)
+    return np.array([found[code] for code in CODES])
+
+
+def settling(corner, folder):
+    """Longest settling in seconds of the bench's one-code steps, to within one step."""
+    stepped = sorted({code for step in STEPS for code in step})
+    _, table = sweep_table(corner, Path(folder) / "transfer", stepped)
+    threshold = thresholds(table["swept"], table["difference"], table["code"])
+    gain = slopes(table["swept"], table["difference"], table["code"], threshold)
+    return step_figures(corner, folder, threshold, gain)["settle"]
+
+
+def step_figures(corner, folder, threshold, gain):
+    """Glitch and settling of every one-code step, and the worst of each."""
+    _environment(corner)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "codes.inc").write_text(code_sources(STEPS, spice.supply(corner), threshold))
+    for stale in folder.glob("settle.txt"):
+        stale.unlink()
+    run_deck("dac_settle", corner, folder)
+    table = spice.read_table(folder / "settle.txt", ["difference"])
+    responses = []
+    for index, (before, after) in enumerate(STEPS):
+        edge = START + index * WINDOW
+        band = abs(threshold[after] - threshold[before])
+        response = step_response(table["time"], table["difference"], edge, (index + 1) * WINDOW,
+                                 gain[after], band)
+        responses.append(((before, after), response))
+    worst = worst_steps(responses)
+    worst["responses"] = responses
+    return worst
 
 
 # ------------------------------------------------------------------------------
@@ -238,56 +353,50 @@ def main():
     corner = spice.corner_name()
     vdd = spice.supply()
     folder = spice.work_folder(f"dac/{corner}")
-    for stale in list(folder.glob("sweep.txt")) + list(folder.glob("ac_*.txt")):
-        stale.unlink()
-    log = spice.run(deck(vdd, INPUT_CM[corner]), folder, name="dac", minutes=10)
+    log, table = sweep_table(corner, folder / "transfer")
     point = spice.measures(log)
-    for name in ("summer_a", "dac_supply_a", "iref_a", "nbias_v"):
+    for name in ("summer_a", "dac_supply_a", "ctle_cm_v", "summer_source_v", "dump_v"):
         if name not in point:
             raise spice.SimulationError(f"the operating point has no {name}")
-
-    sweep = spice.read_table(folder / "sweep.txt", ["difference", "common", "supply", "code"])
-    threshold = thresholds(sweep["time"], sweep["difference"], sweep["code"])
+    threshold = thresholds(table["swept"], table["difference"], table["code"])
     result = figures(threshold)
-    common = at_thresholds(sweep["time"], sweep["common"], sweep["code"], threshold)
-    supply = at_thresholds(sweep["time"], sweep["supply"], sweep["code"], threshold)
+    gain = slopes(table["swept"], table["difference"], table["code"], threshold)
+    common = at_thresholds(table["swept"], table["common"], table["code"], threshold)
     clamp = [common[code] for code in CODES if abs(code) <= CLAMP]
 
-    width, peaking = {}, {}
-    for code in AC_CODES:
-        table = spice.read_table(folder / f"ac_{code + FULL}.txt", ["gain"])
-        width[code] = bandwidth(table["time"], table["gain"])
-        peaking[code] = 20 * np.log10(table["gain"].max() / table["gain"][0])
-    low_gain = spice.read_table(folder / f"ac_{FULL}.txt", ["gain"])["gain"][0]
+    settle = step_figures(corner, folder / "settle", threshold, gain)
 
-    # The DAC draws its reference and the current it adds to the summer loads
-    dac_current = (supply[MEAN_CODE] + supply[-MEAN_CODE]) / 2 - supply[0] + point["iref_a"] + point["dac_supply_a"]
-    summer_current = point["summer_a"]
+    # Every unit conducts at every code, into the summer or into the dump, so the DAC's current is its
+    # dump current at code 0; its reference is drawn inside bias_gen and is not included
+    dac_current = point["dac_supply_a"]
     energy = SUMMERS * vdd / BIT_RATE * 1e12
+    spent = os.times()
 
     print(f"corner = {corner}")
     print(f"vdd = {vdd:.3f}")
-    print(f"input_cm_v = {INPUT_CM[corner]:.3f}")
+    print(f"ctle_cm_v = {point['ctle_cm_v']:.3f}")
     print(f"step_mv = {result['step_mv']:.3f}")
     print(f"range_mv = {result['range_mv']:.1f}")
     print(f"reach_mv = {result['reach_mv']:.1f}")
     print(f"reversals = {result['reversals']}")
     print(f"smallest_step_mv = {np.diff([threshold[code] for code in CODES]).min() * 1e3:.3f}")
     print(f"offset_mv = {threshold[0] * 1e3:.3f}")
-    print(f"gain = {low_gain:.3f}")
-    print(f"bandwidth_ghz = {width[0] / 1e9:.3f}")
-    print(f"bandwidth_clamp_ghz = {min(width[CLAMP], width[-CLAMP]) / 1e9:.3f}")
-    print(f"peaking_db = {peaking[0]:.2f}")
-    print(f"peaking_clamp_db = {max(peaking[CLAMP], peaking[-CLAMP]):.2f}")
+    print(f"gain = {gain[0]:.3f}")
+    print(f"glitch_mv = {settle['glitch'] * 1e3:.2f}")
+    print(f"settle_ns = {settle['settle'] * 1e9:.2f}")
+    print(f"glitch_from_code = {settle['glitch_step'][0]}")
+    print(f"glitch_to_code = {settle['glitch_step'][1]}")
+    print(f"settle_from_code = {settle['settle_step'][0]}")
+    print(f"settle_to_code = {settle['settle_step'][1]}")
     print(f"output_cm_v = {common[0]:.3f}")
     print(f"cm_low_v = {min(clamp):.3f}")
-    print(f"cm_high_v = {max(clamp):.3f}")
-    print(f"nbias_v = {point['nbias_v']:.3f}")
-    print(f"iref_ua = {point['iref_a'] * 1e6:.2f}")
-    print(f"summer_ua = {summer_current * 1e6:.1f}")
+    print(f"summer_source_v = {point['summer_source_v']:.3f}")
+    print(f"dump_v = {point['dump_v']:.3f}")
+    print(f"summer_ua = {point['summer_a'] * 1e6:.1f}")
     print(f"dac_ua = {dac_current * 1e6:.1f}")
-    print(f"summer_pj = {summer_current * energy:.3f}")
+    print(f"summer_pj = {point['summer_a'] * energy:.3f}")
     print(f"dac_pj = {dac_current * energy:.3f}")
+    print(f"cpu_minutes = {(spent.children_user + spent.children_system + spent.user + spent.system) / 60:.2f}")
     return 0
 
 

@@ -191,7 +191,7 @@ def threshold_deck():
               "Rcmn cm inn 1e6"]
     for name in SLICERS:
         lines += [f"Xsum{name} vdd vss inp inn nbias idac{name}p idac{name}n out{name}p out{name}n summer",
-                  f"Xdac{name} vdd vss iref{name} {' '.join(code_nodes(TARGETS[name]))} idac{name}p idac{name}n thr_dac"]
+                  f"Xdac{name} vdd vss iref{name} inp inn {' '.join(code_nodes(TARGETS[name]))} idac{name}p idac{name}n thr_dac"]
     columns = " ".join(f"v(out{name}p)-v(out{name}n)" for name in SLICERS)
     lines += [".control", "set num_threads=1", f"dc vdiff {-SWEEP} {SWEEP + SWEEP_STEP / 2} {SWEEP_STEP}",
               f"wrdata thresholds.txt v(inp)-v(inn) {columns}", ".endc", ".end", ""]

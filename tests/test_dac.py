@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_dac.py : threshold extraction of the DAC bench
+# test_dac.py : threshold, glitch and settling extraction of the DAC bench
 # ==============================================================================
 
 import numpy as np
@@ -8,6 +8,7 @@ import pytest
 from arox import dac
 
 SWEPT = np.arange(-dac.SWEEP, dac.SWEEP + dac.SWEEP_STEP / 2, dac.SWEEP_STEP)
+UNIT = 2.3e-3
 
 
 def summer_transfer(threshold):
@@ -86,16 +87,99 @@ def test_crossing_is_interpolated_between_sweep_points():
 def test_pin_levels_follow_the_sign_convention():
     raised = dac.levels(5, 1.8)
     lowered = dac.levels(-5, 1.8)
-    assert raised["vsign"] == 0.0 and lowered["vsign"] == 1.8
-    assert [raised[f"vmag{bit}"] for bit in range(8)] == [1.8, 0, 1.8, 0, 0, 0, 0, 0]
-    assert [lowered[f"vmag{bit}"] for bit in range(8)] == [1.8, 0, 1.8, 0, 0, 0, 0, 0]
+    assert raised["sign"] == 0.0 and lowered["sign"] == 1.8
+    assert [raised[f"mag{bit}"] for bit in range(8)] == [1.8, 0, 1.8, 0, 0, 0, 0, 0]
+    assert [lowered[f"mag{bit}"] for bit in range(8)] == [1.8, 0, 1.8, 0, 0, 0, 0, 0]
 
 
-def test_single_pole_bandwidth():
-    frequency = np.logspace(6, 10.3, 173)
-    for pole in (1e9, 2e9):
-        gain = 0.98 / np.sqrt(1 + (frequency / pole) ** 2)
-        assert dac.bandwidth(frequency, gain) == pytest.approx(pole, rel=0.01)
+def test_gain_at_threshold():
+    output = 0.8 * (SWEPT - 0.1)
+    code = np.zeros(SWEPT.size)
+    assert dac.slopes(SWEPT, output, code, {0: 0.1})[0] == pytest.approx(0.8, rel=1e-6)
+
+
+def test_transfer_stimulus_reads_every_step_at_its_settled_end():
+    codes = [-3, 0, 3]
+    centres = {code: code * UNIT for code in codes}
+    text, samples = dac.transfer_stimulus(codes, 1.8, centres, dac.FINE_SPAN)
+    assert len(samples) == 3 * 4
+    assert [sample[1] for sample in samples[:4]] == [-3] * 4
+    assert samples[0][2] == pytest.approx(-3 * UNIT - 0.09)
+    assert samples[3][2] == pytest.approx(-3 * UNIT + 0.09)
+    assert samples[0][0] == pytest.approx(dac.CODE_SETTLE)
+    assert samples[1][0] - samples[0][0] == pytest.approx(dac.STEP_SETTLE)
+    assert "Vmag0 mag0 0 pwl(" in text and "Vdiff inp inn pwl(" in text and ".param transfer_stop=" in text
+
+
+def test_sampled_table_follows_the_input_steps():
+    codes = [0, 1]
+    text, samples = dac.transfer_stimulus(codes, 1.8, {0: 0.0, 1: UNIT}, dac.FINE_SPAN)
+    time = np.union1d(np.linspace(0, samples[-1][0], 2001), [sample[0] for sample in samples])
+    level = np.interp(time, [sample[0] for sample in samples], [sample[2] for sample in samples])
+    table = dac.sampled({"time": time, "difference": level - 0.001}, samples)
+    assert table["difference"] == pytest.approx(table["swept"] - 0.001, abs=1e-9)
+    with pytest.raises(dac.MeasurementError):
+        dac.sampled({"time": time[:-100], "difference": level[:-100]}, samples)
+
+
+# ------------------------------------------------------------------------------
+# Glitch and settling
+# ------------------------------------------------------------------------------
+
+TIME = np.arange(0, 12e-9 + 2.5e-12, 5e-12)
+EDGE = 3e-9
+
+
+def step_output(size, tau=0.3e-9, glitch=0.0, start=-0.1576, step=-2.3e-3):
+    """A one-code step at EDGE with an exponential settling and a decaying glitch of known peak."""
+    after = TIME >= EDGE
+    output = np.full(TIME.size, start)
+    age = TIME[after] - EDGE
+    output[after] = start + step * (1 - np.exp(-age / tau)) + glitch * np.exp(-age / size)
+    return output
+
+
+def test_glitch_of_known_size_is_referred_through_the_gain():
+    output = step_output(0.1e-9, glitch=0.100)
+    found = dac.step_response(TIME, output, EDGE, 12e-9, gain=1.0, band=2.3e-3)
+    assert found["glitch"] == pytest.approx(0.100, abs=0.003)
+    halved = dac.step_response(TIME, output, EDGE, 12e-9, gain=2.0, band=2.3e-3)
+    assert halved["glitch"] == pytest.approx(0.050, abs=0.002)
+
+
+def test_settling_time_of_a_known_decay():
+    # A 100 mV glitch decaying with 0.5 ns falls under 2.3 mV after 0.5 ln(100 / 2.3) ns
+    output = step_output(0.5e-9, glitch=0.100, tau=1e-12)
+    found = dac.step_response(TIME, output, EDGE, 12e-9, gain=1.0, band=2.3e-3)
+    assert found["settle"] == pytest.approx(0.5e-9 * np.log(100 / 2.3), abs=20e-12)
+
+
+def test_clean_step_settles_at_once():
+    output = step_output(0.1e-9, tau=1e-12)
+    found = dac.step_response(TIME, output, EDGE, 12e-9, gain=1.0, band=2.3e-3)
+    assert found["settle"] < 0.02e-9
+    assert found["glitch"] == pytest.approx(2.3e-3, abs=1e-4)
+
+
+def test_worst_step_is_picked_in_both_orders():
+    small = ((63, 64), {"glitch": 0.05, "settle": 2e-9})
+    large = ((127, 128), {"glitch": 0.2, "settle": 1e-9})
+    for order in ([small, large], [large, small]):
+        worst = dac.worst_steps(order)
+        assert worst["glitch"] == 0.2 and worst["glitch_step"] == (127, 128)
+        assert worst["settle"] == 2e-9 and worst["settle_step"] == (63, 64)
+
+
+def test_code_sources_hold_each_code_through_its_window():
+    threshold = {code: code * UNIT for code in dac.CODES}
+    text = dac.code_sources([(63, 64), (64, 63)], 1.8, threshold)
+    line = next(row for row in text.split("\n") if row.startswith("Vmag6 "))
+    values = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]
+    points = list(zip(values[0::2], values[1::2]))
+    assert points[0] == (0.0, 0.0)
+    assert (dac.WINDOW, 1.8) in points
+    assert (dac.START + dac.WINDOW, 1.8) in points
+    assert (dac.START + dac.WINDOW + dac.EDGE, 0.0) in points
 
 
 # ------------------------------------------------------------------------------
@@ -133,11 +217,26 @@ def test_garbled_sweep_fails():
         dac.thresholds(SWEPT, output, np.full(SWEPT.size, 2.5))
 
 
-def test_bandwidth_without_roll_off_fails():
-    frequency = np.logspace(6, 9, 50)
+def test_unsettled_step_fails():
+    output = step_output(20e-9, glitch=0.100)
     with pytest.raises(dac.MeasurementError):
-        dac.bandwidth(frequency, np.ones(50))
-    gain = 1 / np.sqrt(1 + (frequency / 1e8) ** 2)
-    gain[5] = np.nan
+        dac.step_response(TIME, output, EDGE, 12e-9, gain=1.0, band=2.3e-3)
+
+
+def test_garbled_step_response_fails():
+    output = step_output(0.1e-9, glitch=0.1)
+    broken = output.copy()
+    broken[100] = np.nan
     with pytest.raises(dac.MeasurementError):
-        dac.bandwidth(frequency, gain)
+        dac.step_response(TIME, broken, EDGE, 12e-9, gain=1.0, band=2.3e-3)
+    with pytest.raises(dac.MeasurementError):
+        dac.step_response(TIME, output, EDGE, 20e-9, gain=1.0, band=2.3e-3)
+    with pytest.raises(dac.MeasurementError):
+        dac.step_response(TIME, output, EDGE, 12e-9, gain=-1.0, band=2.3e-3)
+    with pytest.raises(dac.MeasurementError):
+        dac.worst_steps([])
+
+
+def test_code_beyond_full_scale_fails():
+    with pytest.raises(dac.MeasurementError):
+        dac.levels(256, 1.8)
