@@ -1,8 +1,10 @@
 # ==============================================================================
-# dqs.py : DQS receiver, delay line and clock buffer bench
+# dqs.py : strobe path bench, DQS drivers to slicer clocks
 # ==============================================================================
 
+import argparse
 import sys
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -14,30 +16,89 @@ from . import spice
 
 PERIOD      = 1.25e-9     # DQS at 800 MHz
 BIT_RATE    = 1.6e9
+FIRST_RISE  = PERIOD / 4
+EDGE        = 60e-12      # DQS driver input edge, 0-100 %, as the lane's data edges
 CODES       = 161
 CODE_BITS   = 160
 CELLS       = 20
 NODES       = 2 * CELLS
 SLOTS       = 8
-LEAD        = 6           # periods left for the line to settle after power-up
-DQS_HIGH    = 1.42        # pad levels after the channel, common mode 1.27 V
-DQS_LOW     = 1.12
-DQS_EDGE    = 200e-12
-SOURCE_OHMS = 24          # 48 ohm line against the 48 ohm termination
-PAD_CAP     = "200f"
-BIAS_OHMS   = "91.4k"     # 10 uA into the unit diode at tt
-PHASE_LOAD  = "95f"       # five StrongARM clocks, sel_mux and deser4
-DESER_LOAD  = "30f"       # two deser4 clock inputs
+LEAD        = 6           # periods at code 0 before the first code step
 CODE_EDGE   = 50e-12
 GUARD       = 100e-12     # least time between a load switching and an edge at its cell
 MID_CODE    = 80
-MAX_STEP    = "10p"       # coarser steps leave a few ps of noise on the delay
-PILOT_LEAD  = 4
-PILOT_SPAN  = (6.5e-9, 9.5e-9)   # longest delay each pilot waits for, loads off and on
+
+# Levels load every cell alike; the check codes are simulated directly and must
+# agree with the delay built from the levels. Each code holds for two periods,
+# because an edge's delay depends on how long before it the opposite edge
+# passed each node: clk_odd is read on the first fall and clk_even on the
+# second rise, each after an edge of the same code.
+LEVELS      = [CELLS * step for step in range(SLOTS + 1)]
+CHECK_CODES = [7, 93, 153]
+SEQUENCE    = sorted(LEVELS + CHECK_CODES)
+HOLD        = 2
+
+# Idle strobe and supply noise
+IDLE_PERIODS  = 6         # least time with both pads at VDDQ
+NOISE_IDLE    = 3         # periods of idle under full noise
+NOISE_SKIP    = 4         # periods after the preamble left out of the jitter
+NOISE_EDGES   = 20
+NOISE_RMS     = 5e-3
+NOISE_BAND    = (1e6, 500e6)
+NOISE_TONES   = 500
+NOISE_SEED    = 11
+NOISE_SAMPLE  = 0.2e-9
+NOISE_RAMP    = 2e-9
+
+# Supply and temperature drift
+SUPPLY_DROP   = 20e-3
+DRIFT_KELVIN  = 10
+STEP_RAMP     = 1e-9
+STEP_SETTLE   = 2e-9
+STEP_PERIODS  = 2
+
+RELEASE       = 3 * PERIOD  # divider reset release, unless a run sets its own
+PILOT_EMPTY   = 2         # period chased at code 0
+PILOT_SWITCH  = 8         # every load switches on a quarter period before this rise
+PILOT_FULL    = 9         # period chased with every load on
+LONGEST       = 9e-9      # no corner's strobe path is slower than this
+
+MISFIT      = 2e-12       # largest gap between a check code and its delay from the levels
+MAX_STEP    = "10p"
+RELTOL      = 1e-3
+LOAD        = "pins"
+
+DECK        = "benches/strobe.sp"
+PINS        = "benches/strobe_pins.sp"
 
 
 class MeasurementError(ValueError):
     pass
+
+
+@dataclass
+class Settings:
+    corner: str
+    load: str = LOAD
+    max_step: str = MAX_STEP
+    reltol: float = RELTOL
+    solver: str = "klu"
+    rail: tuple = None      # filtered strobe rail: res_generic_po length and MOS capacitor count
+
+
+@dataclass
+class Strobe:
+    """Strobe path timing at one corner, all times in seconds."""
+
+    corner: str
+    delay_even_s: np.ndarray
+    delay_odd_s: np.ndarray
+    duty_s: float
+    ps_per_mv: float
+    jitter_s: float
+    drift_s: float
+    idle_edges: int
+    figures: dict = field(default_factory=dict)
 
 
 # ------------------------------------------------------------------------------
@@ -72,39 +133,29 @@ def merged(rise, fall):
     return np.sort(np.concatenate([np.asarray(rise, dtype=float), np.asarray(fall, dtype=float)]))
 
 
-def edge_delays(dqs_rise, dqs_fall, clk_rise, clk_fall, first, count):
-    """Delay and duty error of DQS periods first .. first+count-1.
+def paired(sources, expected, edges, window=PERIOD / 3):
+    """The edge that each source edge causes, found within window of its expected delay.
 
-    The n-th clk_even rising edge belongs to the n-th rising DQS crossing, because every run starts at rest
-    with DQS low and clk_even low.
+    Every source edge must find exactly one edge, so a lost, doubled or swapped edge fails.
     """
-    dqs_rise, dqs_fall, clk_rise, clk_fall = (np.asarray(array, dtype=float) for array in
-                                              (dqs_rise, dqs_fall, clk_rise, clk_fall))
-    if count < 1 or dqs_rise.size < first + count + 1 or clk_rise.size < first + count:
-        raise MeasurementError(f"need {first + count} DQS periods and clk_even edges, found "
-                               f"{dqs_rise.size} and {clk_rise.size}")
-    if clk_rise[0] < dqs_rise[0]:
-        raise MeasurementError("clk_even rises before the first DQS crossing")
-    delays, duty = [], []
-    for index in range(first, first + count):
-        delay = clk_rise[index] - dqs_rise[index]
-        if not 0 < delay < 8 * PERIOD:
-            raise MeasurementError(f"delay of DQS period {index} is {delay * 1e12:.1f} ps")
-        period = dqs_rise[index + 1] - dqs_rise[index]
-        falls = clk_fall[clk_fall > clk_rise[index]]
-        if falls.size == 0 or falls[0] - clk_rise[index] > period:
-            raise MeasurementError(f"clk_even does not fall within period {index}")
-        delays.append(delay)
-        duty.append(falls[0] - clk_rise[index] - period / 2)
-    return np.array(delays), np.array(duty)
+    sources = np.asarray(sources, dtype=float)
+    expected = np.broadcast_to(np.asarray(expected, dtype=float), sources.shape)
+    edges = np.asarray(edges, dtype=float)
+    found = []
+    for source, delay in zip(sources, expected):
+        near = edges[np.abs(edges - source - delay) < window]
+        if near.size != 1:
+            raise MeasurementError(f"the source edge at {source * 1e9:.3f} ns has {near.size} edges near "
+                                   f"{(source + delay) * 1e9:.3f} ns")
+        found.append(near[0])
+    return np.array(found) - sources
 
 
 def chase(start, node_edges):
     """Follow one edge along the line: its time at each node after start, and the time it got there.
 
     Each node switches once per edge within half a period of the node before it, so the first crossing
-    after the edge left the previous node is the same edge. This holds even where the first pulses after
-    power-up were swallowed, which pairing by count would not survive.
+    after the edge left the previous node is the same edge.
     """
     moment = start
     found = []
@@ -119,6 +170,35 @@ def chase(start, node_edges):
         found.append(moment - start)
     return np.array(found), moment
 
+
+def divider_start(release, clock_rises, deser_rises):
+    """Which clk_even rise after the divider release the first deser_clk rise follows (1 is the first).
+
+    deser_clk must not rise while the divider is held, and must follow a clk_even rise within half a period.
+    """
+    clock_rises = np.asarray(clock_rises, dtype=float)
+    deser_rises = np.asarray(deser_rises, dtype=float)
+    if np.any(deser_rises < release):
+        raise MeasurementError("deser_clk rose while the divider was held in reset")
+    later = deser_rises[deser_rises > release]
+    if later.size == 0:
+        raise MeasurementError("deser_clk never rose after the divider release")
+    before = clock_rises[(clock_rises > release) & (clock_rises < later[0])]
+    if before.size == 0 or later[0] - before[-1] > PERIOD / 2:
+        raise MeasurementError("the first deser_clk rise follows no clk_even rise")
+    return int(before.size)
+
+
+def count_between(edges, start, stop):
+    edges = np.asarray(edges, dtype=float)
+    if stop <= start:
+        raise MeasurementError("the idle window is empty")
+    return int(np.count_nonzero((edges > start) & (edges < stop)))
+
+
+# ------------------------------------------------------------------------------
+# Code switching
+# ------------------------------------------------------------------------------
 
 def loads_on(code, node):
     """Loads switched on at one inner node at a code.
@@ -136,59 +216,53 @@ def bit_nodes(bit):
     return 2 * cell, 2 * cell + 1
 
 
-def switch_times(empty, full, dqs_rise):
-    """Time to switch on each code bit, halfway through the quiet gap at its own cell.
-
-    Bit n must switch after the falling edge of DQS period n has passed the second node of its cell and
-    before the rising edge of period n+1 reaches the first, so that period n sees code n exactly. empty
-    and full hold the rising and falling arrival at each inner node with every load off and every load
-    on; the delay into each node is taken linear in the loads on it.
-    """
+def arrivals(code, empty, full):
+    """Rising and falling arrival at every inner node at a code, taken linear in the loads on each node."""
     empty = np.asarray(empty, dtype=float)
     full = np.asarray(full, dtype=float)
     if empty.shape != (NODES, 2) or full.shape != (NODES, 2):
         raise MeasurementError("arrivals need a rising and falling time at every inner node")
     own = np.diff(np.vstack([np.zeros(2), empty]), axis=0)
     extra = np.diff(np.vstack([np.zeros(2), full]), axis=0) - own
+    weight = np.array([loads_on(code, node) / SLOTS for node in range(NODES)])
+    return np.cumsum(own + weight[:, None] * extra, axis=0)
+
+
+def switch_times(empty, full, rises, codes):
+    """Time to switch on each code bit, halfway through the quiet gap at its own cell.
+
+    rises holds the DQS rise of each period and codes the code that the period must see whole. A bit that
+    turns on between periods j-1 and j switches after the falling edge of period j-1 has left the second
+    node of its cell and before the rising edge of period j reaches the first. Bits never turn off.
+    Returns one time per bit, None for a bit that stays off and 0 for one on from the start.
+    """
+    codes = list(codes)
+    if any(later < earlier for earlier, later in zip(codes, codes[1:])):
+        raise MeasurementError("the code sequence must not fall")
     times = []
     for bit in range(CODE_BITS):
+        turned = [index for index, code in enumerate(codes) if code > bit]
+        if not turned:
+            times.append(None)
+            continue
+        index = turned[0]
+        if index == 0:
+            times.append(0.0)
+            continue
         first, second = bit_nodes(bit)
-        weight = np.array([loads_on(bit, index) / SLOTS for index in range(second + 1)])
-        arrival = empty[:second + 1] + np.cumsum(weight[:, None] * extra[:second + 1], axis=0)
-        rise, fall = arrival[first, 0], arrival[second, 1]
-        start = dqs_rise[LEAD + bit]
-        times.append(start + (PERIOD / 2 + fall + PERIOD + rise) / 2)
-
-    return clear_of_corners(np.array(times))
-
-
-def dqs_corners():
-    start = PERIOD / 4 - DQS_EDGE / 2
-    return start + np.array([0.0, DQS_EDGE, PERIOD / 2, PERIOD / 2 + DQS_EDGE])
-
-
-def clear_of_corners(times, spacing=20e-12):
-    """Move code edges off the corners of the DQS sources.
-
-    ngspice stalls with a time step of 1e-23 s where a code edge falls within a picosecond of a DQS
-    corner, so any code edge closer than spacing to one is moved 30 ps later.
-    """
-    corners = dqs_corners()
-    moved = []
-    for moment in times:
-        for _ in range(4):
-            ends = np.array([moment, moment + CODE_EDGE]) % PERIOD
-            gaps = np.abs(ends[:, None] - corners[None, :])
-            if np.min(np.minimum(gaps, PERIOD - gaps)) >= spacing:
-                break
-            moment += 30e-12
-        moved.append(moment)
-    return np.array(moved)
+        fall = rises[index - 1] + PERIOD / 2 + arrivals(codes[index - 1], empty, full)[second, 1]
+        rise = rises[index] + arrivals(codes[index], empty, full)[first, 0]
+        if rise - fall < 2 * GUARD + CODE_EDGE:
+            raise MeasurementError(f"code bit {bit} finds no quiet gap at its cell")
+        times.append((fall + rise - CODE_EDGE) / 2)
+    return times
 
 
 def check_switching(times, node_edges):
     """Every load must switch at least GUARD away from any edge at both nodes of its cell."""
     for bit, moment in enumerate(times):
+        if not moment:
+            continue
         for node in bit_nodes(bit):
             edges = np.asarray(node_edges[node], dtype=float)
             if edges.size == 0:
@@ -200,8 +274,31 @@ def check_switching(times, node_edges):
 
 
 # ------------------------------------------------------------------------------
-# Step, range and reversals
+# Delay of every code from the levels
 # ------------------------------------------------------------------------------
+
+def every_code(level_delays, level_segments):
+    """Delay of all 161 codes from the whole delay and the cell segments at the nine levels.
+
+    Code 20 q + r has r cells at q + 1 loads and the rest at q, so its delay is the level q delay plus the
+    change of the first r cell segments from level q to level q + 1. level_delays holds nine delays and
+    level_segments nine rows of twenty cell delays.
+    """
+    level_delays = np.asarray(level_delays, dtype=float)
+    level_segments = np.asarray(level_segments, dtype=float)
+    if level_delays.shape != (SLOTS + 1,) or level_segments.shape != (SLOTS + 1, CELLS):
+        raise MeasurementError("every code needs nine level delays and twenty segments at each")
+    if not (np.all(np.isfinite(level_delays)) and np.all(np.isfinite(level_segments))):
+        raise MeasurementError("a level delay is not finite")
+    delays = []
+    for code in range(CODES):
+        level, rest = divmod(code, CELLS)
+        delay = level_delays[level]
+        if rest:
+            delay += np.sum(level_segments[level + 1, :rest] - level_segments[level, :rest])
+        delays.append(delay)
+    return np.array(delays)
+
 
 def delay_figures(delays, codes=CODES):
     """Largest step, range and count of steps that are not positive, in ps, from one delay per code."""
@@ -216,12 +313,27 @@ def delay_figures(delays, codes=CODES):
             "reversals": int(np.count_nonzero(steps <= 0))}
 
 
+def worse_figures(even, odd):
+    """The worse of both clocks: larger step, smaller range, reversals of both."""
+    return {"step_ps": max(even["step_ps"], odd["step_ps"]),
+            "range_ps": min(even["range_ps"], odd["range_ps"]),
+            "reversals": even["reversals"] + odd["reversals"]}
+
+
 def worst_duty(duty):
     """Largest duty-cycle error in ps, whatever its sign."""
     duty = np.asarray(duty, dtype=float)
     if duty.size == 0 or not np.all(np.isfinite(duty)):
         raise MeasurementError("no duty-cycle errors to judge")
     return float(np.abs(duty).max() * 1e12)
+
+
+def jitter(delays, reference):
+    """rms deviation of the delays from the quiet delay, in seconds."""
+    delays = np.asarray(delays, dtype=float)
+    if delays.size < 2 or not np.all(np.isfinite(delays)) or not np.isfinite(reference):
+        raise MeasurementError("jitter needs two finite delays or more and a finite reference")
+    return float(np.sqrt(np.mean((delays - reference) ** 2)))
 
 
 def energy_per_bit(time, current, start, stop, volts):
@@ -236,145 +348,414 @@ def energy_per_bit(time, current, start, stop, volts):
 
 
 # ------------------------------------------------------------------------------
-# Deck
+# Stimulus
 # ------------------------------------------------------------------------------
 
-def nodes():
-    return [f"xline.xcell{cell}.{side}" for cell in range(CELLS) for side in ("first", "second")]
+def supply_noise(start, stop, seed=NOISE_SEED):
+    """Seeded VDD noise: equal tones across the band, NOISE_RMS in all, faded in and out over NOISE_RAMP."""
+    generator = np.random.default_rng(seed)
+    tones = np.linspace(NOISE_BAND[0], NOISE_BAND[1], NOISE_TONES)
+    phases = generator.uniform(0, 2 * np.pi, NOISE_TONES)
+    amplitude = NOISE_RMS * np.sqrt(2 / NOISE_TONES)
+    time = np.arange(start, stop + NOISE_SAMPLE / 2, NOISE_SAMPLE)
+    value = amplitude * np.sin(2 * np.pi * tones[None, :] * (time[:, None] - start) + phases[None, :]).sum(axis=1)
+    fade = np.clip(np.minimum(time - start, stop - time) / NOISE_RAMP, 0, 1)
+    return time, value * (0.5 - 0.5 * np.cos(np.pi * fade))
 
 
-def deck(data_file, switching, stop):
-    """The DQS path with every code bit switched on at its time in switching (None keeps it off)."""
-    lines = ["* DQS path: dqs_rx, DELAY_LINE and clock_buffer",
-             spice.includes("spice/delay_line.spice"), ""]
+def strobe_inputs(rises, idle, preamble):
+    """PWL points of the DQS_t and DQS_c driver inputs, 0 and 1 for low and high.
 
-    lines += ["* supplies and bias",
-              "Vrx   vrx   0 {vdd}",
-              "Vline vline 0 {vdd}",
-              "Vbuf  vbuf  0 {vdd}",
-              f"Rbias vrx nbias {BIAS_OHMS}",
-              "Xbias nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 "
-              "nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0", ""]
+    DQS_t rises at each time in rises and falls half a period later. From idle to preamble both inputs are
+    high, so both pads sit at VDDQ; from preamble to the next rise DQS_t is low again.
+    """
+    events = []
+    for rise in rises:
+        events += [(rise, 1, 0), (rise + PERIOD / 2, 0, 1)]
+    if idle is not None:
+        events += [(idle, 1, 1), (preamble, 0, 1)]
+    events.sort()
+    true_points, complement_points = [(0.0, 0)], [(0.0, 1)]
+    for moment, true, complement in events:
+        for points, level in ((true_points, true), (complement_points, complement)):
+            if points[-1][1] != level:
+                points += [(moment - EDGE / 2, points[-1][1]), (moment + EDGE / 2, level)]
+    return true_points, complement_points
 
-    # rising crossings a quarter period into each period
-    delay = PERIOD / 4 - DQS_EDGE / 2
-    width = PERIOD / 2 - DQS_EDGE
-    lines += ["* DQS through the pad source impedance",
-              f"Vdqsp srcp 0 pulse({DQS_LOW} {DQS_HIGH} {delay:.4e} {DQS_EDGE:.4e} {DQS_EDGE:.4e} "
-              f"{width:.4e} {PERIOD:.4e})",
-              f"Vdqsn srcn 0 pulse({DQS_HIGH} {DQS_LOW} {delay:.4e} {DQS_EDGE:.4e} {DQS_EDGE:.4e} "
-              f"{width:.4e} {PERIOD:.4e})",
-              f"Rsrcp srcp padp {SOURCE_OHMS}",
-              f"Rsrcn srcn padn {SOURCE_OHMS}",
-              f"Cpadp padp 0 {PAD_CAP}",
-              f"Cpadn padn 0 {PAD_CAP}", ""]
 
-    lines.append("* thermometer code")
-    for bit in range(CODE_BITS):
-        moment = None if switching is None else switching[bit]
+def pwl_text(points, scale):
+    return " ".join(f"{moment:.7e} {value * scale:.6g}" for moment, value in points)
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def line_nodes():
+    """Taps and inner nodes in the order an edge meets them, dqs_clk first and dqs_late last."""
+    names = []
+    for cell in range(CELLS):
+        names.append("dqs_clk" if cell == 0 else f"xline.tap{cell}")
+        names += [f"xline.xcell{cell}.first", f"xline.xcell{cell}.second"]
+    return names + ["dqs_late"]
+
+
+def inner_index(node):
+    """Position of inner node (two to a cell) in line_nodes()."""
+    return 3 * (node // 2) + 1 + node % 2
+
+
+def tap_index(cell):
+    """Position of the input tap of a cell (20 for dqs_late) in line_nodes()."""
+    return 3 * cell if cell < CELLS else 3 * CELLS
+
+
+@dataclass
+class Case:
+    name: str
+    rises: list
+    switching: list
+    stop: float
+    idle: float = None
+    preamble: float = None
+    supply: list = None
+    kelvin: float = 0.0
+    release: float = RELEASE
+
+
+def case_file(case, settings, volts):
+    """The include that holds what varies: supplies, DQS inputs, code bits, reset, options and the run."""
+    quiet = volts if case.supply is None else None
+    supply = f"{quiet:.6g}" if quiet is not None else f"PWL({pwl_text(case.supply, 1.0)})"
+    true_points, complement_points = strobe_inputs(case.rises, case.idle, case.preamble)
+    volts_q = spice.supply_q(settings.corner)
+    lines = ["* supplies: receiver blocks apart for their energy, DRAM and termination on VDDQ"]
+    if settings.rail:
+        length, count = settings.rail
+        lines += [f"Vrail vsupply 0 {supply}",
+                  f"XRrail vsupply vrail sky130_fd_pr__res_generic_po W=40 L={length:g} m=1",
+                  f"XCrail 0 vrail 0 0 sky130_fd_pr__nfet_01v8 W=10 L=10 m={count:d}"]
+        lines += [f"V{name[1:]} {name} vrail 0" for name in ("vrx", "vline", "vbuf")]
+        lines += [f"V{name[1:]} {name} 0 {supply}" for name in ("vload", "vbias")]
+    else:
+        lines += [f"V{name[1:]} {name} 0 {supply}" for name in ("vrx", "vline", "vbuf", "vload", "vbias")]
+    lines += [f"Vddq vddq 0 {volts_q:.6g}", "",
+              "* DQS driver inputs",
+              f"Vdqs_t dqs_t_src 0 PWL({pwl_text(true_points, volts_q)})",
+              f"Vdqs_c dqs_c_src 0 PWL({pwl_text(complement_points, volts_q)})", "",
+              "* slicer inputs at the summer output common mode",
+              "Vslicer_p slicer_p 0 1.21",
+              "Vslicer_n slicer_n 0 1.19", "",
+              "* divider reset released after the first strobe periods",
+              f"Vreset reset_src 0 PWL(0 {volts:.6g} {case.release:.4e} {volts:.6g} {case.release + CODE_EDGE:.4e} 0)",
+              "Rreset reset_src div_reset 1k", "",
+              "* thermometer code"]
+    for bit, moment in enumerate(case.switching):
         if moment is None:
-            lines.append(f"Vcode{bit} cs{bit} 0 0")
+            lines.append(f"Vcode{bit} code_src{bit} 0 0")
         elif moment <= 0:
-            lines.append(f"Vcode{bit} cs{bit} 0 {{vdd}}")
+            lines.append(f"Vcode{bit} code_src{bit} 0 {volts:.6g}")
         else:
-            lines.append(f"Vcode{bit} cs{bit} 0 pwl(0 0 {moment:.7e} 0 {moment + CODE_EDGE:.7e} {{vdd}})")
-        lines.append(f"Rcode{bit} cs{bit} code{bit} 1k")
-    lines.append("")
+            lines.append(f"Vcode{bit} code_src{bit} 0 PWL(0 0 {moment:.7e} 0 {moment + CODE_EDGE:.7e} {volts:.6g})")
+        lines.append(f"Rcode{bit} code_src{bit} code{bit} 1k")
 
-    codes = " ".join(f"code{bit}" for bit in range(CODE_BITS))
-    lines += ["* DQS path with its loads",
-              "Xrx vrx 0 padp padn nbias rxout dqs_rx",
-              f"Xline vline 0 rxout lineout {codes} DELAY_LINE",
-              "Xbuf vbuf 0 lineout clk_even clk_odd deser_clk clock_buffer",
-              f"Cload_even clk_even 0 {PHASE_LOAD}",
-              f"Cload_odd  clk_odd  0 {PHASE_LOAD}",
-              f"Cload_deser deser_clk 0 {DESER_LOAD}", ""]
-
-    probes = " ".join(f"v({node})" for node in nodes())
-    lines += [f".tran {MAX_STEP} {stop:.5e} 0 {MAX_STEP}",
-              ".control",
-              "set num_threads=1",
-              "run",
-              f"wrdata {data_file} v(padp,padn) v(clk_even) i(vrx) i(vline) i(vbuf) {probes}",
-              ".endc",
-              ".end", ""]
+    options = ".option klu" if settings.solver == "klu" else ".option sparse"
+    probes = " ".join(f"v({node})" for node in line_nodes())
+    lines += ["", f"{options} reltol={settings.reltol:g}",
+              f".tran {settings.max_step} {case.stop:.5e} 0 {settings.max_step}",
+              ".control", "set num_threads=1"]
+    if case.kelvin:
+        lines.append(f"option temp={case.kelvin:.4g}")
+    lines += ["run",
+              f"wrdata {case.name}.txt v(clk_even) v(clk_odd) i(vrx) i(vline) i(vbuf) {probes} v(deser_clk)",
+              ".endc", ""]
     return "\n".join(lines)
 
 
-COLUMNS = ["dqs", "clk", "irx", "iline", "ibuf"] + [f"node{index}" for index in range(NODES)]
+def setup_file(settings):
+    lines = [f'.include "{spice.model_header(settings.corner)}"']
+    lines += [f'.include "{path}"' for path in spice.cell_netlist()]
+    lines += [f'.include "{spice.ROOT / "spice/delay_line.spice"}"',
+              f'.include "{spice.ROOT / "bench_models/channel.spice"}"',
+              f'.lib "{spice.ROOT / PINS}" {settings.load}']
+    return "\n".join(lines) + "\n"
 
 
-def simulate(folder, name, switching, stop, volts):
-    data = folder / f"{name}.txt"
+COLUMNS = ["clk_even", "clk_odd", "irx", "iline", "ibuf"] + [f"line{index}" for index in range(3 * CELLS + 1)] + \
+          ["deser_clk"]
+
+
+def read_run(path, stop):
+    """The probed waveforms of one run, which must reach its stop time."""
+    try:
+        table = spice.read_table(path, COLUMNS)
+    except ValueError as error:
+        raise MeasurementError(f"{path} cannot be read: {error}") from error
+    if table["time"].size < 2 or table["time"][-1] < 0.999 * stop:
+        raise MeasurementError(f"{path} ends before {stop * 1e9:.2f} ns")
+    return table
+
+
+def simulate(case, settings, folder):
+    """Run the bench deck on one case; the table and the crossings of every probed node."""
+    volts = spice.supply(settings.corner)
+    work = folder / case.name
+    work.mkdir(parents=True, exist_ok=True)
+    data = work / f"{case.name}.txt"
     if data.exists():
         data.unlink()
-    spice.run(deck(data.name, switching, stop), folder, name, minutes=30)
-    table = spice.read_table(data, COLUMNS)
+    (work / "strobe_setup.spice").write_text(setup_file(settings))
+    (work / "strobe_case.spice").write_text(case_file(case, settings, volts))
+    spice.run((spice.ROOT / DECK).read_text(), work, "strobe", minutes=30)
+    table = read_run(data, case.stop)
     time = table["time"]
-    edges = {"dqs_rise": crossings(time, table["dqs"], 0.0, True),
-             "dqs_fall": crossings(time, table["dqs"], 0.0, False),
-             "clk_rise": crossings(time, table["clk"], volts / 2, True),
-             "clk_fall": crossings(time, table["clk"], volts / 2, False)}
-    edges["nodes"] = [merged(crossings(time, table[f"node{index}"], volts / 2, True),
-                             crossings(time, table[f"node{index}"], volts / 2, False)) for index in range(NODES)]
+    level = volts / 2
+    edges = {name: (crossings(time, table[name], level, True), crossings(time, table[name], level, False))
+             for name in ("clk_even", "clk_odd", "deser_clk")}
+    edges["line"] = [merged(crossings(time, table[f"line{index}"], level, True),
+                            crossings(time, table[f"line{index}"], level, False))
+                     for index in range(3 * CELLS + 1)]
+    edges["rx_rise"] = crossings(time, table["line0"], level, True)
+    edges["rx_fall"] = crossings(time, table["line0"], level, False)
     return table, edges
 
 
-def pilot(folder, name, switching, span, volts):
-    """Arrival at every inner node, and the whole delay, at one fixed code."""
-    _, edges = simulate(folder, name, switching, (PILOT_LEAD + 1) * PERIOD + span, volts)
-    if edges["dqs_rise"].size <= PILOT_LEAD:
-        raise MeasurementError("the pilot run holds too few DQS periods")
-    start = edges["dqs_rise"][PILOT_LEAD]
-    rise, last = chase(start, edges["nodes"])
-    fall, _ = chase(edges["dqs_fall"][edges["dqs_fall"] > start][0], edges["nodes"])
-    later = edges["clk_rise"][edges["clk_rise"] > last]
-    if later.size == 0:
-        raise MeasurementError("clk_even did not follow the pilot edge")
-    return np.column_stack([rise, fall]), later[0] - start, edges["dqs_rise"][0] - PERIOD / 4
+def along_line(start, line_edges):
+    """Arrival of one edge at every node of the line after it left dqs_clk at start."""
+    found, _ = chase(start - 1e-15, line_edges)
+    return found
+
+
+def pilot(settings, folder):
+    """Arrivals at every inner node with every load off and on, the receiver's latency and both delays."""
+    rises = FIRST_RISE + PERIOD * np.arange(PILOT_FULL + 1)
+    switching = [PILOT_SWITCH * PERIOD] * CODE_BITS
+    stop = rises[-1] + LONGEST + PERIOD / 2
+    _, edges = simulate(Case("pilot", list(rises), switching, stop), settings, folder)
+    if edges["rx_rise"].size < rises.size or edges["rx_fall"].size < rises.size:
+        raise MeasurementError("dqs_rx lost a strobe edge in the pilot run")
+
+    # The pilot starts at rest, so the n-th receiver edge belongs to the n-th DQS edge.
+    found = {"latency": edges["rx_rise"][PILOT_EMPTY] - rises[PILOT_EMPTY]}
+    if not 0 < found["latency"] < LONGEST:
+        raise MeasurementError(f"dqs_rx latency of {found['latency'] * 1e12:.0f} ps")
+    inner = [inner_index(node) for node in range(NODES)]
+    for name, period in (("empty", PILOT_EMPTY), ("full", PILOT_FULL)):
+        rise_start = edges["rx_rise"][period]
+        fall_start = edges["rx_fall"][period]
+        rise = along_line(rise_start, edges["line"])
+        fall = along_line(fall_start, edges["line"])
+        found[name] = np.column_stack([rise_start - rises[period] + rise[inner],
+                                       fall_start - rises[period] - PERIOD / 2 + fall[inner]])
+        for clock, start, chain in (("even", rise_start, rise), ("odd", fall_start, fall)):
+            later = edges[f"clk_{clock}"][0]
+            later = later[later > start + chain[-1]]
+            if later.size == 0 or later[0] - start - chain[-1] > PERIOD / 2:
+                raise MeasurementError(f"clk_{clock} did not follow the pilot edge")
+            source = rises[period] + (0 if clock == "even" else PERIOD / 2)
+            found[f"{clock}_{name}"] = later[0] - source
+    return found
+
+
+def expected(code, found, clock="even"):
+    """Delay of a code to one clock, taken linear between code 0 and code 160."""
+    start, end = found[f"{clock}_empty"], found[f"{clock}_full"]
+    return start + (end - start) * np.asarray(code, dtype=float) / CODE_BITS
 
 
 # ------------------------------------------------------------------------------
-# Run
+# Characterisation
 # ------------------------------------------------------------------------------
 
-def main():
-    corner = spice.corner_name()
-    volts = spice.supply()
-    folder = spice.work_folder(f"dqs/{corner}")
+def schedule(found):
+    """Every DQS rise of the main run and the times that mark its sections."""
+    first = list(FIRST_RISE + PERIOD * np.arange(LEAD + HOLD * len(SEQUENCE)))
+    codes = [0] * LEAD + [code for code in SEQUENCE for _ in range(HOLD)]
+    idle = first[-1] + PERIOD
+    longest = found["even_full"] + PERIOD
 
-    # pilots with every load off and on set the switching times of the sweep
-    empty, _, offset = pilot(folder, "empty", None, PILOT_SPAN[0], volts)
-    full, longest, _ = pilot(folder, "full", [0.0] * CODE_BITS, PILOT_SPAN[1], volts)
-    dqs_rise = offset + PERIOD / 4 + PERIOD * np.arange(LEAD + CODES + 1)
-    switching = switch_times(empty, full, dqs_rise)
+    # The noise waits until the last level's edges have left the path, and the
+    # pads then idle under noise for NOISE_IDLE periods.
+    noise_start = first[-1] + PERIOD / 2 + found["odd_full"] + PERIOD / 4
+    idle_periods = max(IDLE_PERIODS, int(np.ceil((noise_start + NOISE_RAMP - idle) / PERIOD)) + NOISE_IDLE)
+    preamble = idle + idle_periods * PERIOD
 
-    # Runt pulses after power-up can hide one period from the full-load pilot, so the sweep runs on
-    # for two more periods.
-    stop = dqs_rise[LEAD + CODES] + longest + 2.5 * PERIOD
-    table, edges = simulate(folder, "sweep", list(switching), stop, volts)
-    check_switching(switching, edges["nodes"])
-    delays, duty = edge_delays(edges["dqs_rise"], edges["dqs_fall"], edges["clk_rise"], edges["clk_fall"],
-                               LEAD, CODES)
-    figures = delay_figures(delays)
+    # noise until the last judged edge has left the path, then the supply steps down
+    second = []
+    moment = preamble + PERIOD
+    noise_end = moment + (NOISE_SKIP + NOISE_EDGES - 1) * PERIOD + longest
+    step_done = noise_end + STEP_RAMP + STEP_SETTLE
+    while len(second) < NOISE_SKIP + NOISE_EDGES or moment < step_done or \
+            len([rise for rise in second if rise >= step_done]) < STEP_PERIODS:
+        second.append(moment)
+        moment += PERIOD
+    stepped = [rise for rise in second if rise >= step_done][:STEP_PERIODS]
+    stop = stepped[-1] + longest
+    return {"first": first, "codes": codes, "second": second, "idle": idle, "preamble": preamble,
+            "noise_start": noise_start, "noise_end": noise_end, "step_start": noise_end, "stepped": stepped, "stop": stop}
 
-    # supply energy over the period of the mid code
-    start = dqs_rise[LEAD + MID_CODE]
+
+def supply_points(plan, volts):
+    """Nominal VDD, the seeded noise from the idle strobe on, then a step down by SUPPLY_DROP."""
+    time, noise = supply_noise(plan["noise_start"], plan["noise_end"])
+    points = [(0.0, volts)] + [(moment, volts + value) for moment, value in zip(time, noise)]
+    points += [(plan["step_start"] + STEP_RAMP, volts - SUPPLY_DROP), (plan["stop"] + PERIOD, volts - SUPPLY_DROP)]
+    return points
+
+
+def characterise(corner, folder, settings=None):
+    """Delay of every code to both clocks, duty, supply sensitivity, jitter, drift and idle edges."""
+    settings = settings or Settings(corner)
+    volts = spice.supply(corner)
+    found = pilot(settings, folder)
+    plan = schedule(found)
+
+    # main run: code levels and checks, idle strobe, noisy burst, supply step
+    first, codes = np.array(plan["first"]), plan["codes"]
+    switching = switch_times(found["empty"], found["full"], first, codes)
+    rises = np.concatenate([first, plan["second"]])
+    # The divider reset is released halfway between two clk_even rises while the clocks run.
+    release = first[LEAD - 2] + found["even_empty"] + PERIOD / 2
+    case = Case("main", list(rises), switching, plan["stop"], plan["idle"], plan["preamble"],
+                supply_points(plan, volts), release=release)
+    table, edges = simulate(case, settings, folder)
+    inner = [edges["line"][inner_index(node)] for node in range(NODES)]
+    check_switching(switching, inner)
+
+    # every DQS edge's receiver edge, then each clock edge
+    latency = found["latency"]
+    rx_rise = paired(first, latency, edges["rx_rise"]) + first
+    rx_fall = paired(first + PERIOD / 2, latency, edges["rx_fall"]) + first + PERIOD / 2
+    even_guess = expected(codes, found)
+    odd_guess = expected(codes, found, "odd")
+    even = paired(first, even_guess, edges["clk_even"][0])
+    odd = paired(first + PERIOD / 2, odd_guess, edges["clk_odd"][0])
+    even_fall = paired(first + PERIOD / 2, odd_guess, edges["clk_even"][1])
+
+    # segments of each cell on the level periods
+    taps = [tap_index(cell) for cell in range(CELLS + 1)]
+    segments = {"even": [], "odd": []}
+    level_delays = {"even": [], "odd": []}
+    for level in LEVELS:
+        rise_index, fall_index = held(level)
+        for name, start in (("even", rx_rise[rise_index]), ("odd", rx_fall[fall_index])):
+            arrival = along_line(start, edges["line"])[taps]
+            segments[name].append(np.diff(arrival))
+        level_delays["even"].append(even[rise_index])
+        level_delays["odd"].append(odd[fall_index])
+    delay_even = every_code(level_delays["even"], segments["even"])
+    delay_odd = every_code(level_delays["odd"], segments["odd"])
+
+    # the check codes, simulated directly
+    misfit = 0.0
+    for code in CHECK_CODES:
+        rise_index, fall_index = held(code)
+        misfit = max(misfit, abs(even[rise_index] - delay_even[code]), abs(odd[fall_index] - delay_odd[code]))
+    if misfit > MISFIT:
+        raise MeasurementError(f"a check code is {misfit * 1e12:.1f} ps from its delay built from the levels")
+
+    # duty of clk_even over the directly simulated codes
+    duty = np.array([even_fall[held(code)[0]] - even[held(code)[0]] for code in SEQUENCE])
+
+    # divider: deser_clk first rises on the second clk_even rise after the release
+    divider = divider_start(release + CODE_EDGE / 2, edges["clk_even"][0], edges["deser_clk"][0])
+    if divider != 2:
+        raise MeasurementError(f"deser_clk first rose after clk_even rise {divider} of the divider release")
+
+    # idle strobe: no clock edge while both pads sit at VDDQ
+    second = np.array(plan["second"])
+    quiet_start = first[-1] + PERIOD / 2 + odd_guess[-1] + PERIOD / 4
+    quiet_stop = second[0] + even_guess[-1] - PERIOD / 4
+    idle_edges = sum(count_between(edges[clock][direction], quiet_start, quiet_stop)
+                     for clock in ("clk_even", "clk_odd") for direction in (0, 1))
+
+    # noisy burst against the quiet delay of code 160
+    reference = even[held(CODE_BITS)[0]]
+    judged = second[NOISE_SKIP:NOISE_SKIP + NOISE_EDGES]
+    noisy = paired(judged, reference, edges["clk_even"][0])
+    spread = jitter(noisy, reference)
+
+    # supply step
+    stepped = np.array(plan["stepped"])
+    lowered = paired(stepped, reference, edges["clk_even"][0])
+    ps_per_mv = float((lowered.mean() - reference) * 1e12 / (SUPPLY_DROP * 1e3))
+
+    # energy over the period of the mid code
+    start = first[held(MID_CODE)[0]]
     energy = {name: energy_per_bit(table["time"], table[column], start, start + PERIOD, volts) * 1e12
               for name, column in (("rx", "irx"), ("line", "iline"), ("buffer", "ibuf"))}
 
-    (folder / "delays.txt").write_text("".join(f"{code} {delay * 1e12:.2f} {error * 1e12:.2f}\n"
-                                               for code, (delay, error) in enumerate(zip(delays, duty))))
-    print(f"corner = {corner}")
+    # drift run: lower supply and warmer, every load on
+    drift_rises = FIRST_RISE + PERIOD * np.arange(LEAD)
+    drift_case = Case("drift", list(drift_rises), [0.0] * CODE_BITS, drift_rises[-1] + found["even_full"] + PERIOD,
+                      supply=[(0.0, volts - SUPPLY_DROP), (1.0, volts - SUPPLY_DROP)],
+                      kelvin=spice_temperature(corner) + DRIFT_KELVIN)
+    _, drift_edges = simulate(drift_case, settings, folder)
+    drifted = paired(drift_rises[-2:], reference, drift_edges["clk_even"][0])
+    drift = float(drifted.mean() - reference)
+
+    figures = {"even": delay_figures(delay_even), "odd": delay_figures(delay_odd)}
+    figures.update(worse_figures(figures["even"], figures["odd"]))
+    figures.update({"misfit_ps": misfit * 1e12, "energy": energy, "divider_start": divider,
+                    "noise_offset_ps": float((noisy.mean() - reference) * 1e12)})
+    return Strobe(corner, delay_even, delay_odd, worst_duty(duty) * 1e-12, ps_per_mv, spread, drift,
+                  idle_edges, figures)
+
+
+def held(code):
+    """Periods of the main run whose rise and whose fall give the delays of a sequence code."""
+    first = LEAD + HOLD * SEQUENCE.index(code)
+    return first + HOLD - 1, first
+
+
+def spice_temperature(corner):
+    from . import corners
+    return corners.setting(corner)["temp"]
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="strobe path bench")
+    parser.add_argument("--corner", default=spice.corner_name())
+    parser.add_argument("--load", default=LOAD, choices=["pins", "full"])
+    parser.add_argument("--max-step", default=MAX_STEP)
+    parser.add_argument("--reltol", type=float, default=RELTOL)
+    parser.add_argument("--solver", default="klu", choices=["klu", "sparse"])
+    parser.add_argument("--rail", nargs=2, type=float, metavar=("LENGTH_UM", "CAPACITORS"),
+                        help="feed the strobe path through a res_generic_po of W=40 um and this length, "
+                             "decoupled by this many 10 x 10 um nfet capacitors")
+    parser.add_argument("--name", default="")
+    arguments = parser.parse_args(argv)
+    rail = (arguments.rail[0], int(arguments.rail[1])) if arguments.rail else None
+    settings = Settings(arguments.corner, arguments.load, arguments.max_step, arguments.reltol, arguments.solver,
+                        rail)
+    folder = spice.work_folder(f"dqs/{arguments.corner}{arguments.name}")
+
+    strobe = characterise(arguments.corner, folder, settings)
+    table = "".join(f"{code} {even * 1e12:.2f} {odd * 1e12:.2f}\n"
+                    for code, (even, odd) in enumerate(zip(strobe.delay_even_s, strobe.delay_odd_s)))
+    (folder / "delays.txt").write_text(table)
+    figures = strobe.figures
+    print(f"corner = {arguments.corner}")
     print(f"step_ps = {figures['step_ps']:.2f}")
     print(f"range_ps = {figures['range_ps']:.1f}")
     print(f"reversals = {figures['reversals']}")
-    print(f"duty_ps = {worst_duty(duty):.2f}")
-    print(f"delay_min_ps = {delays.min() * 1e12:.1f}")
-    print(f"delay_max_ps = {delays.max() * 1e12:.1f}")
-    print(f"rx_pj = {energy['rx']:.3f}")
-    print(f"line_pj = {energy['line']:.3f}")
-    print(f"buffer_pj = {energy['buffer']:.3f}")
+    print(f"duty_ps = {strobe.duty_s * 1e12:.2f}")
+    print(f"ps_per_mv = {strobe.ps_per_mv:.3f}")
+    print(f"jitter_ps = {strobe.jitter_s * 1e12:.2f}")
+    print(f"drift_ps = {strobe.drift_s * 1e12:.1f}")
+    print(f"idle_edges = {strobe.idle_edges}")
+    print(f"misfit_ps = {figures['misfit_ps']:.2f}")
+    print(f"divider_start = {figures['divider_start']}")
+    print(f"even_min_ps = {strobe.delay_even_s.min() * 1e12:.1f}")
+    print(f"even_max_ps = {strobe.delay_even_s.max() * 1e12:.1f}")
+    print(f"odd_min_ps = {strobe.delay_odd_s.min() * 1e12:.1f}")
+    print(f"odd_max_ps = {strobe.delay_odd_s.max() * 1e12:.1f}")
+    for name in ("rx", "line", "buffer"):
+        print(f"{name}_pj = {figures['energy'][name]:.3f}")
     return 0
 
 

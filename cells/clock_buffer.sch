@@ -11,9 +11,10 @@ clock_buffer.sch : slicer clocks and divide-by-4 deser clock
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -360 0 0 {name=p3 lab=in}
-C {opin.sym} -400 -340 0 0 {name=p4 lab=clk_even}
-C {opin.sym} -400 -320 0 0 {name=p5 lab=clk_odd}
-C {opin.sym} -400 -300 0 0 {name=p6 lab=deser_clk}
+C {ipin.sym} -400 -340 0 0 {name=p4 lab=div_reset}
+C {opin.sym} -400 -320 0 0 {name=p5 lab=clk_even}
+C {opin.sym} -400 -300 0 0 {name=p6 lab=clk_odd}
+C {opin.sym} -400 -280 0 0 {name=p7 lab=deser_clk}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP0 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=in}
 C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=vdd}
@@ -191,11 +192,11 @@ C {lab_pin.sym} 2520 630 0 1 {name=l115 lab=vss}
 C {lab_pin.sym} 2520 600 0 1 {name=l116 lab=vss}
 T {master forward inverter} 2560 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 600 0 0 {name=MPFAc L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2980 600 0 0 {name=l117 lab=FA_m2}
-C {lab_pin.sym} 3020 570 0 1 {name=l118 lab=vdd}
-C {lab_pin.sym} 3020 630 0 1 {name=l119 lab=FA_m3}
-C {lab_pin.sym} 3020 600 0 1 {name=l120 lab=vdd}
-T {master keeper, weak} 3060 590 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2980 600 0 0 {name=l285 lab=FA_m2}
+C {lab_pin.sym} 3020 570 0 1 {name=l286 lab=FA_mk}
+C {lab_pin.sym} 3020 630 0 1 {name=l287 lab=FA_m3}
+C {lab_pin.sym} 3020 600 0 1 {name=l288 lab=vdd}
+T {master keeper, weak, NOR with div_reset} 3060 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3500 600 0 0 {name=MNFAc L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3480 600 0 0 {name=l121 lab=FA_m2}
 C {lab_pin.sym} 3520 570 0 1 {name=l122 lab=FA_m3}
@@ -226,12 +227,12 @@ C {lab_pin.sym} 1520 770 0 1 {name=l138 lab=FA_s1}
 C {lab_pin.sym} 1520 830 0 1 {name=l139 lab=FA_m2}
 C {lab_pin.sym} 1520 800 0 1 {name=l140 lab=vdd}
 T {slave input gate} 1560 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 800 0 0 {name=MPFAf L=0.15 W=1.28 nf=1 mult=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 nrd=0.2266 nrs=0.2266 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1980 800 0 0 {name=l141 lab=FA_s1}
-C {lab_pin.sym} 2020 770 0 1 {name=l142 lab=vdd}
-C {lab_pin.sym} 2020 830 0 1 {name=l143 lab=qa}
-C {lab_pin.sym} 2020 800 0 1 {name=l144 lab=vdd}
-T {slave forward inverter, drives the output} 2060 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 800 0 0 {name=MPFAf L=0.15 W=2.56 nf=1 mult=1 ad=0.7424 as=0.7424 pd=5.7 ps=5.7 nrd=0.1133 nrs=0.1133 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1980 800 0 0 {name=l289 lab=FA_s1}
+C {lab_pin.sym} 2020 770 0 1 {name=l290 lab=FA_sk}
+C {lab_pin.sym} 2020 830 0 1 {name=l291 lab=qa}
+C {lab_pin.sym} 2020 800 0 1 {name=l292 lab=vdd}
+T {slave output, NOR with div_reset} 2060 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 800 0 0 {name=MNFAf L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2480 800 0 0 {name=l145 lab=FA_s1}
 C {lab_pin.sym} 2520 770 0 1 {name=l146 lab=qa}
@@ -287,11 +288,11 @@ C {lab_pin.sym} 2520 1030 0 1 {name=l179 lab=vss}
 C {lab_pin.sym} 2520 1000 0 1 {name=l180 lab=vss}
 T {master forward inverter} 2560 990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 1000 0 0 {name=MPFBc L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2980 1000 0 0 {name=l181 lab=FB_m2}
-C {lab_pin.sym} 3020 970 0 1 {name=l182 lab=vdd}
-C {lab_pin.sym} 3020 1030 0 1 {name=l183 lab=FB_m3}
-C {lab_pin.sym} 3020 1000 0 1 {name=l184 lab=vdd}
-T {master keeper, weak} 3060 990 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2980 1000 0 0 {name=l309 lab=FB_m2}
+C {lab_pin.sym} 3020 970 0 1 {name=l310 lab=FB_mk}
+C {lab_pin.sym} 3020 1030 0 1 {name=l311 lab=FB_m3}
+C {lab_pin.sym} 3020 1000 0 1 {name=l312 lab=vdd}
+T {master keeper, weak, NOR with div_reset} 3060 990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3500 1000 0 0 {name=MNFBc L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3480 1000 0 0 {name=l185 lab=FB_m2}
 C {lab_pin.sym} 3520 970 0 1 {name=l186 lab=FB_m3}
@@ -322,12 +323,12 @@ C {lab_pin.sym} 1520 1170 0 1 {name=l202 lab=FB_s1}
 C {lab_pin.sym} 1520 1230 0 1 {name=l203 lab=FB_m2}
 C {lab_pin.sym} 1520 1200 0 1 {name=l204 lab=vdd}
 T {slave input gate} 1560 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 1200 0 0 {name=MPFBf L=0.15 W=1.28 nf=1 mult=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 nrd=0.2266 nrs=0.2266 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1980 1200 0 0 {name=l205 lab=FB_s1}
-C {lab_pin.sym} 2020 1170 0 1 {name=l206 lab=vdd}
-C {lab_pin.sym} 2020 1230 0 1 {name=l207 lab=qb}
-C {lab_pin.sym} 2020 1200 0 1 {name=l208 lab=vdd}
-T {slave forward inverter, drives the output} 2060 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1200 0 0 {name=MPFBf L=0.15 W=2.56 nf=1 mult=1 ad=0.7424 as=0.7424 pd=5.7 ps=5.7 nrd=0.1133 nrs=0.1133 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1980 1200 0 0 {name=l313 lab=FB_s1}
+C {lab_pin.sym} 2020 1170 0 1 {name=l314 lab=FB_sk}
+C {lab_pin.sym} 2020 1230 0 1 {name=l315 lab=qb}
+C {lab_pin.sym} 2020 1200 0 1 {name=l316 lab=vdd}
+T {slave output, NOR with div_reset} 2060 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 1200 0 0 {name=MNFBf L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2480 1200 0 0 {name=l209 lab=FB_s1}
 C {lab_pin.sym} 2520 1170 0 1 {name=l210 lab=qb}
@@ -442,3 +443,51 @@ C {lab_pin.sym} 3520 1570 0 1 {name=l282 lab=deser_clk}
 C {lab_pin.sym} 3520 1630 0 1 {name=l283 lab=vss}
 C {lab_pin.sym} 3520 1600 0 1 {name=l284 lab=vss}
 T {drives 60 fF of deser4 clock} 3560 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 2400 0 0 {name=MPFAr L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 2400 0 0 {name=l293 lab=div_reset}
+C {lab_pin.sym} 1020 2370 0 1 {name=l294 lab=vdd}
+C {lab_pin.sym} 1020 2430 0 1 {name=l295 lab=FA_mk}
+C {lab_pin.sym} 1020 2400 0 1 {name=l296 lab=vdd}
+T {reset, in series with the keeper} 1060 2390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 2400 0 0 {name=MNFAr L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 2400 0 0 {name=l297 lab=div_reset}
+C {lab_pin.sym} 1520 2370 0 1 {name=l298 lab=FA_m3}
+C {lab_pin.sym} 1520 2430 0 1 {name=l299 lab=vss}
+C {lab_pin.sym} 1520 2400 0 1 {name=l300 lab=vss}
+T {reset, opens the master loop low} 1560 2390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 2400 0 0 {name=MPFAq L=0.15 W=2.56 nf=1 mult=1 ad=0.7424 as=0.7424 pd=5.7 ps=5.7 nrd=0.1133 nrs=0.1133 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1980 2400 0 0 {name=l301 lab=div_reset}
+C {lab_pin.sym} 2020 2370 0 1 {name=l302 lab=vdd}
+C {lab_pin.sym} 2020 2430 0 1 {name=l303 lab=FA_sk}
+C {lab_pin.sym} 2020 2400 0 1 {name=l304 lab=vdd}
+T {reset, in series with the output pull-up} 2060 2390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 2400 0 0 {name=MNFAq L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2480 2400 0 0 {name=l305 lab=div_reset}
+C {lab_pin.sym} 2520 2370 0 1 {name=l306 lab=qa}
+C {lab_pin.sym} 2520 2430 0 1 {name=l307 lab=vss}
+C {lab_pin.sym} 2520 2400 0 1 {name=l308 lab=vss}
+T {reset, holds the output low} 2560 2390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 2600 0 0 {name=MPFBr L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 2600 0 0 {name=l317 lab=div_reset}
+C {lab_pin.sym} 1020 2570 0 1 {name=l318 lab=vdd}
+C {lab_pin.sym} 1020 2630 0 1 {name=l319 lab=FB_mk}
+C {lab_pin.sym} 1020 2600 0 1 {name=l320 lab=vdd}
+T {reset, in series with the keeper} 1060 2590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 2600 0 0 {name=MNFBr L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 2600 0 0 {name=l321 lab=div_reset}
+C {lab_pin.sym} 1520 2570 0 1 {name=l322 lab=FB_m3}
+C {lab_pin.sym} 1520 2630 0 1 {name=l323 lab=vss}
+C {lab_pin.sym} 1520 2600 0 1 {name=l324 lab=vss}
+T {reset, opens the master loop low} 1560 2590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 2600 0 0 {name=MPFBq L=0.15 W=2.56 nf=1 mult=1 ad=0.7424 as=0.7424 pd=5.7 ps=5.7 nrd=0.1133 nrs=0.1133 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1980 2600 0 0 {name=l325 lab=div_reset}
+C {lab_pin.sym} 2020 2570 0 1 {name=l326 lab=vdd}
+C {lab_pin.sym} 2020 2630 0 1 {name=l327 lab=FB_sk}
+C {lab_pin.sym} 2020 2600 0 1 {name=l328 lab=vdd}
+T {reset, in series with the output pull-up} 2060 2590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 2600 0 0 {name=MNFBq L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2480 2600 0 0 {name=l329 lab=div_reset}
+C {lab_pin.sym} 2520 2570 0 1 {name=l330 lab=qb}
+C {lab_pin.sym} 2520 2630 0 1 {name=l331 lab=vss}
+C {lab_pin.sym} 2520 2600 0 1 {name=l332 lab=vss}
+T {reset, holds the output low} 2560 2590 0 0 0.2 0.2 {}

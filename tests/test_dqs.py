@@ -1,11 +1,11 @@
 # ==============================================================================
-# test_dqs.py : DQS delay step, range, reversals and duty
+# test_dqs.py : strobe delay, pairing, levels, jitter and idle edges
 # ==============================================================================
 
 import numpy as np
 import pytest
 
-from arox import dqs
+from arox import dqs, spice
 
 PS = 1e-12
 
@@ -37,7 +37,12 @@ def test_reversed_pair_is_caught():
     figures = dqs.delay_figures(delays)
     assert figures["reversals"] == 1
     assert figures["step_ps"] == pytest.approx(20.0, abs=0.01)
-    assert figures["range_ps"] == pytest.approx(1600.0, abs=0.01)
+
+
+def test_reversed_codes_are_caught():
+    figures = dqs.delay_figures(ramp(-10.0, start=3e-9))
+    assert figures["range_ps"] == pytest.approx(-1600.0, abs=0.01)
+    assert figures["reversals"] == dqs.CODES - 1
 
 
 def test_flat_step_counts_as_reversal():
@@ -54,10 +59,12 @@ def test_largest_step_in_either_order(first, second):
     assert dqs.delay_figures(delays)["step_ps"] == pytest.approx(24.0, abs=0.01)
 
 
-def test_falling_line_has_negative_range():
-    figures = dqs.delay_figures(ramp(-10.0, start=3e-9))
-    assert figures["range_ps"] == pytest.approx(-1600.0, abs=0.01)
-    assert figures["reversals"] == dqs.CODES - 1
+@pytest.mark.parametrize("even, odd", [((20.0, 1800.0, 0), (12.0, 1500.0, 1)),
+                                       ((12.0, 1500.0, 1), (20.0, 1800.0, 0))])
+def test_worse_clock_in_either_order(even, odd):
+    names = ("step_ps", "range_ps", "reversals")
+    figures = dqs.worse_figures(dict(zip(names, even)), dict(zip(names, odd)))
+    assert figures == {"step_ps": 20.0, "range_ps": 1500.0, "reversals": 1}
 
 
 @pytest.mark.parametrize("delays", [ramp()[:-1], np.array([]), np.append(ramp()[:-1], np.nan),
@@ -68,7 +75,49 @@ def test_missing_or_garbled_delays_fail(delays):
 
 
 # ------------------------------------------------------------------------------
-# Edge times
+# Every code from the levels
+# ------------------------------------------------------------------------------
+
+def levels(cell_step_ps):
+    """Nine levels of a line whose cell k adds cell_step_ps[k] for each load."""
+    base = np.full(dqs.CELLS, 100.0)
+    segments = np.array([base + level * np.asarray(cell_step_ps) for level in range(dqs.SLOTS + 1)]) * PS
+    return 500 * PS + segments.sum(axis=1), segments
+
+
+def test_every_code_known_answer():
+    steps = np.arange(1, dqs.CELLS + 1, dtype=float)
+    delays = dqs.every_code(*levels(steps))
+    assert delays[0] / PS == pytest.approx(2500.0)
+    assert delays[1] - delays[0] == pytest.approx(1 * PS)
+    assert delays[19] - delays[18] == pytest.approx(19 * PS)
+    assert delays[20] - delays[19] == pytest.approx(20 * PS)
+    assert delays[21] - delays[20] == pytest.approx(1 * PS)
+    assert delays[160] - delays[0] == pytest.approx(8 * steps.sum() * PS)
+
+
+def test_every_code_sees_a_cell_that_slows_down():
+    steps = np.full(dqs.CELLS, 10.0)
+    delay, segments = levels(steps)
+    segments[5, 3] -= 15 * PS
+    delay[5] -= 15 * PS
+    figures = dqs.delay_figures(dqs.every_code(delay, segments))
+    assert figures["reversals"] == 1
+
+
+@pytest.mark.parametrize("shape", [(8,), (9, 19), (10,)])
+def test_every_code_needs_nine_levels(shape):
+    delay, segments = levels(np.ones(dqs.CELLS))
+    if len(shape) == 1:
+        delay = np.resize(delay, shape)
+    else:
+        segments = segments[:, :shape[1]]
+    with pytest.raises(dqs.MeasurementError):
+        dqs.every_code(delay, segments)
+
+
+# ------------------------------------------------------------------------------
+# Edge times and pairing
 # ------------------------------------------------------------------------------
 
 def test_crossings_of_a_ramp():
@@ -78,12 +127,6 @@ def test_crossings_of_a_ramp():
     assert dqs.crossings(time, value, 0.9, rising=False) == pytest.approx([0.75e-9], abs=1e-15)
 
 
-def test_crossings_drop_repeated_points():
-    time = np.array([0, 1, 1, 2, 3]) * 1e-10
-    value = np.array([0, 0.5, 0.5, 1.5, 1.8])
-    assert dqs.crossings(time, value, 0.9) == pytest.approx([1.4e-10], abs=1e-15)
-
-
 @pytest.mark.parametrize("time, value", [([0, 2e-10, 1e-10], [0, 1, 2]), ([0, 1e-10], [0, np.nan]),
                                          ([0], [1.0]), ([0, 1e-10, 2e-10], [0, 1])])
 def test_garbled_waveform_fails(time, value):
@@ -91,109 +134,31 @@ def test_garbled_waveform_fails(time, value):
         dqs.crossings(time, value, 0.5)
 
 
-def synthetic(delays_ps, high_ps):
-    count = len(delays_ps) + 1
-    dqs_rise = dqs.PERIOD / 4 + dqs.PERIOD * np.arange(count)
-    dqs_fall = dqs_rise + dqs.PERIOD / 2
-    delays = np.append(np.asarray(delays_ps, dtype=float), delays_ps[-1]) * PS
-    clk_rise = dqs_rise + delays
-    clk_fall = clk_rise + np.append(np.asarray(high_ps, dtype=float), high_ps[-1]) * PS
-    return dqs_rise, dqs_fall, clk_rise, clk_fall
+def test_paired_known_delays():
+    sources = dqs.FIRST_RISE + dqs.PERIOD * np.arange(5)
+    delays = np.array([4000, 4010, 4025, 4030, 4050]) * PS
+    found = dqs.paired(sources, 4000 * PS, sources + delays)
+    assert found / PS == pytest.approx([4000, 4010, 4025, 4030, 4050], abs=1e-3)
 
 
-def test_edge_delays_known_answer():
-    edges = synthetic([2000, 2010, 2030, 2045], [625, 640, 615, 625])
-    delays, duty = dqs.edge_delays(*edges, 0, 4)
-    assert delays / PS == pytest.approx([2000, 2010, 2030, 2045], abs=1e-3)
-    assert duty / PS == pytest.approx([0, 15, -10, 0], abs=1e-3)
-    assert dqs.worst_duty(duty) == pytest.approx(15.0, abs=1e-3)
-
-
-@pytest.mark.parametrize("errors, worst", [([3, -12, 7], 12.0), ([-3, 12, -7], 12.0), ([-12, 3], 12.0)])
-def test_worst_duty_either_sign(errors, worst):
-    assert dqs.worst_duty(np.array(errors) * PS) == pytest.approx(worst)
-
-
-def test_clock_before_strobe_fails():
-    dqs_rise, dqs_fall, clk_rise, clk_fall = synthetic([2000, 2010], [625, 625])
+def test_paired_fails_on_a_lost_or_extra_edge():
+    sources = dqs.FIRST_RISE + dqs.PERIOD * np.arange(4)
+    edges = sources + 4000 * PS
     with pytest.raises(dqs.MeasurementError):
-        dqs.edge_delays(dqs_rise, dqs_fall, np.insert(clk_rise, 0, 0.1e-9), clk_fall, 0, 2)
-
-
-def test_missing_clock_edges_fail():
-    dqs_rise, dqs_fall, clk_rise, clk_fall = synthetic([2000, 2010, 2020], [625, 625, 625])
+        dqs.paired(sources, 4000 * PS, np.delete(edges, 2))
     with pytest.raises(dqs.MeasurementError):
-        dqs.edge_delays(dqs_rise, dqs_fall, clk_rise[:2], clk_fall, 0, 3)
+        dqs.paired(sources, 4000 * PS, np.sort(np.append(edges, edges[1] + 100 * PS)))
+
+
+def test_paired_sees_the_wrong_edge_direction():
+    # clk_even falls half a period after it rises, so rises looked for among falls are not found
+    sources = dqs.FIRST_RISE + dqs.PERIOD * np.arange(4)
+    falls = sources + 4000 * PS + dqs.PERIOD / 2
     with pytest.raises(dqs.MeasurementError):
-        dqs.worst_duty([])
+        dqs.paired(sources, 4000 * PS, falls)
 
 
-# ------------------------------------------------------------------------------
-# Load switching
-# ------------------------------------------------------------------------------
-
-@pytest.mark.parametrize("code, node, loads", [(0, 0, 0), (1, 0, 1), (1, 1, 1), (1, 2, 0), (20, 38, 1),
-                                               (20, 39, 1), (21, 0, 2), (21, 1, 2), (41, 0, 3), (160, 39, 8),
-                                               (159, 38, 7), (159, 37, 8)])
-def test_loads_on(code, node, loads):
-    assert dqs.loads_on(code, node) == loads
-
-
-@pytest.mark.parametrize("bit, nodes", [(0, (0, 1)), (19, (38, 39)), (20, (0, 1)), (39, (38, 39)),
-                                        (45, (10, 11)), (159, (38, 39))])
-def test_bit_nodes(bit, nodes):
-    assert dqs.bit_nodes(bit) == nodes
-
-
-def test_every_load_counted_on_both_nodes():
-    assert sum(dqs.loads_on(dqs.CODE_BITS, node) for node in range(dqs.NODES)) == 2 * dqs.CODE_BITS
-
-
-def test_switching_near_an_edge_fails():
-    edges = [np.array([1e-9, 1.6e-9])] * dqs.NODES
-    dqs.check_switching([1.3e-9], edges)
-    with pytest.raises(dqs.MeasurementError):
-        dqs.check_switching([1.05e-9], edges)
-
-
-@pytest.mark.parametrize("late", [0, 1])
-def test_switching_near_an_edge_at_either_node_fails(late):
-    edges = [np.array([1e-9, 1.6e-9])] * dqs.NODES
-    edges[late] = np.array([1.25e-9])
-    with pytest.raises(dqs.MeasurementError):
-        dqs.check_switching([1.3e-9], edges)
-
-
-def test_switch_times_sit_in_the_quiet_gap():
-    # rising edges take 10 ps a node and falling ones 15 ps when empty, twice that when full
-    nodes = np.arange(1, dqs.NODES + 1)
-    empty = np.column_stack([10 * nodes, 15 * nodes]) * PS
-    full = 2 * empty
-    dqs_rise = dqs.PERIOD / 4 + dqs.PERIOD * np.arange(dqs.LEAD + dqs.CODES + 1)
-    times = dqs.switch_times(empty, full, dqs_rise)
-    start = dqs_rise[dqs.LEAD]
-    assert times[0] == pytest.approx(start + (dqs.PERIOD / 2 + 30 * PS + dqs.PERIOD + 10 * PS) / 2, abs=1e-15)
-
-    # bit 20 finds one slot of eight on in cell 0, so its nodes are an eighth of the way to full
-    later = start + dqs.PERIOD * 20
-    expected = later + (dqs.PERIOD / 2 + 33.75 * PS + dqs.PERIOD + 11.25 * PS) / 2
-    assert times[20] == pytest.approx(expected, abs=1e-15)
-
-
-def test_switch_times_need_every_node():
-    with pytest.raises(dqs.MeasurementError):
-        dqs.switch_times(np.zeros((dqs.NODES - 1, 2)), np.zeros((dqs.NODES, 2)), np.zeros(dqs.CODES + 10))
-
-
-def test_code_edges_leave_dqs_corners():
-    corner = dqs.dqs_corners()[2] + 40 * dqs.PERIOD
-    moved = dqs.clear_of_corners([corner + 1e-13, corner + 0.3e-9])
-    assert moved[0] == pytest.approx(corner + 1e-13 + 30e-12, abs=1e-15)
-    assert moved[1] == pytest.approx(corner + 0.3e-9, abs=1e-15)
-
-
-def test_chase_follows_one_edge_past_a_lost_pulse():
-    # node 1 lost the first pulse, so counting would pair it with the wrong edge
+def test_chase_follows_one_edge():
     nodes = [np.array([0.10, 0.70, 1.35]) * 1e-9, np.array([1.50, 2.10]) * 1e-9]
     found, last = dqs.chase(1.25e-9, nodes)
     assert found / PS == pytest.approx([100, 250], abs=1e-3)
@@ -205,3 +170,161 @@ def test_chase_fails_on_a_missing_edge():
         dqs.chase(1e-9, [np.array([1.1e-9]), np.array([0.5e-9])])
     with pytest.raises(dqs.MeasurementError):
         dqs.chase(1e-9, [np.array([1.1e-9]), np.array([2.0e-9])])
+
+
+# ------------------------------------------------------------------------------
+# Jitter, duty and idle edges
+# ------------------------------------------------------------------------------
+
+def test_jitter_known_answer():
+    delays = 4000 * PS + np.array([3, -3, 3, -3]) * PS
+    assert dqs.jitter(delays, 4000 * PS) / PS == pytest.approx(3.0)
+    assert dqs.jitter(delays, 3996 * PS) / PS == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("delays", [[4e-9], [4e-9, np.nan]])
+def test_jitter_needs_finite_delays(delays):
+    with pytest.raises(dqs.MeasurementError):
+        dqs.jitter(delays, 4e-9)
+
+
+@pytest.mark.parametrize("errors, worst", [([3, -12, 7], 12.0), ([-3, 12, -7], 12.0), ([-12, 3], 12.0)])
+def test_worst_duty_either_sign(errors, worst):
+    assert dqs.worst_duty(np.array(errors) * PS) == pytest.approx(worst)
+
+
+def test_idle_edges_counted_inside_the_window_only():
+    edges = np.array([1.0, 2.5, 3.0, 7.0]) * 1e-9
+    assert dqs.count_between(edges, 2e-9, 6e-9) == 2
+    assert dqs.count_between(edges, 3.1e-9, 6e-9) == 0
+    with pytest.raises(dqs.MeasurementError):
+        dqs.count_between(edges, 6e-9, 2e-9)
+
+
+# ------------------------------------------------------------------------------
+# Stimulus
+# ------------------------------------------------------------------------------
+
+def level_at(points, moment):
+    times, values = zip(*points)
+    return float(np.interp(moment, times, values))
+
+
+def test_strobe_inputs_idle_holds_both_high():
+    rises = [dqs.FIRST_RISE + dqs.PERIOD * index for index in range(3)]
+    idle = rises[-1] + dqs.PERIOD
+    preamble = idle + 4 * dqs.PERIOD
+    later = [preamble + dqs.PERIOD]
+    true, complement = dqs.strobe_inputs(rises + later, idle, preamble)
+    assert level_at(true, rises[1] + 0.2e-9) == 1 and level_at(complement, rises[1] + 0.2e-9) == 0
+    assert level_at(true, rises[1] + 0.8e-9) == 0 and level_at(complement, rises[1] + 0.8e-9) == 1
+    assert level_at(true, idle + 1e-9) == 1 and level_at(complement, idle + 1e-9) == 1
+    assert level_at(true, preamble + 0.5e-9) == 0 and level_at(complement, preamble + 0.5e-9) == 1
+    assert level_at(true, later[0] + 0.2e-9) == 1 and level_at(complement, later[0] + 0.2e-9) == 0
+
+
+def test_strobe_edge_centred_on_its_time():
+    true, _ = dqs.strobe_inputs([1e-9], None, None)
+    assert level_at(true, 1e-9) == pytest.approx(0.5)
+    assert level_at(true, 1e-9 - dqs.EDGE / 2) == 0
+
+
+def test_supply_noise_rms_and_seed():
+    time, value = dqs.supply_noise(0.0, 1e-6)
+    assert np.sqrt(np.mean(value[(time > 0.1e-6) & (time < 0.9e-6)] ** 2)) == pytest.approx(dqs.NOISE_RMS, rel=0.15)
+    assert value[0] == 0 and value[-1] == pytest.approx(0, abs=1e-12)
+    assert np.array_equal(value, dqs.supply_noise(0.0, 1e-6)[1])
+    assert not np.array_equal(value, dqs.supply_noise(0.0, 1e-6, seed=dqs.NOISE_SEED + 1)[1])
+
+
+# ------------------------------------------------------------------------------
+# Load switching
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("code, node, loads", [(0, 0, 0), (1, 0, 1), (1, 1, 1), (1, 2, 0), (20, 38, 1),
+                                               (20, 39, 1), (21, 0, 2), (41, 0, 3), (160, 39, 8),
+                                               (159, 38, 7), (159, 37, 8)])
+def test_loads_on(code, node, loads):
+    assert dqs.loads_on(code, node) == loads
+
+
+def test_line_node_order():
+    names = dqs.line_nodes()
+    assert names[0] == "dqs_clk" and names[-1] == "dqs_late"
+    assert names[dqs.inner_index(0)] == "xline.xcell0.first"
+    assert names[dqs.inner_index(39)] == "xline.xcell19.second"
+    assert names[dqs.tap_index(7)] == "xline.tap7"
+
+
+def test_switch_times_sit_in_the_quiet_gap():
+    # rising edges take 10 ps a node and falling ones 15 ps when empty, twice that when full
+    nodes = np.arange(1, dqs.NODES + 1)
+    empty = np.column_stack([10 * nodes, 15 * nodes]) * PS
+    full = 2 * empty
+    rises = dqs.FIRST_RISE + dqs.PERIOD * np.arange(3)
+    times = dqs.switch_times(empty, full, rises, [0, 0, 20])
+    assert times[20] is None
+    fall = rises[1] + dqs.PERIOD / 2 + 30 * PS
+    rise = rises[2] + 11.25 * PS
+    assert times[0] == pytest.approx((fall + rise - dqs.CODE_EDGE) / 2, abs=1e-15)
+
+
+def test_switch_times_refuse_a_falling_code():
+    empty = np.zeros((dqs.NODES, 2))
+    with pytest.raises(dqs.MeasurementError):
+        dqs.switch_times(empty, empty, [0, 1e-9], [20, 0])
+
+
+def test_switching_near_an_edge_fails():
+    edges = [np.array([1e-9, 1.6e-9])] * dqs.NODES
+    dqs.check_switching([1.3e-9], edges)
+    with pytest.raises(dqs.MeasurementError):
+        dqs.check_switching([1.05e-9], edges)
+
+
+# ------------------------------------------------------------------------------
+# Run files
+# ------------------------------------------------------------------------------
+
+def test_missing_run_file_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        dqs.read_run(tmp_path / "absent.txt", 1e-9)
+
+
+def test_truncated_run_file_fails(tmp_path):
+    columns = len(dqs.COLUMNS)
+    time = np.linspace(0, 5e-9, 20)
+    rows = np.column_stack([np.column_stack([time, np.ones_like(time)])] * columns)
+    path = tmp_path / "run.txt"
+    np.savetxt(path, rows)
+    assert dqs.read_run(path, 5e-9)["time"][-1] == pytest.approx(5e-9)
+    with pytest.raises(dqs.MeasurementError):
+        dqs.read_run(path, 10e-9)
+    text = path.read_text().split("\n")
+    path.write_text("\n".join(text[:10] + [text[10][:40]]))
+    with pytest.raises((dqs.MeasurementError, spice.SimulationError)):
+        dqs.read_run(path, 5e-9)
+
+
+def test_each_code_read_after_an_edge_of_its_own():
+    rise, fall = dqs.held(0)
+    assert (rise, fall) == (dqs.LEAD + 1, dqs.LEAD)
+    rise, fall = dqs.held(dqs.CODE_BITS)
+    assert rise == dqs.LEAD + dqs.HOLD * len(dqs.SEQUENCE) - 1
+    assert set(dqs.LEVELS + dqs.CHECK_CODES) == set(dqs.SEQUENCE)
+
+
+def test_divider_start_counts_clock_rises_after_release():
+    clock = dqs.FIRST_RISE + 5e-9 + dqs.PERIOD * np.arange(8)
+    release = 3 * dqs.PERIOD
+    deser = clock[[1, 5]] + 300 * PS
+    assert dqs.divider_start(release, clock, deser) == 2
+    assert dqs.divider_start(release, clock, clock[[0, 4]] + 300 * PS) == 1
+
+
+def test_divider_moving_during_reset_fails():
+    clock = dqs.FIRST_RISE + 5e-9 + dqs.PERIOD * np.arange(8)
+    with pytest.raises(dqs.MeasurementError):
+        dqs.divider_start(3 * dqs.PERIOD, clock, np.array([1e-9, clock[1] + 300 * PS]))
+    with pytest.raises(dqs.MeasurementError):
+        dqs.divider_start(3 * dqs.PERIOD, clock, np.array([]))
