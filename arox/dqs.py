@@ -98,6 +98,7 @@ class Strobe:
     jitter_s: float
     drift_s: float
     idle_edges: int
+    deser_delay_s: float = 0.0
     figures: dict = field(default_factory=dict)
 
 
@@ -661,6 +662,7 @@ def characterise(corner, folder, settings=None):
     divider = divider_start(release + CODE_EDGE / 2, edges["clk_even"][0], edges["deser_clk"][0])
     if divider != 2:
         raise MeasurementError(f"deser_clk first rose after clk_even rise {divider} of the divider release")
+    deser_delay = deser_lag(edges["clk_even"][0], edges["deser_clk"][0], release)
 
     # idle strobe: no clock edge while both pads sit at VDDQ
     second = np.array(plan["second"])
@@ -699,7 +701,22 @@ def characterise(corner, folder, settings=None):
     figures.update({"misfit_ps": misfit * 1e12, "energy": energy, "divider_start": divider,
                     "noise_offset_ps": float((noisy.mean() - reference) * 1e12)})
     return Strobe(corner, delay_even, delay_odd, worst_duty(duty) * 1e-12, ps_per_mv, spread, drift,
-                  idle_edges, figures)
+                  idle_edges, deser_delay, figures)
+
+
+def deser_lag(clock_rises, deser_rises, release):
+    """Median time from each deser_clk rise back to the clk_even rise before it."""
+    clock_rises = np.asarray(clock_rises, dtype=float)
+    lags = []
+    for rise in np.asarray(deser_rises, dtype=float):
+        if rise <= release:
+            continue
+        before = clock_rises[clock_rises < rise]
+        if len(before):
+            lags.append(rise - before[-1])
+    if not lags:
+        raise MeasurementError("no deser_clk rise follows a clk_even rise after the divider release")
+    return float(np.median(lags))
 
 
 def held(code):

@@ -43,3 +43,14 @@ def per_bit(time, current, volts, bit_rate, start, stop):
         raise ValueError(f"mean supply current is {average:.4g} A, negative: pass the current into the "
                          f"circuit (delivered() flips an ngspice source current)")
     return average * volts / bit_rate * 1e12
+
+
+def per_bit_over_runs(runs, volts, bit_rate):
+    """Energy per bit in pJ over several runs, each (time, current, start, stop), weighted by duration."""
+    if not runs:
+        raise ValueError("no runs to average")
+    charge, duration = 0.0, 0.0
+    for time, current, start, stop in runs:
+        charge += per_bit(time, current, volts, bit_rate, start, stop) * (stop - start)
+        duration += stop - start
+    return charge / duration

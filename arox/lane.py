@@ -4,9 +4,12 @@
 
 import argparse
 import json
+import math
 import os
 import re
+import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -16,24 +19,51 @@ from . import bits as bitcheck
 from . import energy as energymeter
 from . import eye as eyemeter
 from . import prbs, spice
+from .responses import EdgeResponses, superpose
 
 LEVELS = ["spice/quartet.spice", "spice/rx_phase.spice", "spice/delay_line.spice", "spice/arox_lane.spice"]
 CHANNEL = "bench_models/channel.spice"
 STANDINS = "bench_models/standins.spice"
+DECK = "benches/lane.sp"
+DAC_DECK = "benches/lane_dac.sp"
 SLICERS = ["s00", "s01", "s10", "s11"]
 PHASES = {"even": "ev", "odd": "od"}
 DQS_STEPS = 160
+CODE_LIMIT = 255
 EDGE = 60e-12
-SOURCE_OHMS = 50
-PIPELINE = 24
-STROBE_CODES = [0, 40, 80, 120, 160]
-MAX_STEP = "40p"
+# The strobe delay is close to linear in the code, so three codes are interpolated
+STROBE_CODES = [0, 80, 160]
+NOMINAL_STEP = 11.5e-12
+STROBE_BITS = 24
 RESPONSE_BITS = 16
+EDGE_LOW = 10
+
+# PRBS segments: bits of history before the compared ones, and compared bits in all
+HISTORY = 16
+COMPARED = 256
+
+# div_reset is released at the launch of this bit at the driver input, and that bit is
+# bit 0 of the latency count. The release is not placed against the clocks, so a clock
+# edge within a gate delay of it would leave the divider's first state open.
+RELEASE_BIT = 15
+LATENCY_LIMIT = 31
+
+# Slicer sampling instant after the clock's VDD/2 crossing, referred to the CTLE output.
+# Not measured yet: the summer's delay and the StrongARM's aperture are taken to cancel.
+SAMPLING_DELAY = 0.0
+
+# Wall-clock limits of one ngspice run. The ff PRBS transient of 294 bits in one segment took
+# 31 minutes (python3 -m arox.lane --corner ff --jobs 1 --segments 1, 2026-12-20).
+PRBS_MINUTES = 75
+CHARACTERISATION_MINUTES = 20
 
 # Fixed seeds of the three lines
 VICTIM_SEED = 1
 NEIGHBOUR_A = (9, 0x1A5)
 NEIGHBOUR_B = (11, 0x5C3)
+
+COLUMNS = ["v_xlane_outp", "v_xlane_outn", "v_xlane_clk_even", "v_xlane_clk_odd", "v_deser_clk", "v_div_reset",
+           "i_vdd"] + [f"v_{prefix}_data{pin}" for prefix in PHASES.values() for pin in (3, 2, 1, 0)]
 
 
 @dataclass
@@ -49,8 +79,6 @@ class Setup:
     neighbour_b: np.ndarray = None
     strobe: bool = True
     stop: float = 0.0
-    probes: list = field(default_factory=list)
-    sweep_codes: list = field(default_factory=list)
     name: str = "run"
 
     @property
@@ -59,16 +87,16 @@ class Setup:
 
 
 # ------------------------------------------------------------------------------
-# Deck
+# Deck files
 # ------------------------------------------------------------------------------
 
 def _magnitude_bits(code):
-    value = min(abs(int(code)), 255)
+    value = min(abs(int(code)), CODE_LIMIT)
     return [(value >> bit) & 1 for bit in range(7, -1, -1)]
 
 
-def _code_sources(setup):
-    lines = []
+def code_lines(setup):
+    lines = [f".param dqs_code={setup.dqs_code}"]
     for phase, prefix in PHASES.items():
         for slicer in SLICERS + ["err"]:
             code = setup.codes.get((phase, slicer), 0)
@@ -81,130 +109,136 @@ def _code_sources(setup):
     return lines
 
 
-def _lane_ports():
+def lane_ports():
     text = (spice.ROOT / "spice/arox_lane.spice").read_text()
     match = re.search(r"(?ms)^\.subckt AROX_LANE (.*?)\n(?!\+)", text)
     return " ".join(line.lstrip("+ ").strip() for line in match[1].split("\n")).split()
 
 
-def _pattern_source(name, node, bits, setup, low, high):
-    points = prbs.pwl(bits, setup.ui, EDGE, low, high, delay=setup.ui)
+def instance_line(ports):
+    """The lane instance for the port list in the netlist, with or without div_reset."""
+    nodes = {"vdd": "vdd", "vss": "0", "vddq": "vddq", "dq": "dq_pad", "dqs_t": "dqs_t_pad",
+             "dqs_c": "dqs_c_pad", "pd": "0", "cal": "0"}
+    return "Xlane " + " ".join(nodes.get(port, port) for port in ports) + " AROX_LANE"
+
+
+def _pattern_source(name, node, pattern, ui, high):
+    points = prbs.pwl(pattern, ui, EDGE, 0.0, high, delay=ui)
     return f"V{name} {node} 0 PWL({prbs.pwl_text(points)})"
 
 
-def deck(setup, folder, standins=()):
-    ui = setup.ui
-    lines = [f"* AROX lane at {setup.corner}", spice.includes(*LEVELS, CHANNEL)]
-    if standins:
-        lines.append(f'.include "{_standin_file(folder, standins)}"')
-    lines += [f".param dqs_code={setup.dqs_code}", ""]
-
-    # Supplies: receiver, termination and the DRAM side apart, for energy
-    lines += ["Vdd vdd 0 {vdd}", "Vddq vddq 0 {vdd}", "Vdram vdram 0 {vdd}", "Vterm vterm 0 {vdd}"]
-
-    # DRAM drivers: victim and strobe through the transistor driver
-    vdd = spice.supply(setup.corner)
-    lines.append(_pattern_source("dq", "dq_src", setup.victim, setup, 0, vdd))
+def stimulus_lines(setup):
+    ui, vddq = setup.ui, spice.supply_q(setup.corner)
+    lines = [_pattern_source("dq", "dq_src", setup.victim, ui, vddq)]
     if setup.strobe:
-        toggle = np.arange(len(setup.victim)) % 2 == 0
-        lines.append(_pattern_source("dqs_t", "dqs_t_src", toggle.astype(int), setup, 0, vdd))
-        lines.append(_pattern_source("dqs_c", "dqs_c_src", (~toggle).astype(int), setup, 0, vdd))
+        toggle = (np.arange(len(setup.victim)) % 2 == 0).astype(int)
+        lines.append(_pattern_source("dqs_t", "dqs_t_src", toggle, ui, vddq))
+        lines.append(_pattern_source("dqs_c", "dqs_c_src", 1 - toggle, ui, vddq))
     else:
-        lines += ["Vdqs_t dqs_t_src 0 {vdd}", "Vdqs_c dqs_c_src 0 0"]
-    for name in ("dq", "dqs_t", "dqs_c"):
-        lines.append(f"R{name}_src {name}_src {name}_in {SOURCE_OHMS}")
-        lines.append(f"X{name}_drv vdram 0 {name}_in {name}_near pod_driver")
-
-    # Neighbours: 34 ohm sources with real edges, terminated at the far end
+        lines += [f"Vdqs_t dqs_t_src 0 {vddq}", "Vdqs_c dqs_c_src 0 0"]
     for name, pattern in (("na", setup.neighbour_a), ("nb", setup.neighbour_b)):
-        if pattern is None:
-            lines.append(f"V{name} {name}_src 0 {{vdd}}")
-        else:
-            lines.append(_pattern_source(name, f"{name}_src", pattern, setup, 0, vdd))
-        lines.append(f"R{name}_src {name}_src {name}_near 34")
-        lines.append(f"X{name}_odt {name}_far vterm odt48")
+        lines.append(f"V{name} {name}_src 0 {vddq}" if pattern is None else
+                     _pattern_source(name, f"{name}_src", pattern, ui, vddq))
 
-    lines.append("Xchannel na_near dq_near nb_near na_far dq_pad nb_far CHANNEL_DQ3")
-    lines.append("Xstrobe dqs_t_near dqs_c_near dqs_t_pad dqs_c_pad CHANNEL_DQS")
-    lines += _code_sources(setup)
-
-    # The lane and the logic's input load on its words
-    ports = _lane_ports()
-    nodes = {"vdd": "vdd", "vss": "0", "vddq": "vddq", "dq": "dq_pad", "dqs_t": "dqs_t_pad",
-             "dqs_c": "dqs_c_pad", "pd": "0", "cal": "0"}
-    lines.append("Xlane " + " ".join(nodes.get(port, port) for port in ports) + " AROX_LANE")
-    for port in ports:
-        if re.fullmatch(r"(ev|od)_(data|err)\d|deser_clk", port):
-            lines.append(f"Cload_{port} {port} 0 5f")
-
-    # Transient and the vectors kept
-    vectors = " ".join(setup.probes)
-    saved = " ".join(re.sub(r"^i\((\w+)\)$", r"\1#branch", probe) for probe in setup.probes)
-    lines += [f".save {saved}", ".option method=gear reltol=2e-3", f".tran 5p {setup.stop:.4g} 0 {MAX_STEP}", ".control"]
-    codes = setup.sweep_codes or [setup.dqs_code]
-    for index, code in enumerate(codes):
-        lines += [f"alterparam dqs_code={code}", "reset"] if setup.sweep_codes else []
-        lines += ["run", "linearize", f"wrdata {setup.name}{index}.txt {vectors}", "destroy all"]
-    lines += ["quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    # div_reset high until the launch of RELEASE_BIT, then low
+    release = release_time(ui)
+    lines.append(f"Vdiv_reset div_reset 0 PWL(0 {{vdd}} {release - EDGE / 2:.6g} {{vdd}} "
+                 f"{release + EDGE / 2:.6g} 0)")
+    return lines
 
 
-def _standin_file(folder, names):
-    """The chosen behavioural stand-ins, written after the cells so that they win."""
-    text = (spice.ROOT / STANDINS).read_text()
-    blocks = re.findall(r"(?ms)^\.subckt (\w+).*?^\.ends", text)
-    models = text[:text.index(".subckt")]
-    kept = [match.group(0) for match in re.finditer(r"(?ms)^\.subckt (\w+).*?^\.ends", text) if match[1] in names]
-    if len(kept) != len(set(names)):
-        raise SystemExit(f"unknown stand-in among {', '.join(names)}; known: {', '.join(blocks)}")
-    path = Path(folder) / "standins.spice"
-    path.write_text(models + "\n" + "\n".join(kept) + "\n")
-    return path
+def release_time(ui):
+    return (RELEASE_BIT + 1) * ui
 
 
-def simulate(setup, folder, name, standins=()):
-    setup.name = name
-    text = deck(setup, folder, standins)
-    if standins:
-        text = _drop_cells(text, standins, folder)
-    spice.run(text, folder, name, minutes=60)
-    runs = max(1, len(setup.sweep_codes))
-    columns = [re.sub(r"\W+", "_", probe).strip("_") for probe in setup.probes]
-    return [spice.read_table(Path(folder) / f"{name}{index}.txt", columns) for index in range(runs)]
-
-
-def _drop_cells(text, names, folder):
-    """Leave the transistor copies of the stand-in blocks out of the netlist includes."""
-    kept = []
+def model_lines(corner, standins):
+    lines = [f".param vddq_bench={spice.supply_q(corner)}"]
+    text = spice.includes(*LEVELS, CHANNEL)
     for line in text.split("\n"):
         match = re.match(r'\.include "(.*)"', line)
-        if match and Path(match[1]).parent.name == "xschem" and Path(match[1]).stem in names:
+        if match and standins and Path(match[1]).parent.name == "xschem" and Path(match[1]).stem in standins:
             continue
-        kept.append(line)
-    return "\n".join(kept)
+        lines.append(line)
+    if standins:
+        lines.append(standin_text(standins))
+    return lines
+
+
+def standin_text(names):
+    """The chosen behavioural stand-ins, after the cells so that they win."""
+    text = (spice.ROOT / STANDINS).read_text()
+    found = list(re.finditer(r"(?ms)^\.subckt (\w+).*?^\.ends", text))
+    kept = [match.group(0) for match in found if match[1] in names]
+    if len(kept) != len(set(names)):
+        raise SystemExit(f"unknown stand-in among {', '.join(names)}; known: "
+                         f"{', '.join(match[1] for match in found)}")
+    return text[:text.index(".subckt")] + "\n" + "\n".join(kept)
+
+
+def simulate(setup, folder, standins=(), minutes=PRBS_MINUTES):
+    """One run of benches/lane.sp in its own folder, as {column: array}."""
+    folder = Path(folder) / setup.name
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in folder.glob("lane.txt"):
+        stale.unlink()
+    files = {"lane_models.spice": model_lines(setup.corner, standins),
+             "lane_codes.spice": code_lines(setup),
+             "lane_stimulus.spice": stimulus_lines(setup),
+             "lane_instance.spice": [instance_line(lane_ports())],
+             "lane_tran.spice": [f".tran 5p {setup.stop:.6g} 0 40p"]}
+    for name, lines in files.items():
+        (folder / name).write_text("* written by arox/lane.py\n" + "\n".join(lines) + "\n")
+    log = spice.run((spice.ROOT / DECK).read_text(), folder, "lane", minutes=minutes)
+    table = spice.read_table(folder / "lane.txt", COLUMNS)
+    table["statistics"] = run_statistics(log)
+    return table
+
+
+def run_statistics(log):
+    """Analysis seconds, time points and Newton iterations of the transient, from rusage all."""
+    found = {}
+    for key, pattern in (("analysis_s", r"Transient analysis time = ([\d.eE+-]+)"),
+                         ("points", r"Transient timepoints = (\d+)"),
+                         ("iterations", r"Transient iterations = (\d+)")):
+        match = re.search(pattern, log)
+        if not match:
+            raise spice.SimulationError(f"no '{pattern.split(' =')[0]}' in the ngspice log")
+        found[key] = float(match[1])
+    return found
+
+
+def run_all(setups, folder, standins, jobs, minutes, extra=()):
+    """The lane runs side by side, with any other bench calls given in extra after them."""
+    calls = [lambda setup=setup: simulate(setup, folder, standins, minutes) for setup in setups] + list(extra)
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        return list(pool.map(lambda call: call(), calls))
 
 
 # ------------------------------------------------------------------------------
 # Characterisation at the corner: edge responses and strobe timing
 # ------------------------------------------------------------------------------
 
-def edge_responses(corner, rate, folder, standins):
+def edge_setup(corner, rate):
     """Rising and falling steps at the CTLE output, neighbours quiet, strobe idle."""
-    pattern = np.array([0] * 12 + [1] * 20 + [0] * 20)
-    setup = Setup(corner, rate, victim=pattern, strobe=False,
-                  probes=["v(xlane.outp)", "v(xlane.outn)"])
+    pattern = np.array([0] * EDGE_LOW + [1] * (RESPONSE_BITS + 1) + [0] * (RESPONSE_BITS + 1))
+    setup = Setup(corner, rate, victim=pattern, strobe=False, name="edges")
     setup.stop = (len(pattern) + 1) * setup.ui
-    table = simulate(setup, folder, "edges", standins)[0]
+    return setup
+
+
+def responses_from(table, ui):
     time, wave = table["time"], table["v_xlane_outp"] - table["v_xlane_outn"]
     common = float(np.mean(table["v_xlane_outp"] + table["v_xlane_outn"]) / 2)
-    ui = setup.ui
+
     # Bit k leaves the driver at (k + 1) UI; each step is kept for RESPONSE_BITS
-    low = np.interp(13 * ui, time, wave)
-    high = np.interp(33 * ui, time, wave)
-    span = np.arange(0, RESPONSE_BITS * ui, ui / 50)
-    rise = _settled(np.interp(span + 13 * ui, time, wave) - low, high - low)
-    fall = _settled(np.interp(span + 33 * ui, time, wave) - high, low - high)
-    return {"low": low, "high": high, "rise": rise, "fall": fall, "step": ui / 50, "common": common}
+    rise_at, fall_at = (EDGE_LOW + 1) * ui, (EDGE_LOW + RESPONSE_BITS + 2) * ui
+    low = np.interp(rise_at, time, wave)
+    high = np.interp(fall_at, time, wave)
+    step = ui / 50
+    span = np.arange(0, RESPONSE_BITS * ui, step)
+    rise = _settled(np.interp(span + rise_at, time, wave) - low, high - low)
+    fall = _settled(np.interp(span + fall_at, time, wave) - high, low - high)
+    return EdgeResponses(step=step, ui=ui, low=low, high=high, rise=rise, fall=fall, common=common)
 
 
 def _settled(response, final):
@@ -217,31 +251,14 @@ def _settled(response, final):
     return response + (final - response[-1]) * taper
 
 
-def superpose(response, pattern, ui):
-    """The CTLE output that the edge responses predict, sampled every ui/50 from bit 0's launch."""
-    step = response["step"]
-    count = int(round(len(pattern) * ui / step))
-    wave = np.full(count, response["high"] if pattern[0] else response["low"])
-    per_bit = int(round(ui / step))
-    for index in range(1, len(pattern)):
-        if pattern[index] == pattern[index - 1]:
-            continue
-        shape = response["rise"] if pattern[index] else response["fall"]
-        start = index * per_bit
-        end = min(count, start + len(shape))
-        wave[start:end] += shape[:end - start]
-        wave[end:] += shape[-1]
-    return np.arange(count) * step, wave
-
-
-def strobe_timing(corner, rate, folder, standins, codes):
-    """Time from a DQS launch to the next clk_even rise, for some codes."""
-    pattern = np.ones(28, dtype=int)
-    setup = Setup(corner, rate, victim=pattern, strobe=True, sweep_codes=list(codes),
-                  probes=["v(xlane.clk_even)"])
-    setup.stop = 28 * setup.ui
-    tables = simulate(setup, folder, "strobe", standins)
-    return np.array(codes), np.array([strobe_delay(table, setup.ui, spice.supply(corner)) for table in tables])
+def strobe_setups(corner, rate, codes):
+    """Time from a DQS launch to the next clk_even rise, one run for each code."""
+    setups = []
+    for code in codes:
+        setup = Setup(corner, rate, dqs_code=code, victim=np.ones(STROBE_BITS, dtype=int), name=f"strobe{code}")
+        setup.stop = STROBE_BITS * setup.ui
+        setups.append(setup)
+    return setups
 
 
 def strobe_delay(table, ui, vdd):
@@ -251,18 +268,38 @@ def strobe_delay(table, ui, vdd):
     fall at 2 UI is the one caused by the rise at 3 UI. That edge fixes the whole periods of the delay,
     and the later, settled edges give its fraction.
     """
+    coarse, settled = _strobe_edges(table, ui, vdd)
+    return settled + 2 * ui * round((coarse - settled) / (2 * ui))
+
+
+def _strobe_edges(table, ui, vdd):
     time, clock = table["time"], table["v_xlane_clk_even"]
-    rising = _crossings(time, clock, vdd / 2, rising=True)
+    rising = crossings(time, clock, vdd / 2, rising=True)
     first = rising[rising > 2 * ui]
     late = rising[rising > 16 * ui]
     if len(first) == 0 or len(late) < 2:
         raise spice.SimulationError("clk_even does not toggle in the strobe run")
-    coarse = first[0] - 3 * ui
-    settled = (late[0] - ui) % (2 * ui)
-    return settled + 2 * ui * round((coarse - settled) / (2 * ui))
+    return first[0] - 3 * ui, (late[0] - ui) % (2 * ui)
 
 
-def _crossings(time, wave, level, rising):
+def strobe_delays(tables, codes, ui, vdd):
+    """Delays of several codes in rising order, whole periods carried from the first code.
+
+    The first DQS pulse after the idle start can be lost in the strobe path at long delays, which
+    moves a code's first clock edge by a period. Only the first code's whole periods come from its
+    first edge, and every later code takes the whole periods nearest to the nominal step.
+    """
+    if list(codes) != sorted(codes) or len(codes) != len(tables):
+        raise ValueError("strobe codes must rise, one table each")
+    delays = [strobe_delay(tables[0], ui, vdd)]
+    for index in range(1, len(codes)):
+        settled = _strobe_edges(tables[index], ui, vdd)[1]
+        expected = delays[-1] + (codes[index] - codes[index - 1]) * NOMINAL_STEP
+        delays.append(settled + 2 * ui * round((expected - settled) / (2 * ui)))
+    return np.array(delays)
+
+
+def crossings(time, wave, level, rising):
     above = wave > level
     index = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
     fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
@@ -270,7 +307,7 @@ def _crossings(time, wave, level, rising):
 
 
 # ------------------------------------------------------------------------------
-# Codes from the edge responses
+# Codes from the edge responses, or from a training result
 # ------------------------------------------------------------------------------
 
 def _predicted_eye(time, wave, pattern, ui, latency):
@@ -288,11 +325,15 @@ def _predicted_eye(time, wave, pattern, ui, latency):
     return min(heights), thresholds
 
 
-def choose_codes(response, timing, ui, transfer):
-    """Thresholds at the best phase of the predicted eye, and the DQS code that samples there."""
+def choose_codes(response, timing, transfer, sampling_delay=SAMPLING_DELAY):
+    """Thresholds at the best phase of the predicted eye, and the DQS code that samples there.
+
+    response is an EdgeResponses; timing holds (codes, delays) from a DQS launch to clk_even.
+    """
+    ui = response.ui
     pattern = prbs.prbs(7, 254 + 40, VICTIM_SEED)
-    time, wave = superpose(response, pattern, ui)
-    latencies = np.arange(0, 8 * ui, ui / 50)
+    time, wave = superpose(response, pattern)
+    latencies = np.arange(0, 8 * ui, response.step)
     found = [_predicted_eye(time, wave, pattern, ui, latency) for latency in latencies]
     heights = np.array([height for height, _ in found])
 
@@ -309,151 +350,389 @@ def choose_codes(response, timing, ui, transfer):
 
     codes, delays = timing
     fine = np.arange(codes[0], codes[-1] + 1)
-    residual = (np.interp(fine, codes, delays) - latency + ui / 2) % ui - ui / 2
+    residual = (np.interp(fine, codes, delays) + sampling_delay - latency + ui / 2) % ui - ui / 2
     dqs_code = int(fine[np.argmin(np.abs(residual))])
     slicer_codes = {slicer: code_for(transfer, thresholds[(int(slicer[1]), int(slicer[2]))]) for slicer in SLICERS}
-    return {"predicted_height": height, "latency": latency, "thresholds": thresholds,
-            "dqs_code": dqs_code, "slicer_codes": slicer_codes,
+    upper = thresholds[(1, 1)] + (response.high - thresholds[(1, 1)]) / 2
+    slicer_codes["err"] = code_for(transfer, upper)
+    return {"predicted_height": height, "sampling_latency": latency, "thresholds": thresholds,
+            "dqs_code": dqs_code, "codes": {phase: dict(slicer_codes) for phase in PHASES},
+            "latency_ui": None, "word_order": None,
             "residual": float(residual[dqs_code - fine[0]])}
 
 
-# ------------------------------------------------------------------------------
-# PRBS run
-# ------------------------------------------------------------------------------
+def read_codes(path):
+    """A training result: DQS code, latency, word order and every slicer's signed DAC code."""
+    path = Path(path)
+    if not path.is_file():
+        raise SystemExit(f"no codes file {path}")
+    try:
+        given = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise SystemExit(f"{path} is not JSON: {error}") from error
 
-def prbs_run(corner, rate, folder, standins, chosen, settle, compared):
-    total = settle + compared + PIPELINE + 8
-    setup = Setup(corner, rate, dqs_code=chosen["dqs_code"])
-    setup.victim = prbs.prbs(7, total, VICTIM_SEED)
-    setup.neighbour_a = prbs.prbs(NEIGHBOUR_A[0], total, NEIGHBOUR_A[1])
-    setup.neighbour_b = prbs.prbs(NEIGHBOUR_B[0], total, NEIGHBOUR_B[1])
+    def integer(value, name, low, high):
+        if isinstance(value, bool) or not isinstance(value, int) or not low <= value <= high:
+            raise SystemExit(f"{path}: {name} must be an integer from {low} to {high}, not {value!r}")
+        return value
+
+    expected = {"dqs_code", "latency_ui", "word_order", "codes"}
+    if not isinstance(given, dict) or set(given) != expected:
+        raise SystemExit(f"{path}: keys must be exactly {', '.join(sorted(expected))}")
+    if given["word_order"] not in bitcheck.WORD_ORDERS:
+        raise SystemExit(f"{path}: word_order must be one of {', '.join(bitcheck.WORD_ORDERS)}")
+    codes = given["codes"]
+    if not isinstance(codes, dict) or set(codes) != set(PHASES):
+        raise SystemExit(f"{path}: codes must hold exactly even and odd")
+    chosen = {"dqs_code": integer(given["dqs_code"], "dqs_code", 0, DQS_STEPS),
+              "latency_ui": integer(given["latency_ui"], "latency_ui", 0, LATENCY_LIMIT),
+              "word_order": given["word_order"], "codes": {}, "sampling_latency": None}
     for phase in PHASES:
-        for slicer in SLICERS:
-            setup.codes[(phase, slicer)] = chosen["slicer_codes"][slicer]
-        setup.codes[(phase, "err")] = chosen["error_code"]
-    words = [f"v({prefix}_{kind}{bit})" for prefix in PHASES.values() for kind in ("data",) for bit in range(4)]
-    setup.probes = ["v(xlane.outp)", "v(xlane.outn)", "v(deser_clk)", "i(vdd)", "v(xlane.clk_even)"] + words
-    setup.stop = (total + 1) * setup.ui
-    table = simulate(setup, folder, "prbs", standins)[0]
-    return setup, table
+        slicers = codes[phase]
+        if not isinstance(slicers, dict) or set(slicers) != set(SLICERS + ["err"]):
+            raise SystemExit(f"{path}: codes of {phase} must hold exactly {', '.join(SLICERS + ['err'])}")
+        chosen["codes"][phase] = {name: integer(value, f"{phase} {name}", -CODE_LIMIT, CODE_LIMIT)
+                                  for name, value in slicers.items()}
+    return chosen
 
 
-def received_bits(table, setup, settle):
-    vdd = spice.supply(setup.corner)
+def dac_transfer(corner, folder, standins):
+    """Threshold in volts of some codes on the lane's own front end, bias and slicer load."""
+    if "thr_dac" in standins or "summer" in standins:
+        return {code: code * 2.3e-3 for code in range(-CODE_LIMIT, CODE_LIMIT + 1, 17)}
+    target = Path(folder) / "dac"
+    target.mkdir(parents=True, exist_ok=True)
+    (target / "lane_models.spice").write_text("* written by arox/lane.py\n" +
+                                              "\n".join(model_lines(corner, standins)) + "\n")
+    deck = (spice.ROOT / DAC_DECK).read_text()
+    log = spice.run(deck, target, "lane_dac", minutes=CHARACTERISATION_MINUTES)
+    return transfer_from(log, deck)
+
+
+def transfer_from(log, deck):
+    """{code: threshold} from the echo lines of lane_dac.sp, one for every code the deck sweeps."""
+    expected = [int(code) for code in re.search(r"(?m)^foreach step (.*)$", deck)[1].split()]
+    found = {}
+    for code, value in re.findall(r"(?m)^threshold (-?\d+) (\S+)\s*$", log):
+        try:
+            found[int(code)] = float(value)
+        except ValueError as error:
+            raise spice.SimulationError(f"code {code} has no threshold: {value}") from error
+    if sorted(found) != sorted(expected):
+        raise spice.SimulationError(f"thresholds of {len(found)} codes found, {len(expected)} swept")
+    _transfer_arrays(found)
+    return found
+
+
+def code_for(transfer, volts):
+    """The code whose threshold lies nearest the wanted one, by the measured transfer."""
+    codes, levels = _transfer_arrays(transfer)
+    if not levels[0] <= volts <= levels[-1]:
+        raise spice.SimulationError(f"a threshold of {volts * 1e3:.1f} mV lies outside the DAC's reach")
+    return int(round(np.interp(volts, levels, codes)))
+
+
+def threshold_of(transfer, code):
+    codes, levels = _transfer_arrays(transfer)
+    if not codes[0] <= code <= codes[-1]:
+        raise spice.SimulationError(f"code {code} lies outside the measured DAC transfer")
+    return float(np.interp(code, codes, levels))
+
+
+def _transfer_arrays(transfer):
+    codes = np.array(sorted(transfer))
+    levels = np.array([transfer[code] for code in codes])
+    if np.any(np.diff(levels) <= 0):
+        raise spice.SimulationError("the measured DAC transfer is not monotonic")
+    return codes, levels
+
+
+# ------------------------------------------------------------------------------
+# PRBS segments
+# ------------------------------------------------------------------------------
+
+def segments(count, rate):
+    """Global pattern windows: (first bit sent, bits sent) of each segment, HISTORY bits before its own."""
+    if count < 1:
+        raise ValueError("at least one segment")
+    compared = math.ceil(COMPARED / count)
+    return [(index * compared, HISTORY + compared) for index in range(count)], compared
+
+
+def prbs_setups(corner, rate, chosen, count):
+    windows, compared = segments(count, rate)
+    tail = tail_bits(chosen, HISTORY + compared)
+    total = windows[-1][0] + windows[-1][1] + tail
+    victim = prbs.prbs(7, total, VICTIM_SEED)
+    neighbour_a = prbs.prbs(NEIGHBOUR_A[0], total, NEIGHBOUR_A[1])
+    neighbour_b = prbs.prbs(NEIGHBOUR_B[0], total, NEIGHBOUR_B[1])
+    ui = 1.0 / rate
+    setups = []
+    for index, (first, length) in enumerate(windows):
+        window = slice(first, first + length + tail)
+        setup = Setup(corner, rate, dqs_code=chosen["dqs_code"], victim=victim[window],
+                      neighbour_a=neighbour_a[window], neighbour_b=neighbour_b[window], name=f"prbs{index}")
+        for phase in PHASES:
+            for slicer in SLICERS + ["err"]:
+                setup.codes[(phase, slicer)] = chosen["codes"][phase][slicer]
+        setup.stop = (length + tail + 1) * ui
+        setups.append(setup)
+    return setups, windows, compared, victim
+
+
+def tail_bits(chosen, end):
+    """Bits sent after the last compared one, so that its word is read before the run stops."""
+    if chosen.get("latency_ui") is not None:
+        # Word n is loaded within 8 (n + 2) UI of the release and read 4 UI later
+        word = (end - 1 - RELEASE_BIT + chosen["latency_ui"]) // 8
+        last = RELEASE_BIT + 8 * (word + 2) + 4
+    else:
+        # Sampled at the latency, captured a UI later, loaded within 8 UI and read 4 UI after that
+        last = end + math.ceil(chosen["sampling_latency"] * chosen["rate"]) + 14
+    return max(0, last - end) + 4
+
+
+# ------------------------------------------------------------------------------
+# Words, sampling instants and alignment
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Record:
+    """What one PRBS segment delivered: read words and the rise that sampled each word pin."""
+
+    words:   dict
+    rises:   dict
+    release: float
+
+
+def read_record(table, ui, vdd):
+    """Words loaded at each deser_clk rise after the release, read at the fall that follows it.
+
+    A word whose reading fall lies beyond the record is not read. For every word pin, the clock rise
+    that sampled its bit: deser4 captures on the falling edge of its phase clock, so data3 holds the
+    last capture before the load and data0 the fourth last, each sampled at the rise before its capture.
+    """
     time = table["time"]
-    edges = _crossings(time, table["v_deser_clk"], vdd / 2, rising=False)
-    edges = edges[edges > settle * setup.ui]
-    if len(edges) < 4:
-        raise spice.SimulationError("the deser clock did not run")
-    words = {}
-    for prefix in PHASES.values():
-        words[prefix] = [[int(np.interp(edge, time, table[f"v_{prefix}_data{bit}"]) > vdd / 2) for bit in range(4)]
-                         for edge in edges]
-    return words
+    release = crossings(time, table["v_div_reset"], vdd / 2, rising=False)
+    release = release[0] if len(release) else release_time(ui)
+    loads = crossings(time, table["v_deser_clk"], vdd / 2, rising=True)
+    reads = crossings(time, table["v_deser_clk"], vdd / 2, rising=False)
+    loads = loads[loads > release]
+    following = [reads[reads > load] for load in loads]
+    loads = np.array([load for load, after in zip(loads, following) if len(after)])
+    reads = np.array([after[0] for after in following if len(after)])
+    if len(loads) < 2:
+        raise spice.SimulationError("the deser clock did not run after the reset release")
+
+    words, rises = {}, {}
+    for phase, prefix in PHASES.items():
+        volts = np.array([[np.interp(read, time, table[f"v_{prefix}_data{pin}"]) for pin in range(4)]
+                          for read in reads])
+        words[phase] = bitcheck.read_pins(volts, vdd)
+        clock = table[f"v_xlane_clk_{phase}"]
+        rises[phase] = sampling_rises(loads, crossings(time, clock, vdd / 2, True),
+                                      crossings(time, clock, vdd / 2, False), ui)
+    return Record(words=words, rises=rises, release=float(release))
 
 
-def sampling_offset(table, centre, ui, settle):
-    """Signed distance of the clk_even rises from the transistor eye centre at the CTLE output, modulo a UI."""
-    vdd = spice.supply()
-    rising = _crossings(table["time"], table["v_xlane_clk_even"], vdd / 2, rising=True)
-    rising = rising[rising > settle * ui]
-    if len(rising) == 0:
-        raise spice.SimulationError("clk_even does not toggle in the PRBS run")
-    return float(np.median((rising - centre + ui / 2) % ui - ui / 2))
+def sampling_rises(loads, rising, falling, ui, guard=0.15):
+    """(word, pin 0..3) array of the clock rise whose sample each word pin holds, NaN where none."""
+    found = np.full((len(loads), 4), np.nan)
+    for word, load in enumerate(loads):
+        captures = falling[falling < load]
+        later = falling[falling >= load]
+        if len(captures) and load - captures[-1] < guard * ui or len(later) and later[0] - load < guard * ui:
+            raise spice.SimulationError(f"a capture edge lies within {guard} UI of the word load at "
+                                        f"{load * 1e9:.3f} ns, so the word's bits are not defined")
+        for pin in range(4):
+            back = 4 - pin
+            if len(captures) < back:
+                continue
+            before = rising[rising < captures[-back]]
+            if len(before):
+                found[word, pin] = before[-1]
+    return found
+
+
+def predict_alignment(record, ui, sampling_latency, sampling_delay=SAMPLING_DELAY):
+    """Latency and word order that the design gives, from the clock edges and the sampling latency.
+
+    The bit sampled at a rise is the one whose predicted sampling instant, (k + 1) UI + latency after
+    the start of the run, lies nearest. No bit is compared here.
+    """
+    found = {}
+    for order in bitcheck.WORD_ORDERS:
+        values = set()
+        for phase, rises in record.rises.items():
+            for word, pin in zip(*np.nonzero(np.isfinite(rises))):
+                index = round((rises[word, pin] + sampling_delay - sampling_latency) / ui) - 1
+                position = bitcheck.sent_index(int(word), phase, int(pin), 0, order)
+                values.add(position - (index - RELEASE_BIT))
+        found[order] = values
+    consistent = [order for order, values in found.items() if len(values) == 1]
+    if len(consistent) != 1:
+        raise spice.SimulationError(f"the clock edges give no single word alignment: {found}")
+    order = consistent[0]
+    return int(found[order].pop()), order
+
+
+def instants(record, latency_ui, word_order, first, compared, sampling_delay=SAMPLING_DELAY):
+    """{phase: (global bit index, sampling instant)} of the compared bits of one segment."""
+    found = {}
+    for phase, rises in record.rises.items():
+        index, when = [], []
+        for word, pin in zip(*np.nonzero(np.isfinite(rises))):
+            local = bitcheck.sent_index(int(word), phase, int(pin), latency_ui, word_order) + RELEASE_BIT
+            if compared[0] <= local < compared[1]:
+                index.append(first + local)
+                when.append(rises[word, pin] + sampling_delay)
+        found[phase] = (np.array(index, dtype=int), np.array(when))
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def _children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def characterise(corner, rate, folder, standins, jobs):
+    """Codes of the lane from its edge responses, strobe delays and DAC transfer."""
+    setups = [edge_setup(corner, rate)] + strobe_setups(corner, rate, STROBE_CODES)
+    found = run_all([setups[0]], folder, standins, jobs, CHARACTERISATION_MINUTES,
+                    extra=[lambda: dac_transfer(corner, folder, standins)] +
+                    [lambda setup=setup: simulate(setup, folder, standins, CHARACTERISATION_MINUTES)
+                     for setup in setups[1:]])
+    ui, vdd = 1.0 / rate, spice.supply(corner)
+    response, transfer, strobes = responses_from(found[0], ui), found[1], found[2:]
+    timing = np.array(STROBE_CODES), strobe_delays(strobes, STROBE_CODES, ui, vdd)
+    chosen = choose_codes(response, timing, transfer)
+    chosen["transfer"] = transfer
+    chosen["strobe_delays"] = timing[1].tolist()
+    return chosen
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="AROX lane bench")
     parser.add_argument("--corner", default=spice.corner_name())
     parser.add_argument("--rate", type=float, default=1.6e9)
-    parser.add_argument("--bits", type=int, default=254, help="bits compared")
-    parser.add_argument("--settle", type=int, default=32, help="bits before the comparison starts")
+    parser.add_argument("--codes", help="training result (JSON) to run instead of the codes from edge responses")
+    parser.add_argument("--segments", type=int, default=2, help="PRBS segments, each with its own history")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice processes at once")
     parser.add_argument("--standin", default="", help="blocks replaced by bench stand-ins, comma separated")
     arguments = parser.parse_args(argv)
     corner, rate = arguments.corner, arguments.rate
     os.environ.setdefault("SIGNOFF_CORNER", corner)
     standins = tuple(name for name in arguments.standin.split(",") if name)
     folder = spice.work_folder(f"lane_{corner}")
-    ui = 1.0 / rate
+    ui, vdd = 1.0 / rate, spice.supply(corner)
+    spent = {}
 
-    # Characterisation
-    response = edge_responses(corner, rate, folder, standins)
-    timing = strobe_timing(corner, rate, folder, standins, STROBE_CODES)
-    transfer = dac_transfer(folder, standins, response["common"])
-    chosen = choose_codes(response, timing, ui, transfer)
-    upper = chosen["thresholds"][(1, 1)] + (response["high"] - chosen["thresholds"][(1, 1)]) / 2
-    chosen["error_code"] = code_for(transfer, upper)
+    # Codes
+    start = _children_cpu()
+    if arguments.codes:
+        chosen = read_codes(arguments.codes)
+    else:
+        chosen = characterise(corner, rate, folder, standins, arguments.jobs)
+    chosen["rate"] = rate
 
-    # PRBS through the lane
-    setup, table = prbs_run(corner, rate, folder, standins, chosen, arguments.settle, arguments.bits)
-    words = received_bits(table, setup, arguments.settle)
-    sent = setup.victim
+    # DAC transfer for the eye when the codes came from a file
+    if not chosen.get("transfer"):
+        chosen["transfer"] = dac_transfer(corner, folder, standins)
+    spent["characterisation"] = _children_cpu() - start
 
-    # Words start after the settling bits, so the stream lags the sent bits by the pipeline
-    reference = sent[arguments.settle:]
-    results = []
-    for first, second in (("ev", "od"), ("od", "ev")):
-        stream = bitcheck.from_words(words[first], words[second])
-        results.append(bitcheck.compare(reference, stream, max_latency=PIPELINE))
-    result = min(results, key=lambda one: one.errors)
+    # PRBS segments side by side
+    start = _children_cpu()
+    setups, windows, compared, victim = prbs_setups(corner, rate, chosen, arguments.segments)
+    tables = run_all(setups, folder, standins, arguments.jobs, PRBS_MINUTES)
+    spent["prbs"] = _children_cpu() - start
+    simulated = sum(len(setup.victim) for setup in setups)
+    records = [read_record(table, ui, vdd) for table in tables]
 
-    # Eye at the CTLE output against the selected thresholds
-    time = table["time"]
-    wave = table["v_xlane_outp"] - table["v_xlane_outn"]
-    codes = np.array(sorted(transfer))
-    levels = np.array([transfer[code] for code in codes])
-    thresholds = {key: float(np.interp(chosen["slicer_codes"][f"s{key[0]}{key[1]}"], codes, levels))
-                  for key in chosen["thresholds"]}
-    start = chosen["latency"] + setup.ui - ui / 2
-    opening = eyemeter.conditional_eye(time, wave, sent, start, ui, thresholds, settle=arguments.settle)
+    # Alignment: given by the training result, else the design's from the first segment
+    if chosen["latency_ui"] is None:
+        predicted = [predict_alignment(record, ui, chosen["sampling_latency"]) for record in records]
+        if len(set(predicted)) != 1:
+            raise spice.SimulationError(f"segments disagree on the word alignment: {predicted}")
+        chosen["latency_ui"], chosen["word_order"] = predicted[0]
+    latency, order = chosen["latency_ui"], chosen["word_order"]
 
-    # Energy of the receiver supply over the compared bits
-    current = energymeter.delivered(table["i_vdd"])
-    window = (arguments.settle * ui, time[-1])
-    energy = energymeter.per_bit(time, current, spice.supply(corner), rate, *window)
+    # Bits at that alignment only
+    errors = bits = unreadable = missing = 0
+    for record, (first, _) in zip(records, windows):
+        local = (HISTORY, HISTORY + compared)
+        result = bitcheck.compare_words(victim[first:],
+                                        record.words, latency, order, local, offset=RELEASE_BIT)
+        errors += result.errors
+        bits += result.bits
+        unreadable += result.unreadable
+        missing += result.missing
 
-    summary = {"corner": corner, "rate": rate, "t0": start, "bits": result.bits, "errors": result.errors,
-               "thresholds": {f"s{a}{b}": value for (a, b), value in thresholds.items()},
-               "phase_ui": opening.phase, "dqs_code": chosen["dqs_code"], "settle": arguments.settle,
+    transfer = chosen["transfer"]
+    thresholds = {phase: {(int(name[1]), int(name[2])): threshold_of(transfer, chosen["codes"][phase][name])
+                          for name in SLICERS} for phase in PHASES}
+
+    # Eye at each phase's sampling instants, segments laid end to end
+    shift, times, waves, sampled = 0.0, [], [], {phase: ([], []) for phase in PHASES}
+    for table, record, (first, _) in zip(tables, records, windows):
+        found = instants(record, latency, order, first, (HISTORY, HISTORY + compared))
+        time = table["time"]
+        for phase, (index, when) in found.items():
+            if len(when) and (when.min() - ui < time[0] or when.max() + ui > time[-1]):
+                raise spice.SimulationError("a sampling instant lies within a UI of a segment's ends")
+            sampled[phase][0].append(index)
+            sampled[phase][1].append(when + shift)
+        times.append(time + shift)
+        waves.append(table["v_xlane_outp"] - table["v_xlane_outn"])
+        shift += time[-1] + 4 * ui
+    sampled = {phase: (np.concatenate(index), np.concatenate(when)) for phase, (index, when) in sampled.items()}
+    opening = eyemeter.sampled_eye(np.concatenate(times), np.concatenate(waves), victim, sampled, thresholds, ui)
+
+    # Energy of the receiver supply from the first compared bit's launch to each segment's end
+    runs = [(table["time"], energymeter.delivered(table["i_vdd"]), (HISTORY + 1) * ui, table["time"][-1])
+            for table in tables]
+    energy = energymeter.per_bit_over_runs(runs, vdd, rate)
+
+    total = sum(spent.values())
+    summary = {"corner": corner, "rate": rate, "bits": bits, "errors": errors, "unreadable": unreadable,
+               "missing": missing, "latency_ui": latency, "word_order": order, "dqs_code": chosen["dqs_code"],
+               "codes": chosen["codes"], "segments": arguments.segments, "history": HISTORY,
+               "release_ui": RELEASE_BIT + 1, "sampling_delay_ps": SAMPLING_DELAY * 1e12,
+               "thresholds_mv": {phase: {f"s{a}{b}": value * 1e3 for (a, b), value in levels.items()}
+                                 for phase, levels in thresholds.items()},
                "eye_height_mv": opening.eye_height * 1e3, "eye_width_ui": opening.eye_width_ui,
+               "eye_height_best_mv": opening.best_height * 1e3, "dqs_offset_ps": -opening.best_offset * 1e12,
+               "energy_pj": energy, "cpu_s": spent,
+               "transients": [table["statistics"] for table in tables], "bits_simulated": simulated,
                "standins": list(standins)}
     (folder / "summary.json").write_text(json.dumps(summary, indent=1))
 
     print(f"dqs_code = {chosen['dqs_code']}")
-    for key, value in chosen["slicer_codes"].items():
-        print(f"code_{key} = {value}")
-    print(f"dac_step_mv = {(levels[-1] - levels[0]) / (codes[-1] - codes[0]) * 1e3:.4f}")
-    print(f"predicted_eye_mv = {chosen['predicted_height'] * 1e3:.2f}")
-    print(f"bits = {result.bits}")
-    print(f"errors = {result.errors}")
-    print(f"latency_bits = {result.latency}")
+    for phase, prefix in PHASES.items():
+        for name, value in chosen["codes"][phase].items():
+            print(f"code_{prefix}_{name} = {value}")
+    if chosen.get("predicted_height") is not None:
+        print(f"predicted_eye_mv = {chosen['predicted_height'] * 1e3:.2f}")
+    print(f"sampling_delay_ps = {SAMPLING_DELAY * 1e12:.1f}")
+    print(f"release_ui = {RELEASE_BIT + 1}")
+    print(f"latency_ui = {latency}")
+    print(f"word_order = {order}")
+    print(f"bits = {bits}")
+    print(f"errors = {errors}")
+    print(f"unreadable = {unreadable}")
     print(f"eye_height_mv = {opening.eye_height * 1e3:.2f}")
     print(f"eye_width_ui = {opening.eye_width_ui:.4f}")
-    print(f"dqs_offset_ps = {sampling_offset(table, start + opening.phase * ui, ui, arguments.settle) * 1e12:.1f}")
+    print(f"eye_height_best_mv = {opening.best_height * 1e3:.2f}")
+    print(f"dqs_offset_ps = {-opening.best_offset * 1e12:.1f}")
     print(f"energy_pj = {energy:.4f}")
-    spent = os.times()
-    print(f"cpu_minutes = {(spent.children_user + spent.children_system + spent.user + spent.system) / 60:.1f}")
+    print(f"bits_simulated = {simulated}")
+    print(f"cpu_s_per_bit = {spent['prbs'] / simulated:.3f}")
+    print(f"points_per_ui = {sum(table['statistics']['points'] for table in tables) / simulated:.1f}")
+    print(f"cpu_minutes = {(total + sum(os.times()[:2])) / 60:.1f}")
     return 0
-
-
-def dac_transfer(folder, standins, common_mode):
-    """Threshold in volts of some codes, measured on the summer and DAC at this corner."""
-    codes = list(range(-160, 161, 16))
-    if "thr_dac" in standins or "summer" in standins:
-        return {code: code * 2.3e-3 for code in codes}
-    from . import dac
-    return dac.transfer(folder, common_mode, codes)
-
-
-def code_for(transfer, volts):
-    """The code whose threshold lies nearest the wanted one, by the measured transfer."""
-    codes = np.array(sorted(transfer))
-    levels = np.array([transfer[code] for code in codes])
-    if np.any(np.diff(levels) <= 0):
-        raise spice.SimulationError("the measured DAC transfer is not monotonic")
-    if not levels[0] <= volts <= levels[-1]:
-        raise spice.SimulationError(f"a threshold of {volts * 1e3:.1f} mV lies outside the DAC's reach")
-    return int(round(np.interp(volts, levels, codes)))
 
 
 if __name__ == "__main__":

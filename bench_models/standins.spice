@@ -23,8 +23,8 @@
 R1 pad vddq 48
 .ends
 
-.subckt vref_gen vdd vss vref
-B1 vref vss V = 0.707 * V(vdd, vss)
+.subckt vref_gen vddq vss pd vref
+B1 vref vss V = V(pd) > 0.9 ? V(vddq, vss) : 0.707 * V(vddq, vss)
 .ends
 
 .subckt bias_gen vdd vss pd nbias_ctle nbias_sum nbias_dqs
@@ -49,7 +49,7 @@ I19 vdd iref_dac9 10u
 
 * Peaking of +6 dB at 800 MHz over a DC gain of 0.5, limited to +-300 mV: a zero at
 * 350 MHz and poles at 1.4 and 3 GHz, built of ideal buffers and RC sections
-.subckt ctle vdd vss in vref cal nbias outp outn
+.subckt ctle vdd vss vddq in vref cal pd nbias outp outn
 B1 diff vss V = V(cal) > 0.9 ? 0 : 0.5 * (V(in) - V(vref))
 Rz diff zero 1k
 Cz diff zero 0.455p
@@ -76,7 +76,7 @@ B2 outn vss V = 1.2 - 0.5 * (V(inp) - V(inn) - 2300 * (I(Vsensep) - I(Vsensen)))
 .ends
 
 * 1 uA a step into the side that the sign selects
-.subckt thr_dac vdd vss iref sign mag7 mag6 mag5 mag4 mag3 mag2 mag1 mag0 ioutp ioutn
+.subckt thr_dac vdd vss iref inp inn sign mag7 mag6 mag5 mag4 mag3 mag2 mag1 mag0 ioutp ioutn
 Riref iref vss 10k
 B1 code vss V = (V(mag7) > 0.9 ? 128 : 0) + (V(mag6) > 0.9 ? 64 : 0) + (V(mag5) > 0.9 ? 32 : 0)
 + + (V(mag4) > 0.9 ? 16 : 0) + (V(mag3) > 0.9 ? 8 : 0) + (V(mag2) > 0.9 ? 4 : 0)
@@ -157,7 +157,7 @@ B3 vss out I = (V(target) - V(out)) / (1k * (1 + 0.2 * V(count)))
 C1 out vss 30f
 .ends
 
-.subckt clock_buffer vdd vss in clk_even clk_odd deser_clk
+.subckt clock_buffer vdd vss in div_reset clk_even clk_odd deser_clk
 A1 [in] [ind] sa_adc
 A2 ind indb sa_inv
 A3 halfb ind nul nul half halfb sa_dff

@@ -2,7 +2,7 @@
 * arox_lane.spice : AROX read lane, pads to deserialised words
 * ==============================================================================
 
-.subckt AROX_LANE vdd vss vddq dq dqs_t dqs_c pd cal
+.subckt AROX_LANE vdd vss vddq dq dqs_t dqs_c pd cal div_reset
 + dqs_code0 dqs_code1 dqs_code2 dqs_code3 dqs_code4 dqs_code5 dqs_code6 dqs_code7 dqs_code8 dqs_code9
 + dqs_code10 dqs_code11 dqs_code12 dqs_code13 dqs_code14 dqs_code15 dqs_code16 dqs_code17 dqs_code18 dqs_code19
 + dqs_code20 dqs_code21 dqs_code22 dqs_code23 dqs_code24 dqs_code25 dqs_code26 dqs_code27 dqs_code28 dqs_code29
@@ -42,7 +42,7 @@ Xodt_dq    dq    vddq odt48
 Xodt_dqs_t dqs_t vddq odt48
 Xodt_dqs_c dqs_c vddq odt48
 
-Xvref vdd vss vref vref_gen
+Xvref vddq vss pd vref vref_gen
 
 Xbias vdd vss pd nbias_ctle nbias_sum nbias_dqs
 + iref0 iref1 iref2 iref3 iref4 iref5 iref6 iref7 iref8 iref9 bias_gen
@@ -51,7 +51,7 @@ Xbias vdd vss pd nbias_ctle nbias_sum nbias_dqs
 * Data path
 * ------------------------------------------------------------------------------
 
-Xctle vdd vss dq vref cal nbias_ctle outp outn ctle
+Xctle vdd vss vddq dq vref cal pd nbias_ctle outp outn ctle
 
 Xeven vdd vss clk_even deser_clk outp outn nbias_sum iref0 iref1 iref2 iref3 iref4
 + ev_s00_sign ev_s00_mag7 ev_s00_mag6 ev_s00_mag5 ev_s00_mag4 ev_s00_mag3 ev_s00_mag2 ev_s00_mag1 ev_s00_mag0
@@ -95,6 +95,40 @@ Xline vdd vss dqs_clk dqs_late
 + dqs_code154 dqs_code155 dqs_code156 dqs_code157 dqs_code158 dqs_code159
 + DELAY_LINE
 
-Xclock vdd vss dqs_late clk_even clk_odd deser_clk clock_buffer
+Xclock vdd vss dqs_late div_reset clk_even clk_odd deser_clk clock_buffer
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+
+* Floorplan estimate: ctle, vref_gen and bias_gen beside the pads, the two
+* RX_PHASE blocks side by side to their right (about 150 um by 120 um each),
+* and the strobe path along the top with clock_buffer between the phases.
+* Route lengths are taken from that plan at 0.1 fF/um, met2 at minimum width
+* with its neighbours (the kit's Magic technology file gives about 0.08 fF/um
+* to substrate). clock_buffer's own Cw_even and Cw_odd stand for its output
+* tree only.
+Cwoutp      outp       vss 35f
+Cwoutn      outn       vss 35f
+Cwclk_even  clk_even   vss 20f
+Cwclk_odd   clk_odd    vss 20f
+Cwdeser_clk deser_clk  vss 25f
+Cwdqs_late  dqs_late   vss 10f
+Cwd_even    d_even     vss 12f
+Cwd_odd     d_odd      vss 12f
+Cwvref      vref       vss 6f
+Cwnbias_ctl nbias_ctle vss 5f
+Cwnbias_sum nbias_sum  vss 35f
+Cwnbias_dqs nbias_dqs  vss 15f
+Cwiref0     iref0      vss 20f
+Cwiref1     iref1      vss 20f
+Cwiref2     iref2      vss 20f
+Cwiref3     iref3      vss 20f
+Cwiref4     iref4      vss 20f
+Cwiref5     iref5      vss 20f
+Cwiref6     iref6      vss 20f
+Cwiref7     iref7      vss 20f
+Cwiref8     iref8      vss 20f
+Cwiref9     iref9      vss 20f
 
 .ends AROX_LANE

@@ -328,3 +328,10 @@ def test_divider_moving_during_reset_fails():
         dqs.divider_start(3 * dqs.PERIOD, clock, np.array([1e-9, clock[1] + 300 * PS]))
     with pytest.raises(dqs.MeasurementError):
         dqs.divider_start(3 * dqs.PERIOD, clock, np.array([]))
+
+
+def test_deser_lag_known_and_missing():
+    clock = [0.0, 1.25e-9, 2.5e-9, 3.75e-9, 5.0e-9]
+    assert dqs.deser_lag(clock, [1.55e-9, 4.05e-9, 6.55e-9], 1.0e-9) == pytest.approx(0.3e-9)
+    with pytest.raises(dqs.MeasurementError):
+        dqs.deser_lag(clock, [0.5e-9], 1.0e-9)

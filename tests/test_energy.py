@@ -73,3 +73,20 @@ def test_garbled_current():
         per_bit(time, current, 0.0, RATE, 1e-9, 9e-9)
     with pytest.raises(ValueError):
         per_bit(time, current, 1.8, -RATE, 1e-9, 9e-9)
+
+
+# ------------------------------------------------------------------------------
+# Several runs
+# ------------------------------------------------------------------------------
+
+def test_runs_weighted_by_duration():
+    # 1 mA over 6 ns and 3 mA over 2 ns average 1.5 mA, which is 1.6875 pJ at 1.8 V and 1.6 Gb/s
+    from arox.energy import per_bit_over_runs
+    time = np.linspace(0, 10e-9, 11)
+    runs = [(time, np.full(11, 1e-3), 2e-9, 8e-9), (time, np.full(11, 3e-3), 1e-9, 3e-9)]
+    assert per_bit_over_runs(runs, 1.8, RATE) == pytest.approx(1.6875, rel=1e-12)
+    assert per_bit_over_runs(runs[::-1], 1.8, RATE) == pytest.approx(1.6875, rel=1e-12)
+    with pytest.raises(ValueError):
+        per_bit_over_runs([], 1.8, RATE)
+    with pytest.raises(ValueError):
+        per_bit_over_runs(runs + [(time, np.full(11, 1e-3), 9e-9, 12e-9)], 1.8, RATE)

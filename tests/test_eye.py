@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from arox.eye import PATTERNS, best_thresholds, conditional_eye
+from arox.eye import PATTERNS, best_thresholds, conditional_eye, sampled_eye
 from arox.prbs import prbs
 
 UI   = 625e-12
@@ -260,3 +260,87 @@ def test_garbled_input_refused():
         conditional_eye(time, wave, BITS, 0.0, -UI, CENTRES)
     with pytest.raises(ValueError):
         best_thresholds(time, wave, BITS, 0.0, UI, phase=1.2)
+
+
+# ------------------------------------------------------------------------------
+# Eye at the measured sampling instants
+# ------------------------------------------------------------------------------
+
+HALF_ODD = {(0, 0): 0.12, (0, 1): 0.09, (1, 0): 0.15, (1, 1): 0.14}
+
+
+def phase_instants(bits, start, ui, lead=0.0, t0=0.0):
+    """Even bits sampled at the centre of their UI plus lead, odd bits as given by start."""
+    index = np.arange(start, len(bits) - 4)
+    return index, t0 + (index + 0.5) * ui + lead
+
+
+@pytest.mark.parametrize("halves, worst", [(HALF_FIRST, 0.20), (HALF_ODD, 0.18)])
+def test_sampled_eye_at_the_centre(halves, worst):
+    # Even and odd bits see their own thresholds; a half opening of h at the centre gives 2 h
+    levels = levels_of(CENTRES, halves)
+    time, wave = synthetic(BITS, levels)
+    index, when = phase_instants(BITS, 6, UI)
+    even, odd = index % 2 == 0, index % 2 == 1
+    eye = sampled_eye(time, wave, BITS, {"even": (index[even], when[even]), "odd": (index[odd], when[odd])},
+                      {"even": CENTRES, "odd": CENTRES}, UI)
+    assert eye.eye_height == pytest.approx(worst, abs=1e-9)
+    assert eye.best_height == pytest.approx(worst, abs=1e-9)
+    assert abs(eye.best_offset) <= UI / 64
+    expected = analytic_widths(levels, CENTRES)
+    assert eye.eye_width_ui == pytest.approx(min(expected.values()), abs=2 / 128)
+
+
+def test_sampled_eye_off_centre_is_smaller_than_the_best():
+    # Edges of 0.8 UI: sampling 0.3 UI late leaves 0.1 UI of flat top, so the eye shrinks
+    levels = levels_of(CENTRES, HALF_FIRST)
+    time, wave = synthetic(BITS, levels)
+    index, when = phase_instants(BITS, 6, UI, lead=0.3 * UI)
+    eye = sampled_eye(time, wave, BITS, {"even": (index, when)}, {"even": CENTRES}, UI)
+    assert eye.best_height == pytest.approx(0.20, abs=1e-9)
+    assert eye.eye_height < 0.75 * eye.best_height
+    assert eye.best_offset == pytest.approx(-0.3 * UI, abs=UI / 64)
+
+    early = sampled_eye(time, wave, BITS, {"even": (index, when - 0.6 * UI)}, {"even": CENTRES}, UI)
+    assert early.best_offset == pytest.approx(0.3 * UI, abs=UI / 64)
+
+
+def test_sampled_eye_uses_each_phase_thresholds():
+    levels = levels_of(CENTRES, HALF_FIRST)
+    time, wave = synthetic(BITS, levels)
+    index, when = phase_instants(BITS, 6, UI)
+    crossed = dict(CENTRES)
+    crossed[(0, 1)], crossed[(1, 0)] = CENTRES[(1, 0)], CENTRES[(0, 1)]
+    even, odd = index % 2 == 0, index % 2 == 1
+    phases = {"even": (index[even], when[even]), "odd": (index[odd], when[odd])}
+    right = sampled_eye(time, wave, BITS, phases, {"even": CENTRES, "odd": CENTRES}, UI)
+    wrong = sampled_eye(time, wave, BITS, phases, {"even": CENTRES, "odd": crossed}, UI)
+    assert right.eye_height == pytest.approx(0.20, abs=1e-9)
+    assert wrong.eye_height == pytest.approx(0.02, abs=1e-9)
+    assert wrong.heights[("even", (0, 1))] == pytest.approx(0.26, abs=1e-9)
+
+
+def test_sampled_eye_with_intersymbol_interference():
+    # d(k-3) spreads the ones by +-20 mV and the zeros by +-6 mV, so the ones side sets the height
+    time, wave = synthetic(BITS, levels_of(CENTRES, HALF_FIRST), tail=0.02)
+    index, when = phase_instants(BITS, 6, UI)
+    eye = sampled_eye(time, wave, BITS, {"even": (index, when)}, {"even": CENTRES}, UI)
+    assert eye.eye_height == pytest.approx(2 * (0.10 - 0.02), abs=1e-9)
+
+
+def test_sampled_eye_refuses_bad_input():
+    time, wave = synthetic(BITS, levels_of(CENTRES, HALF_FIRST))
+    index, when = phase_instants(BITS, 6, UI)
+    with pytest.raises(ValueError):
+        sampled_eye(time, wave, BITS, {"even": (index, when)}, {"odd": CENTRES}, UI)
+    with pytest.raises(ValueError):
+        sampled_eye(time, wave, BITS, {"even": (index[:-1], when)}, {"even": CENTRES}, UI)
+    with pytest.raises(ValueError):
+        sampled_eye(time, wave, BITS, {"even": (index - 6, when)}, {"even": CENTRES}, UI)
+
+    # A record that ends in the middle of the last bit sampled
+    cut = time < when[-1] + 0.2 * UI
+    with pytest.raises(ValueError):
+        sampled_eye(time[cut], wave[cut], BITS, {"even": (index, when)}, {"even": CENTRES}, UI)
+    with pytest.raises(KeyError):
+        sampled_eye(time, wave, BITS, {"even": (index, when)}, {"even": {(0, 0): 0.0}}, UI)

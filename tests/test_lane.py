@@ -1,11 +1,14 @@
 # ==============================================================================
-# test_lane.py : strobe delay, sampling offset and code choice of the lane bench
+# test_lane.py : strobe delay, code choice, codes file and word timing
 # ==============================================================================
+
+import json
 
 import numpy as np
 import pytest
 
-from arox import lane, spice
+from arox import bits, lane, spice
+from arox.responses import EdgeResponses
 
 UI = 625e-12
 VDD = 1.8
@@ -34,26 +37,247 @@ def test_strobe_delay_fails_without_a_clock():
         lane.strobe_delay(table, UI, VDD)
 
 
-@pytest.mark.parametrize("offset", [-120e-12, 0.0, 40e-12, 200e-12])
-def test_sampling_offset_is_signed(offset, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    table = clock(1.0e-9, stop=60 * UI)
-    rising = lane._crossings(table["time"], table["v_xlane_clk_even"], VDD / 2, rising=True)
-    centre = rising[-1] - offset
-    assert lane.sampling_offset(table, centre, UI, 20) == pytest.approx(offset, abs=2e-12)
+# ------------------------------------------------------------------------------
+# Code choice
+# ------------------------------------------------------------------------------
+
+def stepped(cursors, low, high, edge_at=2.0e-9, ramp=100e-12):
+    """Edge responses of a linear line whose pulse has the given cursors, one ramp a UI."""
+    step = UI / 50
+    time = np.arange(0, 16 * UI, step)
+    shape = sum(cursor * np.clip((time - edge_at - index * UI) / ramp, 0, 1) for index, cursor in enumerate(cursors))
+    return EdgeResponses(step=step, ui=UI, low=low, high=high, rise=(high - low) * shape, fall=(low - high) * shape)
+
+
+TIMING = (np.array([0, 40, 80, 120, 160]), 3.0e-9 + np.array([0, 40, 80, 120, 160]) * 12e-12)
+TRANSFER = {code: code * 2.5e-3 for code in range(-255, 256)}
 
 
 def test_code_choice_lands_on_the_eye_centre():
-    ui, step = UI, UI / 50
-    rise = np.clip((np.arange(0, 16 * ui, step) - 2.0e-9) / 100e-12, 0, 1) * 0.5
-    response = {"low": -0.25, "high": 0.25, "rise": rise, "fall": -rise, "step": step}
-    codes = np.array([0, 40, 80, 120, 160])
-    delays = 3.0e-9 + codes * 12e-12
-    transfer = {code: code * 2.3e-3 for code in range(-160, 161, 16)}
-    chosen = lane.choose_codes(response, (codes, delays), ui, transfer)
+    chosen = lane.choose_codes(stepped([1.0], -0.25, 0.25), TIMING, TRANSFER)
 
     # The eye centre of an ideal step lies half a UI after its edge, and the code samples there
-    centre = (2.0e-9 + 50e-12 + ui / 2) % ui
-    sampled = (3.0e-9 + chosen["dqs_code"] * 12e-12) % ui
-    assert abs((sampled - centre + ui / 2) % ui - ui / 2) < 15e-12
-    assert all(code == 0 for code in chosen["slicer_codes"].values())
+    centre = (2.0e-9 + 50e-12 + UI / 2) % UI
+    sampled = (3.0e-9 + chosen["dqs_code"] * 12e-12) % UI
+    assert abs((sampled - centre + UI / 2) % UI - UI / 2) < 15e-12
+    assert all(chosen["codes"]["even"][name] == 0 for name in lane.SLICERS)
+
+
+@pytest.mark.parametrize("cursors, expected", [
+    # S_ab = low + (high - low) (c0 / 2 + c1 a + c2 b), 2.5 mV a code
+    ([0.6, 0.25, 0.15], {"s00": -20, "s01": 10, "s10": 30, "s11": 60}),
+    ([0.6, 0.15, 0.25], {"s00": -20, "s01": 30, "s10": 10, "s11": 60}),
+])
+def test_code_choice_asymmetric_response(cursors, expected):
+    # Unequal high and low levels put every threshold off zero, each at its own value
+    chosen = lane.choose_codes(stepped(cursors, -0.2, 0.3), TIMING, TRANSFER)
+    for phase in lane.PHASES:
+        assert {name: chosen["codes"][phase][name] for name in lane.SLICERS} == expected
+    for (a, b), volts in chosen["thresholds"].items():
+        assert volts == pytest.approx(expected[f"s{a}{b}"] * 2.5e-3, abs=1e-6)
+
+    # Error slicer halfway between S11 and the high level
+    assert chosen["codes"]["even"]["err"] == round((0.15 + 0.3) / 2 / 2.5e-3)
+
+
+def test_code_choice_follows_a_falling_transfer():
+    falling = {code: -volts for code, volts in TRANSFER.items()}
+    with pytest.raises(spice.SimulationError):
+        lane.choose_codes(stepped([0.6, 0.25, 0.15], -0.2, 0.3), TIMING, falling)
+
+
+def test_threshold_outside_reach_fails():
+    small = {code: code * 0.1e-3 for code in range(-255, 256)}
+    with pytest.raises(spice.SimulationError):
+        lane.choose_codes(stepped([0.6, 0.25, 0.15], -0.2, 0.3), TIMING, small)
+
+
+# ------------------------------------------------------------------------------
+# Codes file
+# ------------------------------------------------------------------------------
+
+GOOD = {"dqs_code": 72, "latency_ui": 13, "word_order": "odd_first",
+        "codes": {"even": {"s00": -20, "s01": 10, "s10": 30, "s11": 60, "err": 90},
+                  "odd": {"s00": -18, "s01": 12, "s10": 29, "s11": 61, "err": -88}}}
+
+
+def write(tmp_path, given):
+    path = tmp_path / "codes.json"
+    path.write_text(given if isinstance(given, str) else json.dumps(given))
+    return path
+
+
+def test_codes_file_read(tmp_path):
+    chosen = lane.read_codes(write(tmp_path, GOOD))
+    assert (chosen["dqs_code"], chosen["latency_ui"], chosen["word_order"]) == (72, 13, "odd_first")
+    assert chosen["codes"]["odd"]["err"] == -88 and chosen["codes"]["even"]["s01"] == 10
+
+
+def test_codes_file_latency_at_the_limit(tmp_path):
+    given = json.loads(json.dumps(GOOD))
+    given["latency_ui"] = lane.LATENCY_LIMIT
+    assert lane.read_codes(write(tmp_path, given))["latency_ui"] == lane.LATENCY_LIMIT
+    given["latency_ui"] = lane.LATENCY_LIMIT + 1
+    with pytest.raises(SystemExit):
+        lane.read_codes(write(tmp_path, given))
+
+
+def garbled(change):
+    given = json.loads(json.dumps(GOOD))
+    change(given)
+    return given
+
+
+@pytest.mark.parametrize("given", [
+    "", "{", "[1, 2]", "dqs_code = 72",
+    garbled(lambda g: g.pop("latency_ui")),
+    garbled(lambda g: g.update(extra=1)),
+    garbled(lambda g: g.update(dqs_code=161)),
+    garbled(lambda g: g.update(dqs_code=72.0)),
+    garbled(lambda g: g.update(dqs_code="72")),
+    garbled(lambda g: g.update(latency_ui=-1)),
+    garbled(lambda g: g.update(latency_ui=True)),
+    garbled(lambda g: g.update(word_order="even")),
+    garbled(lambda g: g["codes"].pop("odd")),
+    garbled(lambda g: g["codes"]["even"].pop("err")),
+    garbled(lambda g: g["codes"]["odd"].update(s02=3)),
+    garbled(lambda g: g["codes"]["odd"].update(s11=256)),
+    garbled(lambda g: g["codes"]["even"].update(s00=None)),
+])
+def test_codes_file_garbled_fails(tmp_path, given):
+    with pytest.raises(SystemExit):
+        lane.read_codes(write(tmp_path, given))
+
+
+def test_codes_file_missing_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        lane.read_codes(tmp_path / "none.json")
+
+
+def test_codes_reach_the_deck():
+    setup = lane.Setup("tt", victim=np.zeros(8, dtype=int))
+    setup.codes = {("odd", "s10"): -37}
+    lines = "\n".join(lane.code_lines(setup))
+    # -37 is sign 1 and magnitude 00100101
+    assert "Vod_s10_sign od_s10_sign 0 {vdd*1}" in lines
+    for bit, value in zip(range(7, -1, -1), [0, 0, 1, 0, 0, 1, 0, 1]):
+        assert f"Vod_s10_mag{bit} od_s10_mag{bit} 0 {{vdd*{value}}}" in lines
+    assert "Vev_s10_sign ev_s10_sign 0 {vdd*0}" in lines
+
+
+# ------------------------------------------------------------------------------
+# Word timing and alignment
+# ------------------------------------------------------------------------------
+
+def clocks(delay, loads_after, count=40, deser_lag=0.55 * UI, after="even"):
+    """Ideal clk_even rises at delay + 2 k UI, clk_odd a UI later, and a word load every 8 UI."""
+    even_rise = delay + 2 * UI * np.arange(count)
+    odd_rise = even_rise + UI
+    base = even_rise if after == "even" else odd_rise
+    loads = base[base > loads_after][::4] + deser_lag
+    return even_rise, even_rise + UI, odd_rise, odd_rise + UI, loads
+
+
+def record_of(delay, loads_after, deser_lag=0.55 * UI, after="even"):
+    even_rise, even_fall, odd_rise, odd_fall, loads = clocks(delay, loads_after, deser_lag=deser_lag, after=after)
+    rises = {"even": lane.sampling_rises(loads, even_rise, even_fall, UI),
+             "odd": lane.sampling_rises(loads, odd_rise, odd_fall, UI)}
+    return lane.Record(words={}, rises=rises, release=loads_after), loads
+
+
+def test_sampling_rises_by_hand():
+    record, loads = record_of(3.1e-9, 12e-9)
+
+    # Word 0 loads 0.55 UI after an even rise: data3 of even holds the rise 2 UI before that one
+    assert record.rises["even"][0, 3] == pytest.approx(loads[0] - 0.55 * UI - 2 * UI)
+    assert record.rises["even"][0, 0] == pytest.approx(loads[0] - 0.55 * UI - 8 * UI)
+    assert record.rises["odd"][0, 3] == pytest.approx(loads[0] - 0.55 * UI - UI)
+    assert np.all(np.diff(record.rises["even"][1:], axis=1) == pytest.approx(2 * UI))
+
+
+def test_sampling_rises_refuse_a_load_on_a_capture_edge():
+    with pytest.raises(spice.SimulationError):
+        record_of(3.1e-9, 12e-9, deser_lag=0.05 * UI)
+
+
+@pytest.mark.parametrize("after, order", [("even", "even_first"), ("odd", "odd_first")])
+@pytest.mark.parametrize("delay", [3.1e-9, 3.1e-9 + UI])
+def test_alignment_from_the_clock_edges(delay, after, order):
+    # A load just after a clk_even rise takes the odd capture last, so the even bit of each pin is older
+    latency = delay - 4 * UI
+    record, loads = record_of(delay, 12e-9, after=after)
+    found_latency, found_order = lane.predict_alignment(record, UI, latency, sampling_delay=0.0)
+    assert found_order == order
+
+    # Every pin's bit recomputed from its own rise
+    for phase, rises in record.rises.items():
+        for word, pin in zip(*np.nonzero(np.isfinite(rises))):
+            bit = round((rises[word, pin] - latency) / UI) - 1
+            assert bits.sent_index(int(word), phase, int(pin), found_latency, order) == bit - lane.RELEASE_BIT
+
+
+def test_alignment_moves_with_the_sampling_latency():
+    record, _ = record_of(3.1e-9, 12e-9)
+    early = lane.predict_alignment(record, UI, 3.1e-9 - 4 * UI, sampling_delay=0.0)
+    late = lane.predict_alignment(record, UI, 3.1e-9 - 6 * UI, sampling_delay=0.0)
+    assert early[1] == late[1]
+    assert late[0] == early[0] - 2
+
+
+def test_instants_hold_the_compared_bits_only():
+    record, _ = record_of(3.1e-9, 12e-9)
+    latency, order = lane.predict_alignment(record, UI, 3.1e-9 - 4 * UI, sampling_delay=0.0)
+    found = lane.instants(record, latency, order, 1000, (30, 50), sampling_delay=0.0)
+    index = np.sort(np.concatenate([found[phase][0] for phase in found]))
+    assert index.tolist() == list(range(1030, 1050))
+
+    # Each instant is its bit's predicted sampling time
+    for phase, (index, when) in found.items():
+        assert np.allclose(when, (index - 1000 + 1) * UI + 3.1e-9 - 4 * UI, atol=1e-15)
+
+
+# ------------------------------------------------------------------------------
+# DAC thresholds from the lane_dac log
+# ------------------------------------------------------------------------------
+
+DAC_DECK = "foreach step -17 0 17\n"
+
+
+def test_transfer_read_from_the_log():
+    log = "threshold -17 -0.0391\nthreshold 0 0.0012\nthreshold 17 4.1e-02\n"
+    assert lane.transfer_from(log, DAC_DECK) == {-17: -0.0391, 0: 0.0012, 17: 0.041}
+
+
+@pytest.mark.parametrize("log", [
+    "threshold -17 -0.0391\nthreshold 0 0.0012\n",
+    "threshold -17 -0.0391\nthreshold 0 0.0012\nthreshold 17 $&crossing\n",
+    "threshold -17 0.0391\nthreshold 0 0.0012\nthreshold 17 -0.041\n",
+    "",
+])
+def test_transfer_missing_or_garbled_fails(log):
+    with pytest.raises(spice.SimulationError):
+        lane.transfer_from(log, DAC_DECK)
+
+
+def test_codes_case_file_reads():
+    chosen = lane.read_codes(spice.ROOT / "tests/cases/lane_codes_tt.json")
+    assert (chosen["dqs_code"], chosen["latency_ui"], chosen["word_order"]) == (117, 8, "even_first")
+    assert chosen["codes"]["odd"] == {"s00": 24, "s01": 39, "s10": 65, "s11": 49, "err": 77}
+
+
+def swallowed(delay, stop=28 * UI, step=1e-12):
+    """As clock(), with the first DQS pulse lost: clk_even stays high until the rise at 5 UI arrives."""
+    table = clock(delay, stop, step)
+    early = table["time"] < delay + 5 * UI - 0.5 * UI
+    table["v_xlane_clk_even"] = np.where(early, VDD, table["v_xlane_clk_even"])
+    return table
+
+
+def test_strobe_delays_carry_whole_periods_over_a_lost_pulse():
+    codes = [0, 80, 160]
+    delays = [5.25e-9, 5.25e-9 + 1.02e-9, 5.25e-9 + 2.1e-9]
+    tables = [clock(delays[0]), clock(delays[1]), swallowed(delays[2])]
+    assert lane.strobe_delay(tables[2], UI, VDD) == pytest.approx(delays[2] + 2 * UI, abs=3e-12)
+    assert lane.strobe_delays(tables, codes, UI, VDD) == pytest.approx(delays, abs=3e-12)
+    with pytest.raises(ValueError):
+        lane.strobe_delays(tables, codes[::-1], UI, VDD)
