@@ -11,7 +11,7 @@ SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS   := $(patsubst cells/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 HEADERS    := build/corners/tt.spice build/corners/ss.spice build/corners/ff.spice
 
-.PHONY: all netlists headers lane channel decision test plots clean
+.PHONY: all netlists headers lane channel decision crossed test plots clean
 
 all: netlists headers logic-build
 
@@ -45,6 +45,24 @@ channel: headers
 
 decision: netlists headers
 	$(PYTHON) -m arox.decision --corner $(CORNER)
+
+# Crossed corners, outside CI: each block's shortest benches, one log a bench
+# and corner in build/crossed; every failure is listed at the end
+CROSSED := ss_cold ff_hot ss_rc_low ff_rc_high vddq_high vddq_low
+
+crossed: all
+	@mkdir -p build/crossed
+	@failed=""; \
+	for corner in $(CROSSED); do \
+	    for bench in "frontend --bench dc" "dqs" "dac" "offset --samples 4" "decision"; do \
+	        name=$${bench%% *}; log=build/crossed/$$corner-$$name.log; \
+	        echo "$$corner $$name"; \
+	        SIGNOFF_CORNER=$$corner SIGNOFF_DIR=build/crossed/$$corner $(PYTHON) -m arox.$$bench \
+	            $$(case $$name in dac) ;; *) echo --corner $$corner ;; esac) >$$log 2>&1 \
+	            || failed="$$failed $$corner-$$name"; \
+	    done; \
+	done; \
+	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi
 
 # ------------------------------------------------------------------------------
 # Tests and plots

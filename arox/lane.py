@@ -18,7 +18,7 @@ import numpy as np
 from . import bits as bitcheck
 from . import energy as energymeter
 from . import eye as eyemeter
-from . import prbs, spice
+from . import frontend, prbs, spice
 from .responses import EdgeResponses, superpose
 
 LEVELS = ["spice/quartet.spice", "spice/rx_phase.spice", "spice/delay_line.spice", "spice/arox_lane.spice"]
@@ -615,6 +615,21 @@ def characterise(corner, rate, folder, standins, jobs):
     return chosen
 
 
+def model_waves(responses, setups, tables, ui):
+    """Each segment's CTLE output predicted by the model's edge responses, on the lane's time axis.
+
+    Bit i of a segment crosses 50% at the driver at (i + 1) UI, and the responses start at that crossing.
+    Segments are laid end to end exactly as the transistor records are.
+    """
+    found, shift = [], 0.0
+    for setup, table in zip(setups, tables):
+        neighbours = {"a": setup.neighbour_a, "b": setup.neighbour_b}
+        time, wave = superpose(responses, setup.victim, neighbours)
+        found.append((time + ui + shift, wave))
+        shift += table["time"][-1] + 4 * ui
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="AROX lane bench")
     parser.add_argument("--corner", default=spice.corner_name())
@@ -644,10 +659,13 @@ def main(argv=None):
         chosen["transfer"] = dac_transfer(corner, folder, standins)
     spent["characterisation"] = _children_cpu() - start
 
-    # PRBS segments side by side
+    # PRBS segments side by side, the model's front-end responses beside them
     start = _children_cpu()
     setups, windows, compared, victim = prbs_setups(corner, rate, chosen, arguments.segments)
-    tables = run_all(setups, folder, standins, arguments.jobs, PRBS_MINUTES)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        modelled = pool.submit(frontend.edge_responses, corner, folder / "frontend", rate)
+        tables = run_all(setups, folder, standins, arguments.jobs, PRBS_MINUTES)
+        responses = modelled.result()
     spent["prbs"] = _children_cpu() - start
     simulated = sum(len(setup.victim) for setup in setups)
     records = [read_record(table, ui, vdd) for table in tables]
@@ -691,6 +709,13 @@ def main(argv=None):
     sampled = {phase: (np.concatenate(index), np.concatenate(when)) for phase, (index, when) in sampled.items()}
     opening = eyemeter.sampled_eye(np.concatenate(times), np.concatenate(waves), victim, sampled, thresholds, ui)
 
+    # Model eye: the same bits, instants and thresholds on the superposed block-bench responses
+    predicted = model_waves(responses, setups, tables, ui)
+    modelled_eye = eyemeter.sampled_eye(np.concatenate([time for time, _ in predicted]),
+                                        np.concatenate([wave for _, wave in predicted]),
+                                        victim, sampled, thresholds, ui)
+    model_error = abs(modelled_eye.eye_height - opening.eye_height) / opening.eye_height * 100
+
     # Energy of the receiver supply from the first compared bit's launch to each segment's end
     runs = [(table["time"], energymeter.delivered(table["i_vdd"]), (HISTORY + 1) * ui, table["time"][-1])
             for table in tables]
@@ -705,6 +730,7 @@ def main(argv=None):
                                  for phase, levels in thresholds.items()},
                "eye_height_mv": opening.eye_height * 1e3, "eye_width_ui": opening.eye_width_ui,
                "eye_height_best_mv": opening.best_height * 1e3, "dqs_offset_ps": -opening.best_offset * 1e12,
+               "model_eye_mv": modelled_eye.eye_height * 1e3, "model_error_pct": model_error,
                "energy_pj": energy, "cpu_s": spent,
                "transients": [table["statistics"] for table in tables], "bits_simulated": simulated,
                "standins": list(standins)}
@@ -726,6 +752,8 @@ def main(argv=None):
     print(f"eye_height_mv = {opening.eye_height * 1e3:.2f}")
     print(f"eye_width_ui = {opening.eye_width_ui:.4f}")
     print(f"eye_height_best_mv = {opening.best_height * 1e3:.2f}")
+    print(f"model_eye_mv = {modelled_eye.eye_height * 1e3:.2f}")
+    print(f"model_error_pct = {model_error:.2f}")
     print(f"dqs_offset_ps = {-opening.best_offset * 1e12:.1f}")
     print(f"energy_pj = {energy:.4f}")
     print(f"bits_simulated = {simulated}")

@@ -17,6 +17,7 @@ DQS_CODES = 161
 SLICERS = ("s00", "s01", "s10", "s11", "err")
 PHASES = ("even", "odd")
 MAX_SAMPLES = 4096
+TRAINED_CODES = 160    # clamp of 100 codes plus the widest trim and the error slicer's outer levels
 
 # Line order of the file; the model reads them in exactly this order.
 # Each entry is (name, kind) with kind "scalar" or "array".
@@ -81,11 +82,11 @@ class ModelParams:
 def check(params):
     """ValueError for a set that the model could not run on."""
     responses = params.responses
-    for name in ("rate", "dac_settle", "sample_delay", "deser_delay", "ctle_limit"):
+    for name in ("rate", "dac_settle", "deser_delay", "ctle_limit"):
         value = getattr(params, name)
         if not (math.isfinite(value) and value > 0):
             raise ValueError(f"{name} must be positive, not {value}")
-    for name in ("noise_sigma", "jitter_sigma"):
+    for name in ("noise_sigma", "jitter_sigma", "sample_delay"):
         value = getattr(params, name)
         if not (math.isfinite(value) and value >= 0):
             raise ValueError(f"{name} must be zero or positive, not {value}")
@@ -104,8 +105,12 @@ def check(params):
             raise ValueError("a response holds a value that is not finite")
     if params.dac_threshold.shape != (CODES,):
         raise ValueError(f"dac_threshold needs {CODES} values (codes -255..255)")
-    if np.any(np.diff(params.dac_threshold) <= 0):
+    # Monotonic over the codes that trims and thresholds reach; full scale only parks a slicer beyond them
+    trained = params.dac_threshold[255 - TRAINED_CODES:256 + TRAINED_CODES]
+    if np.any(np.diff(trained) <= 0):
         raise ValueError("dac_threshold does not rise with the code")
+    if params.dac_threshold[0] >= trained[0] or params.dac_threshold[-1] <= trained[-1]:
+        raise ValueError("a full-scale dac_threshold does not lie beyond the trained codes")
     for name in ("dqs_even", "dqs_odd"):
         array = getattr(params, name)
         if array.shape != (DQS_CODES,):

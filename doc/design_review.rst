@@ -140,3 +140,225 @@ the specification. Each held for the plan.
        to the centre and the start of a sweep.
      - The model's one-step assertion on ``dqs_code`` in every logic bench case; case
        ``dqs_step_assert`` and the planted fault ``logic_dqs_jump``.
+
+3. Review of the first lane
+---------------------------
+
+The first lane was reviewed from its netlists, benches and measurement code, with a clean-clone CI run
+beside the reading. The table below lists its circuit findings, C1 to C9. Figures are schematic, from the
+block benches named, run on 2026-12-20.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 25 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The strobe path holds about 4 ns of inverter delay on the bare VDD, so supply noise and drift
+       after training move the sampling point against the data (3.6 ps per mV at tt, code 80).
+     - Degrades the margin
+     - Measured, not yet treated. The strobe bench applies 5 mV rms of seeded VDD noise, flat from 1 to
+       500 MHz, and measures 13.5, 15.4 and 11.7 ps rms at clk_even (tt, ss, ff), 5.9 to 7.7 ps per mV
+       and a drift of 124 to 156 ps for 20 mV and 10 C. The model takes the jitter into its margin. No
+       supply treatment is built, because an RC rail would need about 40 nF and drift passes any
+       filter; the item stands in ``signoff/pending``.
+     - Bench ``dqs`` (``ps_per_mv``, ``jitter_ps``, ``drift_ps``); bench ``model`` (``jitter_ps``,
+       ``margin_mv``).
+   * - C2
+     - A one-code change of thr_dac drove the threshold about 470 mV off for nanoseconds, because an off
+       bit left its cell node at ground.
+     - Wrong LMS and trim decisions
+     - Every bit steers into a dump node when off, held near the summer source by lvt followers gated
+       by the CTLE outputs, so every unit conducts at every code. The logic discards a slicer's samples
+       after each code write for the register DISCARD (round trip plus settling).
+     - Bench ``dac`` (``glitch_mv``, ``settle_ns``: 2.17, 3.63 and 1.55 ns at tt, ss, ff); logic bench
+       case ``code_write``.
+   * - C3
+     - The divide-by-4 deser clock had no reset, so each DQ picked its word boundary at random.
+     - Wrong word boundary
+     - clock_buffer takes div_reset from the logic; training aligns each DQ's words to its known PRBS
+       phase and reports the rotation as latency.
+     - Bench ``dqs`` (``divider_start`` must be 2); logic bench cases ``divider_lag`` and
+       ``extra_edge``.
+   * - C4
+     - vref_gen hung on VDD while the POD levels follow VDDQ, and the cal switch's pfet well sat on VDD.
+     - Offset against the POD centre of up to 130 mV at the pad
+     - vref_gen divides VDDQ (12/17); the cal switch pfets sit in a VDDQ well with their gate drive from
+       VDDQ.
+     - ``python3 -m arox.frontend --bench dc`` at the crossed corners vddq_high and vddq_low: no
+       pad-side junction forward biased, vref within 6 mV of the POD centre.
+   * - C5
+     - The CTLE tail left saturation at the POD low level at ss, halving the gain for lows.
+     - Data-dependent gain and common mode
+     - Tail units and the nbias_ctle diode of W/L 16.
+     - ``python3 -m arox.frontend --bench dc --corner ss``: tail vds - vdsat of +38 mV at the POD low
+       level.
+   * - C6
+     - No estimated wire load sat on the lane's long nets.
+     - Optimistic timing and eye
+     - Cw capacitors from a floorplan length estimate on the long nets of AROX_LANE, RX_PHASE and
+       QUARTET, copied into the block benches.
+     - ``tests/test_netlist.py``; bench ``decision`` (0 errors at tt, ss, ff) and the lane.
+   * - C7
+     - Power-down reached only bias_gen.
+     - 555 uA in power-down at ss
+     - pd-gated header on the CTLE load dividers and footer on vref_gen.
+     - ``python3 -m arox.frontend --bench dc`` (``pd_current_ua``: 0.01, 0.18 and 0.003 uA at tt, ss,
+       ff).
+   * - C8
+     - Slicer offset and hysteresis were measured from 100 ohm, not through the summer.
+     - Optimistic offset row
+     - Bench ``offset``: summer, thr_dac and StrongARM on the real CTLE and bias, successive-approximation
+       trim in one transient.
+     - Row slicer_offset, 16 seeds a corner (2.25, 2.25 and 4.00 mV at tt, ss, ff).
+   * - C9
+     - Between bursts both DQS pads sit at VDDQ and dqs_rx had no hysteresis or gate.
+     - Slipped lane
+     - dqs_rx holds its last state with both pads at VDDQ; no gate is needed.
+     - Bench ``dqs`` idle strobe case (``idle_edges`` = 0 at tt, ss, ff and five crossed corners).
+
+The table below lists the findings on the benches and their measurement code, B1 to B8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 25 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - Thresholds were judged against a DAC bench with a resistor-made reference and a lighter load.
+     - Eye and DAC rows on a surrogate
+     - The transfer is measured on bias_gen, vref_gen, odt48 and the CTLE at cal, with the summer loaded
+       by its StrongARM.
+     - Bench ``dac`` (rows dac_step, dac_range at tt, ss, ff).
+   * - B2
+     - The eye height was the best of 128 phases, not the height where the clocks sample.
+     - Optimistic eye rows
+     - The rows use the eye at each phase's sampling instants from the PRBS run itself; the best phase is
+       printed beside it.
+     - ``tests/test_eye.py`` (``test_sampled_eye_*``); bench ``lane`` (``eye_height_mv``,
+       ``eye_height_best_mv``).
+   * - B3
+     - The comparison took the better of two phase orders and 25 latencies, and word pins were read at a
+       bare VDD/2.
+     - A swapped clock pair or word pairing passed
+     - One latency and word order, predicted from the design's clock edges or given by a training result,
+       printed; a pin between 30% and 70% of VDD counts as an error.
+     - ``tests/test_bits.py`` and ``tests/test_lane.py`` (wrong order or latency, swapped phases,
+       reversed pins, a pin stuck at mid-rail all give errors).
+   * - B4
+     - The code-choice test used a symmetric step, so swapped S01 and S10 or a negated code passed.
+     - A wrong threshold passed its test
+     - A test with an asymmetric response and unequal thresholds in both cursor orders.
+     - ``tests/test_lane.py::test_code_choice_asymmetric_response``.
+   * - B5
+     - The dqs bench drove typed-in pad levels from 24 ohm and a lumped 95 fF load.
+     - Optimistic strobe timing
+     - The strobe bench drives the DQS driver pair, CHANNEL_DQS and odt48, loaded by the clock pins of
+       both phases.
+     - Bench ``dqs``; its pin load matched the full RX_PHASE cells within 0.53 ps over every code at tt.
+   * - B6
+     - The README's ff lane column came from an earlier design, and the ff lane only just fitted its
+       limits.
+     - Stale figures
+     - The README shows only figures of the current design, each with its run.
+     - README results table.
+   * - B7
+     - Clock edges moved by up to 10 ps between two solvers at the same tolerances.
+     - Timing figures not repeatable to a DQS step
+     - Delays under KLU and SPARSE agree within 0.6 ps at every code; halving the maximum step moves the
+       printed figures by 1.7 ps and the absolute delays by up to 7.2 ps, which doc/blocks/clocking.txt
+       states.
+     - Solver study of the dqs bench, doc/blocks/clocking.txt section 4.3.
+   * - B8
+     - Documents disagreed with the code.
+     - Misleading records
+     - README sections 4, 5 and 7 and the block documents of every changed block rewritten with the
+       benches; the strobe delay is measured at every code.
+     - None beyond the documents themselves; they were not all read against the code line by line.
+
+The channel and the cost of the lane were reviewed too. The table below lists those two findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 25 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Channel
+     - The 120 ps ladder read 9.50 dB against 8.83 dB for the distributed line, 57 against 22 dB at
+       2.4 GHz, and tripled the first pre-cursor. CHANNEL_DQS followed the DQ line only to 1 GHz.
+     - The loss row passed through coarseness
+     - A ladder of 100 trace sections of 12 ps and 4 connector sections (9.48 dB), fitted by a rational
+       model behind lossless T lines with rel=10 for the benches (within 0.008 dB and 0.6% of the main
+       cursor of the ladder).
+     - ``tests/test_channel.py`` (convergence at N and 2N sections, DQS against DQ to 2.4 GHz, fit
+       against ladder, pulse against FFT of S21); row channel_loss.
+   * - Cost
+     - Five of the lane's seven transients characterised the whole lane, at about 5 CPU seconds a bit
+       under the SPARSE solver.
+     - CI over its time
+     - Block benches ``frontend``, ``dqs`` and ``dac`` characterise the corner; the lane runs one PRBS
+       transient under KLU, split into segments run side by side.
+     - CPU minutes of each bench and of ``.ci/run``, recorded in the README.
+
+4. Review of the changes after the first lane
+---------------------------------------------
+
+The revised plan was reviewed once more. The table below lists its five findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 25 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The divider reset is released at an unknown phase to DQS, so the dividers of a byte can start
+       one strobe edge apart, and a noise edge on an idle DQS slips a lane by 2 UI.
+     - One DQ of a byte 2 UI off
+     - Word alignment against each DQ's known PRBS phase, rotation reported as latency, rerun after a
+       time-out; dqs_rx quiet with both pads at VDDQ.
+     - Logic bench cases ``divider_lag`` and ``extra_edge``; bench ``dqs`` (``idle_edges``).
+   * - P2
+     - The discard after a code write counted the DAC's settling but not the sample pipeline, so trims
+       ended about 32 codes off.
+     - Wrong trims, biased thresholds
+     - The discard covers the round trip (deser4, pairing, FIFO, read register) plus settling, 6 word
+       clocks by default (register DISCARD).
+     - Logic bench cases ``trims`` (every trim within one code of the model's offsets of both signs)
+       and ``code_write``.
+   * - P3
+     - 5 mV rms of VDD noise at 3.6 ps per mV gives 18 ps rms of sampling jitter, and slow drift
+       passes any filter.
+     - Margin unmet or resting on an assumption
+     - The noise is stated as a spectrum and applied as a seeded PWL in the strobe bench; the model
+       takes the measured jitter. The supply treatment and the drift are open (see C1).
+     - Bench ``dqs`` (``jitter_ps``, ``drift_ps``); bench ``model`` (``margin_mv``, ``jitter_ps``).
+   * - P4
+     - Under KLU the lane still runs at about 2.2 CPU seconds a bit, and a transient limit equal to the
+       bench limit stops the ff lane.
+     - No ff lane figure
+     - Budget from the measured rate, with the transient's and the bench's limits above what they
+       take.
+     - CPU minutes of each bench and of ``.ci/run``, recorded in the README.
+   * - P5
+     - With cal asserted a data slicer is visible through sel_mux only when the two previous decisions
+       select it.
+     - Missing or wrong trims
+     - Data slicers are trimmed one at a time, the others parked at full-scale codes that steer the
+       mux, samples attributed by (a, b).
+     - Logic bench case ``trims``.

@@ -168,3 +168,114 @@ A note whose fix has not been made says so.
   largest, which for a flat-topped eye is its early edge. Fix: the middle of the opening above half the best
   height.
 
+
+- Lane bench, deser timing at ss. With the divider reset gates in clock_buffer and the estimated wire load
+  on deser_clk, deser_clk rose only 56 to 94 ps after the clk_even fall that captures the even bit into
+  deser4, so the even bits of a word were undefined (94 errors in 256 bits in a re-read with the bench's
+  guard loosened). The bench now stops when a word load lies within 0.15 UI of a capture edge.
+
+- Lane bench, lost first strobe pulse. At ss and code 160 the first DQS pulse after an idle start never
+  reached clk_even, so the strobe delay was counted one period long and the wrong code chosen. Fix in the
+  bench: strobe delays carry whole periods from code 0 at the nominal step.
+
+- Lane bench, DAC transfer cost. The DAC transfer of every code, run inside the lane, took over 9 CPU
+  minutes. Fix: benches/lane_dac.sp sweeps only the codes around each expected threshold.
+
+7. Threshold DAC that stays conducting, offset bench
+----------------------------------------------------
+
+- Dump level. A first dump holder, an nfet diode from VDD, held the dump at 0.75 V against a 0.48 V summer
+  source, and the 127 to 128 glitch was 341 mV at tt. A second, an lvt follower gated by iref, put it at
+  0.17 V, the cascodes went into triode and the glitch stayed at 328 to 344 mV. Fix: followers gated by the
+  CTLE outputs, which bring the glitch to 102 to 149 mV with zero input and the settling to 1.36 ns at tt.
+
+- DAC bench cost. A nested DC sweep ran over 10 minutes, because each DC point with bias_gen needs gmin
+  stepping. Fix: one transient with PWL codes and input steps, in two passes.
+
+- DAC read timing. Reading 3 ns after a code change lay inside the settling at ss (3.6 to 4.3 ns), so the
+  largest step moved from 2.54 to 2.73 mV with the code order. Fix: read after 6 ns.
+
+- Offset bench at ss. Reading q 0.5 ns after the clock caught an unregenerated decision. Fix: read at 0.9
+  of the period. At ff, seed 14 had a raw offset beyond the 40 mV ramp. Fix: ramps of 60 mV raw and 15 mV
+  after trim.
+
+8. Front end after the first lane
+---------------------------------
+
+- CTLE tail (C5). Tail units of W/L 1 had a vdsat of 0.30 V at ss with the pair's source near 0.13 V. Fix:
+  tail units and the nbias_ctle diode of W = 8, L = 0.5.
+
+- CTLE peaking. The larger tails raised the peaking to 7.3 to 8.8 dB. Fix: the degeneration capacitor cut
+  from 12 x 12 to 10 x 10 um.
+
+- CTLE common mode. A 60 um power-down header dropped the output common mode to 1.099 V at ss. Fix: a
+  100 um header (1.115 V).
+
+- Front-end edge bench. 7 mV of StrongARM kickback ripple and the victim's slow tail (9 mV between 16 and
+  32 UI) corrupted the crosstalk responses. Fix: the victim's edges run last, and each edge's pre-edge
+  clock-period ripple is subtracted.
+
+- Crossed corners, not mended. At ss_cold the gain for lows is 0.34 of the gain near vref, and at
+  ff_rc_high 0.20; at ff_hot, ss_rc_low and ff_rc_high vref sits about 40 mV off the POD centre, because the
+  low level follows the ratio of driver to odt48 while vref follows VDDQ only (doc/crossed.rst).
+
+9. Strobe bench
+---------------
+
+- Noise started while the last code's edges were still in the line, so the misfit read 11.5 ps. Fix: the
+  noise starts after the last level's edges leave the path.
+
+- With one period a code, a rising edge's delay depended on the previous period's code (3.3 ps at ss,
+  code 153). Fix: each code is held two periods.
+
+- Trapezoidal integration at 10 ps steps makes delays about 8 ps too long (doc/blocks/clocking.txt,
+  section 4.3).
+
+- The lane's wire estimates raise clk_even's duty error to 22.2 ps at ss and 26.4 ps at ff, over the plan's
+  20 ps. Not mended.
+
+10. Channel
+-----------
+
+- Ladder convergence. The 120 ps sections overstated the loss (9.50 against 8.83 dB), because a lossy pi
+  ladder adds attenuation of about a(bD)^2/8. Fix: a generated ladder of 100 trace sections of 12 ps and 4
+  connector sections, and a test at N and 2N sections.
+
+- DQS loss. With the DQ values the DQS line lost 1.2 dB less than the victim at 2.4 GHz, because it has no
+  neighbours to lose energy to. Fix: its second skin branch scaled by 1.25.
+
+- Cost. The converged ladder made the lane's PRBS transient 51% more expensive (228 to 344 CPU s for 50
+  bits). Fix: a vector fit of the ladder behind lossless T lines (282 CPU s), which still leaves the lane
+  above its old cost.
+
+- Vector fit. The transient stopped with "Timestep too small", because a reflection and its echo had
+  nearly equal bases and least squares gave coefficients near 1e5 of opposite sign. Fix: a ridge term. A
+  direct term and a pole pair at 37 GHz made the fit active out of band. Fix: no direct term, a 4 GHz band
+  and a passivity check to 10 THz. A nearly undamped pole held down the time step. Fix: a damping floor.
+  T lines at the default rel doubled the time points. Fix: rel=10.
+
+11. Logic and model
+-------------------
+
+- First synthesis of arox_byte gave about 31,000 cells, from 64 combinational threshold and code paths and
+  16 parallel LMS datapaths. Fix: registered codes updated by one shared LMS unit, and error codes loaded by
+  sweeps.
+
+- A d = 0 level's threshold was judged against its untrained partner, so a post-cursor of 95 codes timed
+  out. Fix: adapt judges at the d = 1 level only.
+
+- When every coarse DQS point was equally bad, DQS went to code 0, outside the eye. Fix: ties go to the
+  point nearest the middle of the range. At 2 Gb/s every point had errors with thresholds at trim only.
+  Fix: coarse DQS ranks points by their PRBS bit errors when none is clean.
+
+- Verilator lost updates of inout array elements inside forked tasks, so the noise state stayed 0 and every
+  trim came out 8 codes high. Fix: the state passed by value.
+
+- The model's sel_mux was selected by d(k-4) instead of d(k-2), so two trims saturated. Fix: the held
+  d(k-2).
+
+- The model cost 13.5 s a training. Fix: a masked ring index, one block per phase, a response window ending
+  at 1 uV and an edge queue.
+
+- The model bench's first sampling instant took the pulse peak half a UI early, so the budget sampled near
+  the bit boundary and printed a margin of -313 mV at tt. Fix: the pulse read as r(t) - r(t - ui).

@@ -9,6 +9,7 @@ package arox_model_pkg;
 
   localparam int MAX_SAMPLES = 4096;
   localparam int DAC_CODES   = 511;
+  localparam int TRAINED_CODES = 160;
   localparam int DQS_CODES   = 161;
   localparam int LINES       = 10;
   localparam int HISTORY     = 128;
@@ -121,8 +122,11 @@ package arox_model_pkg;
       bad_file(path, "a scalar is out of range");
     if (deser_delay <= 0.1 * ui || deser_delay >= 0.9 * ui)
       bad_file(path, "deser_delay does not fall between the even and odd clock edges");
-    for (int code = 1; code < DAC_CODES; code++)
+    // Monotonic over the codes that trims and thresholds reach; full scale only parks a slicer beyond them
+    for (int code = 256 - TRAINED_CODES; code <= 255 + TRAINED_CODES; code++)
       if (dac_threshold[code] <= dac_threshold[code - 1]) bad_file(path, "dac_threshold does not rise with the code");
+    if (dac_threshold[0] >= dac_threshold[255 - TRAINED_CODES] || dac_threshold[DAC_CODES - 1] <= dac_threshold[255 + TRAINED_CODES])
+      bad_file(path, "a full-scale dac_threshold does not lie beyond the trained codes");
     if (abs(settled(RISE) - (high - low)) > 0.01 * (high - low) || abs(settled(FALL) - (low - high)) > 0.01 * (high - low))
       bad_file(path, "an edge response does not settle onto the other level");
     if (abs(settled(A_RISE) + settled(A_FALL)) > 2e-3 || abs(settled(B_RISE) + settled(B_FALL)) > 2e-3)

@@ -281,3 +281,23 @@ def test_strobe_delays_carry_whole_periods_over_a_lost_pulse():
     assert lane.strobe_delays(tables, codes, UI, VDD) == pytest.approx(delays, abs=3e-12)
     with pytest.raises(ValueError):
         lane.strobe_delays(tables, codes[::-1], UI, VDD)
+
+
+def test_model_waves_follow_the_lane_time_axis():
+    from types import SimpleNamespace
+    from arox.responses import EdgeResponses
+    responses = EdgeResponses(step=0.5, ui=1.0, low=-0.2, high=0.2, rise=[0.1, 0.4, 0.4, 0.4],
+                              fall=[-0.1, -0.4, -0.4, -0.4],
+                              neighbours={"a": ([0.0] * 4, [0.0] * 4), "b": ([0.05, 0.0], [-0.05, 0.0])})
+    quiet = [0, 0, 0, 0]
+    first = SimpleNamespace(victim=[0, 1, 1, 0], neighbour_a=quiet, neighbour_b=quiet)
+    second = SimpleNamespace(victim=[1, 1, 0, 0], neighbour_a=quiet, neighbour_b=[0, 0, 1, 1])
+    tables = [{"time": np.array([0.0, 5.0])}, {"time": np.array([0.0, 5.0])}]
+    (time_a, wave_a), (time_b, wave_b) = lane.model_waves(responses, [first, second], tables, 1.0)
+
+    # Bit 1 of the first segment rises at 2 UI on the lane's axis, and the second segment starts 9 UI later
+    assert np.interp(2.0, time_a, wave_a) == pytest.approx(-0.1)
+    assert np.interp(2.5, time_a, wave_a) == pytest.approx(0.2)
+    assert time_b[0] == pytest.approx(10.0)
+    assert np.interp(12.0, time_b, wave_b) == pytest.approx(0.2 - 0.1 + 0.05)
+    assert np.interp(13.0, time_b, wave_b) == pytest.approx(-0.2)

@@ -126,6 +126,38 @@ def test_inconsistent_sets_fail():
                                 deser_delay=3e-10, ctle_limit=0.3)
 
 
+def _with_dac(params, table):
+    return modelparams.ModelParams(responses=params.responses, rate=params.rate, dac_threshold=table,
+                                   dac_settle=5e-9, offsets=params.offsets, noise_sigma=2e-3,
+                                   jitter_sigma=6e-12, sample_delay=60e-12, dqs_even=params.dqs_even,
+                                   dqs_odd=params.dqs_odd, deser_delay=3e-10, ctle_limit=0.3)
+
+
+def test_dac_reversal_beyond_the_trained_codes_only():
+    params = _set()
+    table = params.dac_threshold.copy()
+
+    # A carry reversal at +-191 to 192, as the DAC shows at ss, lies beyond the trained codes
+    beyond = table.copy()
+    beyond[255 + 192] = beyond[255 + 191] - 1e-3
+    beyond[255 - 192] = beyond[255 - 191] + 1e-3
+    _with_dac(params, beyond)
+
+    within = table.copy()
+    within[255 + 64] = within[255 + 63] - 1e-4
+    with pytest.raises(ValueError, match="does not rise"):
+        _with_dac(params, within)
+    within = table.copy()
+    within[255 - 160] = within[255 - 159] + 1e-4
+    with pytest.raises(ValueError, match="does not rise"):
+        _with_dac(params, within)
+
+    short = table.copy()
+    short[-1] = short[255 + 160] - 1e-3
+    with pytest.raises(ValueError, match="full-scale"):
+        _with_dac(params, short)
+
+
 def test_committed_sets_match_their_generator():
     for name, params in modelparams.bench_sets().items():
         path = CASES / f"{name}.txt"

@@ -107,21 +107,22 @@ significant bit first.
 | Block | View | Ports | Function |
 |---|---|---|---|
 | odt48 | xschem | pad vddq | 48 ohm of res_generic_po to VDDQ |
-| vref_gen | xschem | vdd vss vref | 12/17 of VDD from identical poly units, MIM decoupled |
+| vref_gen | xschem | vddq vss pd vref | 12/17 of VDDQ from identical poly units, MIM decoupled, off in power-down |
 | bias_gen | xschem | vdd vss pd nbias_ctle nbias_sum nbias_dqs iref_dac0 ... iref_dac9 | VDD/2 over high-resistance poly; 10 uA units |
-| ctle | xschem | vdd vss in vref cal nbias outp outn | degenerated pseudo-differential nfet pair, -6 dB at DC, +6.6 dB at 800 MHz, +-300 mV limit |
+| ctle | xschem | vdd vss vddq in vref cal pd nbias outp outn | degenerated pseudo-differential nfet pair, -6 dB at DC, +6.1 dB at 800 MHz, cal switch in a VDDQ well, dividers off in power-down |
 | summer | xschem | vdd vss inp inn nbias idacp idacn outp outn | degenerated lvt pair of unity gain; DAC current enters the sources |
-| thr_dac | xschem | vdd vss iref sign mag7 ... mag0 ioutp ioutn | sign-magnitude cascoded current DAC, about 2.4 mV a code at the summer input |
+| thr_dac | xschem | vdd vss iref inp inn sign mag7 ... mag0 ioutp ioutn | sign-magnitude cascoded current DAC, about 2.6 mV a code at the summer input, every unit steered into a dump node held by followers of inp and inn when off |
 | strongarm | xschem | vdd vss clk inp inn q qb | StrongARM with buffered NAND SR latch |
 | sel_mux | xschem | vdd vss clk q00 q01 q10 q11 dother d dself | AOI22 first stage on dself, tristate output latch on dother, self latch |
 | deser4 | xschem | vdd vss clk deser_clk d e data3 ... data0 err3 ... err0 | 1:4 for data and error, data0 the oldest bit |
 | dqs_rx | xschem | vdd vss inp inn nbias clk | differential pair with matched converters and restorers |
 | delay_cell | xschem | vdd vss in out load7 ... load0 | inverting buffer with eight switched MIM loads |
-| clock_buffer | xschem | vdd vss in clk_even clk_odd deser_clk | true and complement drivers, Johnson divide-by-4 |
+| clock_buffer | xschem | vdd vss in div_reset clk_even clk_odd deser_clk | true and complement drivers, Johnson divide-by-4 held by div_reset |
 | QUARTET | SPICE | vdd vss clk inp inn nbias idac00p ... idac11n dother d dself | four summer and strongarm pairs with sel_mux |
 | RX_PHASE | SPICE | vdd vss clk deser_clk inp inn nbias iref0 ... iref4, codes, dother d, words | one half-rate phase |
 | DELAY_LINE | SPICE | vdd vss in out code0 ... code159 | 20 delay_cell, thermometer code, bit k on cell k mod 20 |
-| AROX_LANE | SPICE | vdd vss vddq dq dqs_t dqs_c pd cal, DQS code, DAC codes, words, deser_clk | the IP top |
+| AROX_LANE | SPICE | vdd vss vddq dq dqs_t dqs_c pd cal div_reset, DQS code, DAC codes, words, deser_clk | the IP top |
+| arox_byte | SystemVerilog | word_clk rst_n deser_clk, words, div_reset cal dac_code dqs_code, train_start train_done, rx_word rx_valid, register port | training logic of a byte lane (`rtl/`) |
 
 The DRAM-side pod_driver (xschem, 34 ohm arms of transistor and res_generic_po), CHANNEL_DQ3 and
 CHANNEL_DQS (`bench_models/channel.spice`) are bench blocks. Each block's design, sizing and measured
@@ -129,34 +130,46 @@ figures are described in `doc/blocks/`.
 
 ## 5 Benches
 
-The benches are listed below. Each is a command that signoff runs at tt, ss and ff with its own model
-header and the leaf netlists, and each also runs by hand at the corner given in `SIGNOFF_CORNER`.
+The benches are listed below. The transistor benches run at tt, ss and ff under signoff, each with its own
+model header and the leaf netlists, and by hand at any corner of `arox/corners.py` (`--corner`, or
+`SIGNOFF_CORNER`), the crossed ones included.
 
 | Bench | Command | What it does |
 |---|---|---|
-| lane | `python3 -m arox.lane` | characterises the corner, chooses the codes, runs PRBS7 through the whole lane and compares the bits |
+| lane | `python3 -m arox.lane --jobs 4` | characterises the corner, chooses the codes, runs PRBS7 through the whole lane in segments and compares the words at a fixed latency and word order |
+| model | `python3 -m arox.model` | block benches of the corner, training of arox_byte on the real-number model, margin at 1e-12 from the budget |
+| logic | `python3 -m arox.logic` | the self-checking bench of arox_byte around the model (Verilator), its cases and the Icarus reset test |
 | decision | `python3 -m arox.decision` | both phases on transistors, every three-bit pattern with samples between the thresholds |
-| dac | `python3 -m arox.dac` | threshold of every code of one summer and thr_dac, input-referred |
-| dqs | `python3 -m arox.dqs` | delay from DQS to clk_even at each of the 161 codes |
+| dac | `python3 -m arox.dac` | threshold of every code on the lane's bias and load, glitch and settling of one-code steps |
+| offset | `python3 -m arox.offset` | slicer offset through the summer from the CTLE, trim by successive approximation in one transient, one mismatch seed a run |
+| dqs | `python3 -m arox.dqs` | delay from the DQS driver to clk_even and clk_odd at every code, supply sensitivity, jitter under VDD noise, drift, idle strobe, divider start |
 | channel | `benches/channel.sp` | insertion loss of CHANNEL_DQ3 at 800 MHz in a 40 ohm system |
 
-The lane bench works in three steps at the corner it runs. First, a transient of the whole lane with the
-strobe idle and the neighbours quiet records a rising and a falling step at the CTLE output. The sum of
-these edge responses over the PRBS7 pattern predicts the CTLE output, and its conditional levels give the
-four thresholds (the midpoint of the medians of each pattern's 1 and 0 levels) and the best sampling
-phase. Second, transients of the whole lane with the strobe running measure the delay from DQS to clk_even
-at three codes, and one run of the summer and thr_dac measures the DAC transfer at the CTLE's common mode.
-These give the DQS code that samples at the predicted eye centre and the DAC code of each threshold. No
-code is typed in by hand. Third, PRBS7 runs through driver, channel and lane with both neighbours sending
-PRBS9 and PRBS11 through 34 ohm, and the deserialised words of both phases are compared with the bits sent,
-at the latency that fits. The bench prints the bits compared, the errors, the inner eye at the CTLE output
-against the selected thresholds, its width, the distance of the DQS code from the transistor eye centre
-(`dqs_offset_ps`), and the receiver energy per bit from the VDD supply. Driver, termination and neighbours
-have supplies of their own, so they are excluded.
+The model bench runs the front-end bench (`python3 -m arox.frontend`: driver, channel, termination, bias,
+CTLE and the ten summers with their DACs and StrongARMs, giving the victim's rising and falling edge
+responses and each neighbour's crosstalk), the noise and operating point of the front end, the strobe bench,
+the DAC transfer and settling, and the lane's own slicer offsets and sampling instant, side by side. It writes
+every figure into the model's parameter file (`arox/modelparams.py`), trains arox_byte on the model, and
+takes the trained DQS code and thresholds into the quasi-analytic budget (`arox/budget.py`) with the
+measured noise and jitter. It prints `train_clocks`, `margin_mv` (neighbours switching), `margin_quiet_mv`,
+`margin_ratio`, `margin_single_mv` (one trained VREF on the same responses), `noise_mv`, `jitter_ps` and the
+trained codes, and writes `training.json`, which `python3 -m arox.lane --codes FILE` runs.
+
+The lane bench takes its codes from its own characterisation at the corner when no file is given: a
+whole-lane edge run predicts the CTLE output, whose conditional levels give the four thresholds, strobe runs
+give the DQS code that samples at the predicted eye centre, and `benches/lane_dac.sp` gives each threshold's
+DAC code. It then runs PRBS7 through driver, channel and lane with both neighbours sending PRBS9 and PRBS11
+through 34 ohm, and compares the deserialised words with the bits sent at the latency and word order that
+the clock edges of the run predict, without a search. A word pin between 30% and 70% of VDD at its sampling
+instant counts as an error. The bench prints the bits compared, the errors, the inner eye at the CTLE output
+against the selected thresholds at each phase's sampling instant (`eye_height_mv`, `eye_width_ui`, with the
+best phase beside it), the distance of the DQS code from the transistor eye centre (`dqs_offset_ps`), and the
+receiver energy per bit from the VDD supply.
 
 The lane was first closed with every receiver block replaced by a behavioural stand-in from
 `bench_models/standins.spice` (`python3 -m arox.lane --standin odt48,vref_gen,...`), then with the
-transistor cells. Stand-ins are bench files only.
+transistor cells. Stand-ins are bench files only. `make crossed` runs the short block benches at the
+crossed corners, outside CI; `doc/crossed.rst` records those runs.
 
 ## 6 No ideal element in the receiver
 
@@ -165,15 +178,28 @@ every leaf element by kind. The test fails if any element is other than a kit de
 standard cell or a capacitor named `Cw...`, which marks an estimated wire load. It finds no behavioural
 source, controlled source, switch, ideal resistor or ideal delay in the receiver.
 
-## 7 Parts not built yet
+## 7 Logic
 
-The training logic, the real-number model, the error-rate budget, the QUARTET layout and the planted
-faults are not built yet, and each stands in `signoff/pending`. Until the logic exists, the lane bench
-finds its own codes from edge responses at its corner. The rules below bind the logic when it is built.
+arox_byte (`rtl/`) serves the eight DQ and the DQS of a byte lane. It pairs each DQ's two 8-bit words
+through a gray-coded FIFO into a 16-bit word on the word clock, and trains the lane in seven steps: offset
+trim with cal asserted, coarse DQS, adaptation of the eight levels and four thresholds of each phase by
+sign-sign LMS from the error slicer, DQS centring on the widest error-free window, word alignment against
+each DQ's own PRBS7 phase, re-adaptation and verification. Its registers, the time-outs of each step and
+the meaning of the latency are given in `doc/blocks/logic.txt`, and the real-number model around it in
+`doc/blocks/model.txt`. `make rtl` lints and synthesises it (22,728 sky130_fd_sc_hd cells and 4,074
+flip-flops in the run of 2026-12-20), and `make reset-test` runs the Icarus reset test.
+
+The rules below bind the logic, and the logic bench checks each of them.
 
 | Rule | Reason |
 |---|---|
-| Each DQ sends its own PRBS7 phase during training, with the phases of adjacent DQ chosen so that a neighbour's bits are independent of the victim's three-bit pattern (d(k), d(k-1), d(k-2)). The margin is computed with uncorrelated neighbours and the codes trained this way. | With one phase on every DQ, the LMS learns the neighbours' crosstalk as a post-cursor and leaves each threshold off by the coupled term in normal traffic. |
-| The DQS thermometer code moves by at most one step per word clock, everywhere: during a sweep, at its start and on the return to the centre. The logic bench asserts it. | A jump of many steps while DQS runs releases many loads at once and bunches the clock edges in flight, which shortens a deser clock period and can upset the divider, word pairing and FIFO pointers. |
+| Each DQ sends its own PRBS7 phase during training, with the phases of adjacent DQ chosen so that a neighbour's bits are independent of the victim's three-bit pattern (d(k), d(k-1), d(k-2)). The margin is computed with uncorrelated neighbours and the codes trained this way. | With one phase on every DQ, the LMS learns the neighbours' crosstalk as a post-cursor and leaves each threshold off by the coupled term in normal traffic (case `one_phase`). |
+| The DQS thermometer code moves by at most one step per word clock, everywhere: during a sweep, at its start and on the return to the centre. | A jump of many steps while DQS runs releases many loads at once and bunches the clock edges in flight, which shortens a deser clock period and can upset the divider, word pairing and FIFO pointers (assertion in the model, fault `logic_dqs_jump`). |
 | Thresholds are clamped at 100 codes, and a threshold held at the clamp never counts as settled, so a post-cursor beyond reach ends in a time-out flag. | thr_dac gives at least 200 mV at 100 codes at every corner (bench dac, `range_mv`). |
-| The DQS range covers two UI at ff and centring takes the widest error-free window that the range ends do not cut. | An eye wider than 0.6 UI can otherwise leave both copies of its window cut (row dqs_range_two_ui). |
+| The DQS range covers two UI at ff and centring takes the widest error-free window that the range ends do not cut. | An eye wider than 0.6 UI can otherwise leave both copies of its window cut (row dqs_range_two_ui, cases `centre_near_0` and `skew_*`). |
+| After every code write, the samples of that slicer are discarded for the register DISCARD (6 word clocks by default). | The round trip through deser4, pairing, FIFO and read register takes four to five word clocks, plus the DAC's settling. |
+
+## 8 Parts not built yet
+
+The QUARTET layout, the OpenROAD flow of the logic, the 2 Gb/s lane and two of the planted faults are not
+built yet, and each stands in `signoff/pending` with the rows that are not met.
