@@ -83,17 +83,19 @@ against the aim of 30. odt48 spans -17% to +27% over the corners against the pla
 
 ## 3 Set-up
 
-Two commands prepare a checkout on a machine with the SKY130 kit under `$PDK_ROOT`, ngspice, xschem and
-Python 3:
+Two commands prepare a checkout on a machine with the SKY130 kit under `$PDK_ROOT`, ngspice, xschem,
+Verilator, Icarus Verilog, Yosys and Python 3:
 
 ```
 python3 -m pip install numpy matplotlib pytest
 make
 ```
 
-The test command is `make test`. `make lane` runs the lane bench at the typical corner (`make lane
-CORNER=ss` at another) and prints bits, errors, eye and energy. `make plots` redraws the figures in
-`doc/plots/` from the last runs.
+`make` builds the leaf netlists, the corner headers and the logic bench. The test command is `make test`.
+`make lane` runs the lane bench at the typical corner (`make lane CORNER=ss` at another) and prints bits,
+errors, eye and energy. `make logic` runs the logic bench, `make rtl` lints and synthesises arox_byte,
+`make reset-test` runs its Icarus reset test, and `make crossed` runs the short block benches at the crossed
+corners.
 
 The project needs the `signoff` command, which judges every row of the specification:
 `signoff run signoff/arox.toml`. Only a run that ends in SIGNOFF PASS is signed off. Rows that are not
