@@ -767,6 +767,7 @@ def main(argv=None):
     print(f"idle_edges = {strobe.idle_edges}")
     print(f"misfit_ps = {figures['misfit_ps']:.2f}")
     print(f"divider_start = {figures['divider_start']}")
+    print(f"deser_delay_ps = {strobe.deser_delay_s * 1e12:.1f}")
     print(f"even_min_ps = {strobe.delay_even_s.min() * 1e12:.1f}")
     print(f"even_max_ps = {strobe.delay_even_s.max() * 1e12:.1f}")
     print(f"odd_min_ps = {strobe.delay_odd_s.min() * 1e12:.1f}")

@@ -371,78 +371,30 @@ C {lab_pin.sym} 1520 1370 0 1 {name=l234 lab=da}
 C {lab_pin.sym} 1520 1430 0 1 {name=l235 lab=vss}
 C {lab_pin.sym} 1520 1400 0 1 {name=l236 lab=vss}
 T {closes the Johnson loop} 1560 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 1400 0 0 {name=MP7_0 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1400 0 0 {name=MP7_0 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1980 1400 0 0 {name=l237 lab=qb}
 C {lab_pin.sym} 2020 1370 0 1 {name=l238 lab=vdd}
 C {lab_pin.sym} 2020 1430 0 1 {name=l239 lab=w0}
 C {lab_pin.sym} 2020 1400 0 1 {name=l240 lab=vdd}
-T {delay, sets the load a quarter period late} 2060 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 1400 0 0 {name=MN7_0 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {predriver} 2060 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 1400 0 0 {name=MN7_0 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2480 1400 0 0 {name=l241 lab=qb}
 C {lab_pin.sym} 2520 1370 0 1 {name=l242 lab=w0}
 C {lab_pin.sym} 2520 1430 0 1 {name=l243 lab=vss}
 C {lab_pin.sym} 2520 1400 0 1 {name=l244 lab=vss}
-T {delay, sets the load a quarter period late} 2560 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 1400 0 0 {name=MP7_1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2980 1400 0 0 {name=l245 lab=w0}
-C {lab_pin.sym} 3020 1370 0 1 {name=l246 lab=vdd}
-C {lab_pin.sym} 3020 1430 0 1 {name=l247 lab=w1}
-C {lab_pin.sym} 3020 1400 0 1 {name=l248 lab=vdd}
-T {delay, sets the load a quarter period late} 3060 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 1400 0 0 {name=MN7_1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3480 1400 0 0 {name=l249 lab=w0}
-C {lab_pin.sym} 3520 1370 0 1 {name=l250 lab=w1}
-C {lab_pin.sym} 3520 1430 0 1 {name=l251 lab=vss}
-C {lab_pin.sym} 3520 1400 0 1 {name=l252 lab=vss}
-T {delay, sets the load a quarter period late} 3560 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=MP7_2 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 1600 0 0 {name=l253 lab=w1}
-C {lab_pin.sym} 20 1570 0 1 {name=l254 lab=vdd}
-C {lab_pin.sym} 20 1630 0 1 {name=l255 lab=w2}
-C {lab_pin.sym} 20 1600 0 1 {name=l256 lab=vdd}
-T {delay, sets the load a quarter period late} 60 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1600 0 0 {name=MN7_2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 480 1600 0 0 {name=l257 lab=w1}
-C {lab_pin.sym} 520 1570 0 1 {name=l258 lab=w2}
-C {lab_pin.sym} 520 1630 0 1 {name=l259 lab=vss}
-C {lab_pin.sym} 520 1600 0 1 {name=l260 lab=vss}
-T {delay, sets the load a quarter period late} 560 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1600 0 0 {name=MP7_3 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 1600 0 0 {name=l261 lab=w2}
-C {lab_pin.sym} 1020 1570 0 1 {name=l262 lab=vdd}
-C {lab_pin.sym} 1020 1630 0 1 {name=l263 lab=w3}
-C {lab_pin.sym} 1020 1600 0 1 {name=l264 lab=vdd}
-T {delay, sets the load a quarter period late} 1060 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1600 0 0 {name=MN7_3 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 1600 0 0 {name=l265 lab=w2}
-C {lab_pin.sym} 1520 1570 0 1 {name=l266 lab=w3}
-C {lab_pin.sym} 1520 1630 0 1 {name=l267 lab=vss}
-C {lab_pin.sym} 1520 1600 0 1 {name=l268 lab=vss}
-T {delay, sets the load a quarter period late} 1560 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 1600 0 0 {name=MP7_4 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1980 1600 0 0 {name=l269 lab=w3}
-C {lab_pin.sym} 2020 1570 0 1 {name=l270 lab=vdd}
-C {lab_pin.sym} 2020 1630 0 1 {name=l271 lab=w4}
-C {lab_pin.sym} 2020 1600 0 1 {name=l272 lab=vdd}
-T {delay, sets the load a quarter period late} 2060 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 1600 0 0 {name=MN7_4 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2480 1600 0 0 {name=l273 lab=w3}
-C {lab_pin.sym} 2520 1570 0 1 {name=l274 lab=w4}
-C {lab_pin.sym} 2520 1630 0 1 {name=l275 lab=vss}
-C {lab_pin.sym} 2520 1600 0 1 {name=l276 lab=vss}
-T {delay, sets the load a quarter period late} 2560 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 1600 0 0 {name=MP7_5 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2980 1600 0 0 {name=l277 lab=w4}
-C {lab_pin.sym} 3020 1570 0 1 {name=l278 lab=vdd}
-C {lab_pin.sym} 3020 1630 0 1 {name=l279 lab=deser_clk}
-C {lab_pin.sym} 3020 1600 0 1 {name=l280 lab=vdd}
-T {drives 60 fF of deser4 clock} 3060 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 1600 0 0 {name=MN7_5 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3480 1600 0 0 {name=l281 lab=w4}
-C {lab_pin.sym} 3520 1570 0 1 {name=l282 lab=deser_clk}
-C {lab_pin.sym} 3520 1630 0 1 {name=l283 lab=vss}
-C {lab_pin.sym} 3520 1600 0 1 {name=l284 lab=vss}
-T {drives 60 fF of deser4 clock} 3560 1590 0 0 0.2 0.2 {}
+T {predriver} 2560 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 1400 0 0 {name=MP7_1 L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2980 1400 0 0 {name=l277 lab=w0}
+C {lab_pin.sym} 3020 1370 0 1 {name=l278 lab=vdd}
+C {lab_pin.sym} 3020 1430 0 1 {name=l279 lab=deser_clk}
+C {lab_pin.sym} 3020 1400 0 1 {name=l280 lab=vdd}
+T {drives about 65 fF of deser_clk} 3060 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 1400 0 0 {name=MN7_1 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3480 1400 0 0 {name=l281 lab=w0}
+C {lab_pin.sym} 3520 1370 0 1 {name=l282 lab=deser_clk}
+C {lab_pin.sym} 3520 1430 0 1 {name=l283 lab=vss}
+C {lab_pin.sym} 3520 1400 0 1 {name=l284 lab=vss}
+T {drives about 65 fF of deser_clk} 3560 1390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 2400 0 0 {name=MPFAr L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 2400 0 0 {name=l293 lab=div_reset}
 C {lab_pin.sym} 1020 2370 0 1 {name=l294 lab=vdd}
