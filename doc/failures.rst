@@ -171,8 +171,17 @@ A note whose fix has not been made says so.
 
 - Lane bench, deser timing at ss. With the divider reset gates in clock_buffer and the estimated wire load
   on deser_clk, deser_clk rose only 56 to 94 ps after the clk_even fall that captures the even bit into
-  deser4, so the even bits of a word were undefined (94 errors in 256 bits in a re-read with the bench's
-  guard loosened). The bench now stops when a word load lies within 0.15 UI of a capture edge.
+  deser4, so the even bits of a word were undefined. The six-inverter path from the divider to deser_clk
+  took 1.14 UI at ss and grows 1.6 times from ff to ss, so no fixed shift fits every corner. Fix: the path
+  shortened to a predriver and a 6/3 um driver, which puts each word load at least 0.30 UI from a capture
+  edge in the ss lane and 0.38 UI in the dqs bench. The bench stops when a word load lies within 0.15 UI
+  of a capture edge.
+
+- Lane at ss, not mended. With the changes above the ss lane stops at its word alignment, because a 59 ps
+  runt pulse on clk_even at the strobe's start gives two candidate alignments, and a re-read of its records
+  at the first segment's alignment finds 31 errors in 128 odd bits and none in the even bits. The short
+  clk_odd high time at ss (584 ps against 633 ps for clk_even), which leaves little of the UI to the
+  525 ps decision loop, is the suspected cause. The lane's rows at ss stand in ``signoff/pending``.
 
 - Lane bench, lost first strobe pulse. At ss and code 160 the first DQS pulse after an idle start never
   reached clk_even, so the strobe delay was counted one period long and the wrong code chosen. Fix in the
