@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import spice
-from .responses import EdgeResponses, superpose
+from .responses import EdgeResponses, settled, superpose
 
 LEVELS = ["spice/quartet.spice", "spice/rx_phase.spice"]
 CHANNEL = "bench_models/channel.spice"
@@ -161,22 +161,12 @@ def measure(table, ui, swing, events=EVENTS):
         bases[(line, direction)] = base
 
     low, high = bases[("victim", 1)], bases[("victim", 0)]
-    rise = _settled(shapes[("victim", 1)], high - low)
-    fall = _settled(shapes[("victim", 0)], low - high)
+    rise = settled(shapes[("victim", 1)], high - low)
+    fall = settled(shapes[("victim", 0)], low - high)
     neighbours = {name: (shapes[(name, 1)], shapes[(name, 0)]) for name in ("a", "b")}
     common = float(np.mean(table["outp"] + table["outn"]) / 2)
     return EdgeResponses(step=step, ui=ui, low=low, high=high, rise=rise, fall=fall,
                          neighbours=neighbours, common=common)
-
-
-def _settled(response, final):
-    """Taper the tail onto the step between the levels, so that sums of many edges cannot drift."""
-    moving = np.nonzero(np.abs(response) > 0.1 * abs(final))[0]
-    if len(moving) == 0:
-        raise spice.SimulationError("the CTLE output never moved for a victim edge")
-    start = moving[0]
-    taper = np.clip((np.arange(len(response)) - start) / (len(response) - 1 - start), 0, 1)
-    return response + (final - response[-1]) * taper
 
 
 def cursors(responses):

@@ -19,7 +19,7 @@ from . import bits as bitcheck
 from . import energy as energymeter
 from . import eye as eyemeter
 from . import frontend, prbs, spice
-from .responses import EdgeResponses, superpose
+from .responses import EdgeResponses, settled, superpose
 
 LEVELS = ["spice/quartet.spice", "spice/rx_phase.spice", "spice/delay_line.spice", "spice/arox_lane.spice"]
 CHANNEL = "bench_models/channel.spice"
@@ -236,19 +236,9 @@ def responses_from(table, ui):
     high = np.interp(fall_at, time, wave)
     step = ui / 50
     span = np.arange(0, RESPONSE_BITS * ui, step)
-    rise = _settled(np.interp(span + rise_at, time, wave) - low, high - low)
-    fall = _settled(np.interp(span + fall_at, time, wave) - high, low - high)
+    rise = settled(np.interp(span + rise_at, time, wave) - low, high - low)
+    fall = settled(np.interp(span + fall_at, time, wave) - high, low - high)
     return EdgeResponses(step=step, ui=ui, low=low, high=high, rise=rise, fall=fall, common=common)
-
-
-def _settled(response, final):
-    """Taper the response's tail onto the step between the levels, so that sums of edges cannot drift."""
-    moving = np.nonzero(np.abs(response) > 0.1 * abs(final))[0]
-    if len(moving) == 0:
-        raise spice.SimulationError("the CTLE output never moved in the edge run")
-    start = moving[0]
-    taper = np.clip((np.arange(len(response)) - start) / (len(response) - 1 - start), 0, 1)
-    return response + (final - response[-1]) * taper
 
 
 def strobe_setups(corner, rate, codes):

@@ -6,6 +6,8 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from .spice import SimulationError
+
 
 @dataclass
 class EdgeResponses:
@@ -74,3 +76,14 @@ def superpose(responses, victim, neighbours=None):
         rise, fall = responses.neighbours[name]
         _add_edges(wave, bits, rise, fall, per_bit)
     return np.arange(count) * responses.step, wave
+
+
+def settled(response, final):
+    """Taper a response's tail onto the step between the levels, so that sums of many edges cannot drift."""
+    response = np.asarray(response, dtype=float)
+    moving = np.nonzero(np.abs(response) > 0.1 * abs(final))[0]
+    if len(moving) == 0:
+        raise SimulationError("the CTLE output never moved for a victim edge")
+    start = moving[0]
+    taper = np.clip((np.arange(len(response)) - start) / (len(response) - 1 - start), 0, 1)
+    return response + (final - response[-1]) * taper

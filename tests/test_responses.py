@@ -40,3 +40,13 @@ def test_garbled_inputs_fail():
         superpose(_responses(), [0, 1], {"b": [0, 1]})
     with pytest.raises(ValueError):
         superpose(_responses(neighbours={"a": ([0, 0], [0, 0])}), [0, 1], {"a": [0, 1, 1]})
+
+
+def test_settled_tail_lands_on_the_step():
+    from arox.responses import settled
+    from arox.spice import SimulationError
+    shaped = settled([0.0, 0.05, 0.3, 0.38, 0.39], 0.4)
+    assert shaped[0] == pytest.approx(0.0)
+    assert shaped[-1] == pytest.approx(0.4)
+    with pytest.raises(SimulationError):
+        settled([0.0, 0.01, 0.02], 0.4)
