@@ -29,57 +29,54 @@ xschem leaf cells. The driver and channels are bench blocks.
 
 ## 2 Results
 
-The figures below are schematic-view transistor results, except the channel (the project's own channel
-model). Unless a row says otherwise they come from one run of `.ci/run` on a clean clone on 2026-12-19
-(`signoff run signoff/arox.toml`, bench named in each row). No layout is drawn yet, so no figure comes from
-an extracted netlist, and no figure comes from the real-number model, which is not built yet.
+The figures below come from one run of `.ci/run` on a clean clone on 2026-12-20 (`signoff run
+signoff/arox.toml`, bench named in each row). Transistor figures are from the schematic view, with
+estimated wire loads; the model's figures are marked as such, and the channel is the project's own model.
+No layout is drawn yet, so no figure comes from an extracted netlist. A short run proves no low error rate:
+each lane figure rests on the bits counted in its row, and the model's margin is an estimate at 1e-12 with
+the noise and jitter that it states.
 
-| Figure | tt | ss | ff | Limit | Bench |
-|---|---|---|---|---|---|
-| PRBS7 errors at 1.6 Gb/s, both neighbours switching | 0 | 0 | 0 (a) | 0 | lane |
-| PRBS7 bits compared | 273 | 276 | 271 (a) | at least 254 | lane |
-| inner eye height at the CTLE output, against the selected thresholds | 327 mV | 283 mV | 395 mV (a) | at least 60 mV | lane |
-| eye width at the selected thresholds | 0.80 UI | 0.74 UI | 0.90 UI (a) | at least 0.4 UI | lane |
-| clk_even rises from the transistor eye centre (`dqs_offset_ps`) | -34 ps | -34 ps | | | lane |
-| receiver energy per bit, driver and termination excluded | 6.97 pJ | 6.27 pJ | | at most 18 pJ (budget 15) | lane |
-| lane bench CPU time | 39 min | 29 min | over 60 min | budget 12 min | lane |
-| wrong decisions over every three-bit pattern, both phases | 0 of 25 | 0 of 25 | 0 of 25 | 0 | decision |
-| largest threshold DAC step at the summer input | 2.46 mV | 2.26 mV | 3.56 mV | at most 4 mV | dac |
-| DAC reach at the training clamp of 100 codes (smaller side) | 242 mV | 220 mV | 268 mV | at least 200 mV | dac |
-| DAC reach at 255 codes (smaller side) | 576 mV | 484 mV | 702 mV | plan: 350 mV | dac |
-| largest DQS delay step | 13.2 ps | 20.1 ps | 10.8 ps | at most 30 ps (budget 25) | dqs |
-| DQS delay range | 1774 ps | 2135 ps | 1513 ps | at least 625 ps; project row 1250 ps | dqs |
-| DQS delay reversals | 0 | 0 | 0 | 0 | dqs |
-| duty-cycle error at clk_even | 6.9 ps | 12.4 ps | 15.6 ps | plan: 20 ps | dqs |
-| DQ channel insertion loss at 800 MHz, pads included, 40 ohm | 9.50 dB | | | at least 9.0 dB | channel |
+| Figure | View | tt | ss | ff | Limit | Bench |
+|---|---|---|---|---|---|---|
+| PRBS7 errors at 1.6 Gb/s, both neighbours switching | schematic | 0 | no figure (a) | 0 | 0 | lane |
+| PRBS7 bits compared | schematic | 256 | no figure (a) | 256 | at least 254 | lane |
+| inner eye height at the CTLE output, at the sampling instants | schematic | 144 mV | no figure (a) | 147 mV | at least 60 mV | lane |
+| eye width at the selected thresholds | schematic | 0.78 UI | no figure (a) | 0.80 UI | at least 0.4 UI | lane |
+| model eye at the lane's sampling instants and thresholds | model | 283 mV | no figure (a) | 293 mV | within 20% of the lane (b) | lane |
+| receiver energy per bit from VDD, driver and termination excluded | schematic | 8.51 pJ | | | at most 18 pJ | lane |
+| lane bench CPU time | | 30.5 min | | 38.7 min | plan: 16 and 30 min | lane |
+| training time in word clocks | model | 17,116 | 18,489 | 16,484 | at most 50,000 | model |
+| vertical margin at 1e-12, neighbours switching | model | 100.2 mV | 95.7 mV | 94.0 mV | at least 20 mV | model |
+| margin switching over margin quiet | model | 0.86 | 0.87 | 0.91 | stretch: at least 0.8 | model |
+| margin of one trained VREF on the same responses | model | 58.4 mV | 33.6 mV | 84.6 mV | | model |
+| input-referred noise sigma assumed (ctle and summer, .noise) | schematic | 2.13 mV | 2.26 mV | 2.04 mV | plan: 2 mV | model |
+| sampling jitter sigma assumed (6 ps and the supply-noise jitter) | schematic | 14.6 ps | 16.4 ps | 12.5 ps | | model |
+| worst slicer offset after trim, 16 seeds | schematic | 2.25 mV | 2.25 mV | 4.00 mV | at most 15 mV | offset |
+| wrong decisions over every three-bit pattern, both phases | schematic | 0 of 25 | 0 of 25 | 0 of 25 | 0 | decision |
+| largest threshold DAC step at the slicer input | schematic | 2.62 mV | 2.56 mV | 2.94 mV | at most 4 mV | dac |
+| DAC reach at the clamp of 100 codes (smaller side) | schematic | 242 mV | 216 mV | 266 mV | at least 200 mV | dac |
+| DAC reach at 255 codes (smaller side) | schematic | 547 mV | 445 mV | 653 mV | plan: 350 mV | dac |
+| DAC glitch and settling of the worst one-code step | schematic | 347 mV, 2.17 ns | 255 mV, 3.63 ns | 409 mV, 1.55 ns | settling within 10 ns | dac |
+DQS_ROWS
+| DQ channel insertion loss at 800 MHz, pads included, 40 ohm | model | 9.48 dB | | | at least 9.0 dB | channel |
+| logic bench failures, unknown outputs after reset, time-out flags beyond reach | model | 0, 0, 2 | | | 0, 0, at least 1 | logic |
 
-(a) In that CI run the ff lane bench did not finish within the bench's 60-minute limit (its characterisation
-and its 318-bit transient take longer at -40 C), so signoff reported no ff lane figure and the run ended in
-SIGNOFF FAIL on that item alone; the limit is now 100 minutes. The ff figures shown come from an earlier
-`signoff sim signoff/arox.toml lane` run of the same lane with the previous delay_cell (switched MIM loads)
-and the previous DQS code search.
+(a) At ss the lane bench stops at its word alignment, because a runt pulse on clk_even at the strobe's start
+leaves two candidate alignments, and a re-read of its records finds errors on the odd phase. The rows
+stand in `signoff/pending` with the cause as far as it is known (doc/failures.rst).
 
-The figures of the eye plot below name their run. The channel's loss and crosstalk are in
-`doc/plots/channel_loss.png`.
+(b) The model's eye is about twice the transistor eye at tt and ff, while the lane's own superposition of
+whole-lane edge responses gives the same as the model, so the difference lies between superposed edge
+responses and the PRBS transient. Row model_agreement stands in `signoff/pending`.
+
+The lane still runs on the codes of its own characterisation at the corner; the model bench's training
+result (`training.json`: DQS code 22, 83 and 104 at tt, ss and ff, thresholds of 20 to 74 codes) is not yet
+what the lane runs. CI_TIME
+
+The channel's loss and crosstalk are in `doc/plots/channel_loss.png`. The eye plot below is from the first
+lane (2026-12-19, schematic) and has not been redrawn for this design.
 
 ![CTLE eye at tt](doc/plots/ctle_eye_tt.png)
-
-The energy of the blocks at tt, from their own benches, is listed below; the lane's 6.97 pJ/bit is the
-whole receiver supply in the PRBS run.
-
-| Block | pJ/bit at tt | Plan | Bench |
-|---|---|---|---|
-| ctle and vref_gen | 1.03 | 2.2 | benches/dev/ctle.sp |
-| ten summers | 1.52 | 2.0 | dac |
-| ten thr_dac at mean code | 0.57 | 0.8 | dac |
-| dqs_rx | 0.55 | 1.2 | dqs |
-| DELAY_LINE at mid code | 1.31 | 2.5 | dqs |
-| clock_buffer | 0.65 | 1.5 | dqs |
-| bias_gen | 0.19 | 0.4 | benches/dev/bias_gen.sp |
-
-The lane bench exceeds its plan of 12 CPU minutes a corner, and a CI run takes about 70 minutes on 8 cores
-against the aim of 30. odt48 spans -17% to +27% over the corners against the plan's +-15%. Both stand in
-`signoff/pending`. A short run proves no low error rate: each lane figure rests on the bits counted above.
 
 ## 3 Set-up
 
@@ -203,5 +200,6 @@ The rules below bind the logic, and the logic bench checks each of them.
 
 ## 8 Parts not built yet
 
-The QUARTET layout, the OpenROAD flow of the logic, the 2 Gb/s lane and two of the planted faults are not
-built yet, and each stands in `signoff/pending` with the rows that are not met.
+The QUARTET layout, the OpenROAD flow of the logic, the 2 Gb/s lane and the two planted circuit faults are
+not built yet, and the lane does not yet run on the codes that the logic trains on the model. Each stands in
+`signoff/pending`, with the rows that are not met and the reason for each.
