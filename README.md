@@ -57,7 +57,13 @@ the noise and jitter that it states.
 | DAC reach at the clamp of 100 codes (smaller side) | schematic | 242 mV | 216 mV | 266 mV | at least 200 mV | dac |
 | DAC reach at 255 codes (smaller side) | schematic | 547 mV | 445 mV | 653 mV | plan: 350 mV | dac |
 | DAC glitch and settling of the worst one-code step | schematic | 347 mV, 2.17 ns | 255 mV, 3.63 ns | 409 mV, 1.55 ns | settling within 10 ns | dac |
-DQS_ROWS
+| largest DQS delay step | schematic | 12.8 ps | 15.2 ps | 10.6 ps | at most 30 ps | dqs |
+| DQS delay range, from the DQS driver to clk_even | schematic | 1772 ps | 2130 ps | 1510 ps | at least 625 ps; project row 1250 ps | dqs |
+| DQS delay reversals | schematic | 0 | 0 | 0 | 0 | dqs |
+| clk_even jitter under 5 mV rms of VDD noise, and ps per mV | schematic | 13.3 ps, 5.96 | 15.3 ps, 7.78 | 11.0 ps, 4.32 | | dqs |
+| clock drift for 20 mV and 10 C after training | schematic | 125 ps | 157 ps | 95 ps | open (strobe_supply) | dqs |
+| duty-cycle error at clk_even | schematic | 9.1 ps | 22.2 ps | 26.4 ps | plan: 20 ps | dqs |
+| spurious clock edges with both DQS pads at VDDQ | schematic | 0 | 0 | 0 | 0 | dqs |
 | DQ channel insertion loss at 800 MHz, pads included, 40 ohm | model | 9.48 dB | | | at least 9.0 dB | channel |
 | logic bench failures, unknown outputs after reset, time-out flags beyond reach | model | 0, 0, 2 | | | 0, 0, at least 1 | logic |
 
