@@ -79,12 +79,12 @@ The lane still runs on the codes of its own characterisation at the corner; the 
 result (`training.json`: DQS code 22, 83 and 104 at tt, ss and ff, thresholds of 20 to 74 codes) is not yet
 what the lane runs.
 
-That CI run took about 40 minutes of wall time on 8 cores, against the aim of 30. Its signoff run ended in
+That CI run took 38.4 minutes of wall time and 246.8 CPU minutes on 8 cores (as `.ci/run` prints them), against the aim of 30 minutes. Its signoff run ended in
 SIGNOFF FAIL on one item outside the pending list: the ff decision bench ran past its 15-minute limit under
 the load of the benches running beside it (it passed at ff in the run before, with 0 of 25 wrong decisions),
-and the limit is now 40 minutes. The benches' own CPU figures add up to about 230 CPU minutes (lane 31 and
-39 at tt and ff, model 12 a corner, dqs 9 a corner, offset 0.6 a seed), against the 150 that a machine of
-two cores needs; `lane_cpu` in `signoff/pending` holds it.
+and the limit is now 40 minutes. The CPU total is over the 150 minutes that a machine of two cores needs.
+The lane (31 and 39 CPU minutes at tt and ff), model (12 a corner), dqs (9 a corner) and offset (0.6 a
+seed) benches take most of it, and `lane_cpu` in `signoff/pending` holds it.
 
 The channel's loss and crosstalk are in `doc/plots/channel_loss.png`. The eye plot below is from the first
 lane (2026-12-19, schematic) and has not been redrawn for this design.
