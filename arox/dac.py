@@ -370,7 +370,6 @@ def main():
     # dump current at code 0; its reference is drawn inside bias_gen and is not included
     dac_current = point["dac_supply_a"]
     energy = SUMMERS * vdd / BIT_RATE * 1e12
-    spent = os.times()
 
     print(f"corner = {corner}")
     print(f"vdd = {vdd:.3f}")
@@ -396,7 +395,7 @@ def main():
     print(f"dac_ua = {dac_current * 1e6:.1f}")
     print(f"summer_pj = {point['summer_a'] * energy:.3f}")
     print(f"dac_pj = {dac_current * energy:.3f}")
-    print(f"cpu_minutes = {(spent.children_user + spent.children_system + spent.user + spent.system) / 60:.2f}")
+    print(f"cpu_minutes = {spice.cpu_minutes():.2f}")
     return 0
 
 

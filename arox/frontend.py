@@ -292,8 +292,7 @@ def noise_mv(corner, folder):
 # ------------------------------------------------------------------------------
 
 def _cpu_minutes():
-    spent = os.times()
-    return (spent.children_user + spent.children_system + spent.user + spent.system) / 60
+    return spice.cpu_minutes()
 
 
 def main(argv=None):

@@ -225,8 +225,7 @@ def main(argv=None):
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
     print(report(result))
-    spent = os.times()
-    print(f"cpu_minutes = {(spent.user + spent.system + spent.children_user + spent.children_system) / 60:.1f}")
+    print(f"cpu_minutes = {spice.cpu_minutes():.1f}")
     training_file(result, folder / "training.json")
     return 0
 

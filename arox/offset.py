@@ -367,7 +367,6 @@ def main(argv=None):
     offset, _ = worst([item["offset"] for item in results])
     raw, _ = worst([item["raw"] for item in results])
     hysteresis, _ = worst([item["hysteresis"] for item in results])
-    spent = os.times()
     print(f"corner = {corner}")
     print(f"samples = {len(results)}")
     print(f"offset_mv = {abs(offset) * 1e3:.2f}")
@@ -376,7 +375,7 @@ def main(argv=None):
     print(f"raw_signed_mv = {raw * 1e3:.2f}")
     print(f"hysteresis_mv = {abs(hysteresis) * 1e3:.2f}")
     print(f"hysteresis_signed_mv = {hysteresis * 1e3:.2f}")
-    print(f"cpu_minutes = {(spent.children_user + spent.children_system + spent.user + spent.system) / 60:.2f}")
+    print(f"cpu_minutes = {spice.cpu_minutes():.2f}")
     return 0
 
 

@@ -54,6 +54,12 @@ def supply(corner=None):
     return corners.setting(corner or corner_name())["vdd"]
 
 
+def cpu_minutes():
+    """CPU of this process and its finished children, the simulators included."""
+    spent = os.times()
+    return (spent.user + spent.system + spent.children_user + spent.children_system) / 60
+
+
 def supply_q(corner=None):
     """VDDQ: equal to VDD at the locked corners, apart from it at the crossed ones."""
     if os.environ.get("SIGNOFF_VDDQ"):
