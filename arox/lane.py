@@ -19,6 +19,7 @@ from . import bits as bitcheck
 from . import energy as energymeter
 from . import eye as eyemeter
 from . import frontend, prbs, spice
+from . import model as blockmodel
 from .responses import EdgeResponses, settled, superpose
 
 LEVELS = ["spice/quartet.spice", "spice/rx_phase.spice", "spice/delay_line.spice", "spice/arox_lane.spice"]
@@ -48,8 +49,9 @@ COMPARED = 256
 RELEASE_BIT = 15
 LATENCY_LIMIT = 31
 
-# Slicer sampling instant after the clock's VDD/2 crossing, referred to the CTLE output.
-# Not measured yet: the summer's delay and the StrongARM's aperture are taken to cancel.
+# Slicer sampling instant after the clock's VDD/2 crossing, referred to the CTLE output, for codes
+# that do not come from the model: the summer's delay and the StrongARM's aperture are taken to cancel.
+# The model bench measures the aperture, and the logic's codes come with it.
 SAMPLING_DELAY = 0.0
 
 # Wall-clock limits of one ngspice run. The ff PRBS transient of 294 bits in one segment took
@@ -525,12 +527,15 @@ def read_record(table, ui, vdd):
     return Record(words=words, rises=rises, release=float(release))
 
 
-def sampling_rises(loads, rising, falling, ui, guard=0.15):
-    """(word, pin 0..3) array of the clock rise whose sample each word pin holds, NaN where none."""
+def sampling_rises(loads, rising, capturing, ui, guard=0.15):
+    """(word, pin 0..3) array of the clock rise whose sample each word pin holds, NaN where none.
+
+    capturing holds deser4's capture edges, each of which takes the decision of the last rise before it.
+    """
     found = np.full((len(loads), 4), np.nan)
     for word, load in enumerate(loads):
-        captures = falling[falling < load]
-        later = falling[falling >= load]
+        captures = capturing[capturing < load]
+        later = capturing[capturing >= load]
         if len(captures) and load - captures[-1] < guard * ui or len(later) and later[0] - load < guard * ui:
             raise spice.SimulationError(f"a capture edge lies within {guard} UI of the word load at "
                                         f"{load * 1e9:.3f} ns, so the word's bits are not defined")
@@ -548,13 +553,15 @@ def predict_alignment(record, ui, sampling_latency, sampling_delay=SAMPLING_DELA
     """Latency and word order that the design gives, from the clock edges and the sampling latency.
 
     The bit sampled at a rise is the one whose predicted sampling instant, (k + 1) UI + latency after
-    the start of the run, lies nearest. No bit is compared here.
+    the start of the run, lies nearest. Rises before the divider's release are left out, because the
+    strobe path is still starting there (a runt first pulse moves them by up to half a UI). No bit is
+    compared here.
     """
     found = {}
     for order in bitcheck.WORD_ORDERS:
         values = set()
         for phase, rises in record.rises.items():
-            for word, pin in zip(*np.nonzero(np.isfinite(rises))):
+            for word, pin in zip(*np.nonzero(np.isfinite(rises) & (np.nan_to_num(rises) >= record.release))):
                 index = round((rises[word, pin] + sampling_delay - sampling_latency) / ui) - 1
                 position = bitcheck.sent_index(int(word), phase, int(pin), 0, order)
                 values.add(position - (index - RELEASE_BIT))
@@ -620,11 +627,31 @@ def model_waves(responses, setups, tables, ui):
     return found
 
 
+def trained_codes(corner, rate, folder):
+    """The training that the logic ran on the model of this corner's block benches.
+
+    The logic's latency register counts the rotation between the byte's DQ, so the lane takes its
+    own pin-to-bit alignment from its clock edges and the model's sampling latency.
+    """
+    result = blockmodel.run(corner, folder, rate)
+    blocks, trained = result["blocks"], result["trained"]
+    thresholds = {phase: {(int(name[1]), int(name[2])): value for name, value in levels.items()}
+                  for phase, levels in result["thresholds"].items()}
+    return {"dqs_code": int(trained["dqs_code"]), "codes": trained["codes"], "latency_ui": None,
+            "word_order": None, "sampling_latency": float(result["times"]["even"]) - blocks.aperture,
+            "sampling_delay": blocks.aperture, "thresholds": thresholds, "responses": blocks.responses,
+            "logic_latency_ui": int(trained["latency_ui"]), "train_clocks": int(trained["train_clocks"]),
+            "transfer": None}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="AROX lane bench")
     parser.add_argument("--corner", default=spice.corner_name())
     parser.add_argument("--rate", type=float, default=1.6e9)
-    parser.add_argument("--codes", help="training result (JSON) to run instead of the codes from edge responses")
+    source = parser.add_mutually_exclusive_group()
+    source.add_argument("--codes", help="training result (JSON) to run instead of the logic's training")
+    source.add_argument("--own-codes", action="store_true",
+                        help="codes from the lane's own edge responses instead of the logic's training")
     parser.add_argument("--segments", type=int, default=2, help="PRBS segments, each with its own history")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice processes at once")
     parser.add_argument("--standin", default="", help="blocks replaced by bench stand-ins, comma separated")
@@ -636,33 +663,43 @@ def main(argv=None):
     ui, vdd = 1.0 / rate, spice.supply(corner)
     spent = {}
 
-    # Codes
+    # Codes: the logic's training on the model, unless given
     start = _children_cpu()
     if arguments.codes:
         chosen = read_codes(arguments.codes)
-    else:
+    elif arguments.own_codes:
         chosen = characterise(corner, rate, folder, standins, arguments.jobs)
+    else:
+        if standins:
+            raise SystemExit("stand-ins need --codes or --own-codes: the model is built from the cells")
+        chosen = trained_codes(corner, rate, folder / "model")
     chosen["rate"] = rate
+    delay = chosen.get("sampling_delay", SAMPLING_DELAY)
 
-    # DAC transfer for the eye when the codes came from a file
-    if not chosen.get("transfer"):
-        chosen["transfer"] = dac_transfer(corner, folder, standins)
+    # Thresholds of the codes on the lane's DAC transfer, where the model gave none
+    if arguments.codes or arguments.own_codes:
+        if not chosen.get("transfer"):
+            chosen["transfer"] = dac_transfer(corner, folder, standins)
+        chosen["thresholds"] = {phase: {(int(name[1]), int(name[2])):
+                                        threshold_of(chosen["transfer"], chosen["codes"][phase][name])
+                                        for name in SLICERS} for phase in PHASES}
     spent["characterisation"] = _children_cpu() - start
 
     # PRBS segments side by side, the model's front-end responses beside them
     start = _children_cpu()
     setups, windows, compared, victim = prbs_setups(corner, rate, chosen, arguments.segments)
     with ThreadPoolExecutor(max_workers=1) as pool:
-        modelled = pool.submit(frontend.edge_responses, corner, folder / "frontend", rate)
+        modelled = None if chosen.get("responses") else \
+            pool.submit(frontend.edge_responses, corner, folder / "frontend", rate)
         tables = run_all(setups, folder, standins, arguments.jobs, PRBS_MINUTES)
-        responses = modelled.result()
+        responses = chosen["responses"] if modelled is None else modelled.result()
     spent["prbs"] = _children_cpu() - start
     simulated = sum(len(setup.victim) for setup in setups)
     records = [read_record(table, ui, vdd) for table in tables]
 
     # Alignment: given by the training result, else the design's from the first segment
     if chosen["latency_ui"] is None:
-        predicted = [predict_alignment(record, ui, chosen["sampling_latency"]) for record in records]
+        predicted = [predict_alignment(record, ui, chosen["sampling_latency"], delay) for record in records]
         if len(set(predicted)) != 1:
             raise spice.SimulationError(f"segments disagree on the word alignment: {predicted}")
         chosen["latency_ui"], chosen["word_order"] = predicted[0]
@@ -679,14 +716,12 @@ def main(argv=None):
         unreadable += result.unreadable
         missing += result.missing
 
-    transfer = chosen["transfer"]
-    thresholds = {phase: {(int(name[1]), int(name[2])): threshold_of(transfer, chosen["codes"][phase][name])
-                          for name in SLICERS} for phase in PHASES}
+    thresholds = chosen["thresholds"]
 
     # Eye at each phase's sampling instants, segments laid end to end
     shift, times, waves, sampled = 0.0, [], [], {phase: ([], []) for phase in PHASES}
     for table, record, (first, _) in zip(tables, records, windows):
-        found = instants(record, latency, order, first, (HISTORY, HISTORY + compared))
+        found = instants(record, latency, order, first, (HISTORY, HISTORY + compared), delay)
         time = table["time"]
         for phase, (index, when) in found.items():
             if len(when) and (when.min() - ui < time[0] or when.max() + ui > time[-1]):
@@ -715,7 +750,8 @@ def main(argv=None):
     summary = {"corner": corner, "rate": rate, "bits": bits, "errors": errors, "unreadable": unreadable,
                "missing": missing, "latency_ui": latency, "word_order": order, "dqs_code": chosen["dqs_code"],
                "codes": chosen["codes"], "segments": arguments.segments, "history": HISTORY,
-               "release_ui": RELEASE_BIT + 1, "sampling_delay_ps": SAMPLING_DELAY * 1e12,
+               "release_ui": RELEASE_BIT + 1, "sampling_delay_ps": delay * 1e12,
+               "logic_latency_ui": chosen.get("logic_latency_ui"), "train_clocks": chosen.get("train_clocks"),
                "thresholds_mv": {phase: {f"s{a}{b}": value * 1e3 for (a, b), value in levels.items()}
                                  for phase, levels in thresholds.items()},
                "eye_height_mv": opening.eye_height * 1e3, "eye_width_ui": opening.eye_width_ui,
@@ -732,7 +768,10 @@ def main(argv=None):
             print(f"code_{prefix}_{name} = {value}")
     if chosen.get("predicted_height") is not None:
         print(f"predicted_eye_mv = {chosen['predicted_height'] * 1e3:.2f}")
-    print(f"sampling_delay_ps = {SAMPLING_DELAY * 1e12:.1f}")
+    print(f"sampling_delay_ps = {delay * 1e12:.1f}")
+    if chosen.get("train_clocks") is not None:
+        print(f"train_clocks = {chosen['train_clocks']}")
+        print(f"logic_latency_ui = {chosen['logic_latency_ui']}")
     print(f"release_ui = {RELEASE_BIT + 1}")
     print(f"latency_ui = {latency}")
     print(f"word_order = {order}")
@@ -747,7 +786,7 @@ def main(argv=None):
     print(f"dqs_offset_ps = {-opening.best_offset * 1e12:.1f}")
     print(f"energy_pj = {energy:.4f}")
     print(f"bits_simulated = {simulated}")
-    print(f"cpu_s_per_bit = {spent['prbs'] / simulated:.3f}")
+    print(f"cpu_s_per_bit = {sum(table['statistics']['analysis_s'] for table in tables) / simulated:.3f}")
     print(f"points_per_ui = {sum(table['statistics']['points'] for table in tables) / simulated:.1f}")
     print(f"cpu_minutes = {(total + sum(os.times()[:2])) / 60:.1f}")
     return 0

@@ -19,6 +19,9 @@ RATE = 1.6e9
 TARGET = 1e-12
 DQS_PATH_JITTER = 6e-12
 GUARD = 60e-12
+# Middle of the trained thresholds at tt, ss and ff (20 to 75 codes, all positive), where the slicers'
+# sampling instant is measured
+APERTURE_CODE = 48
 SLICERS = modelparams.SLICERS
 PHASES = modelparams.PHASES
 
@@ -57,7 +60,7 @@ def characterise(corner, folder, rate=RATE, workers=4):
         "transfer":  lambda: dac.transfer(corner, _sub(folder, "dac")),
         "settle":    lambda: dac.settling(corner, _sub(folder, "settle")),
         "offsets":   lambda: offset.lane_offsets(corner, _sub(folder, "offsets")),
-        "aperture":  lambda: offset.aperture(corner, _sub(folder, "aperture")),
+        "aperture":  lambda: lane_aperture(corner, folder),
     }
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {name: pool.submit(job) for name, job in jobs.items()}
@@ -66,6 +69,16 @@ def characterise(corner, folder, rate=RATE, workers=4):
                   transfer=np.asarray(found["transfer"], dtype=float), settle=float(found["settle"]),
                   offsets=_offset_table(found["offsets"]), aperture=float(found["aperture"]),
                   limit=output_limit(found["responses"]), cal_level=found["operating"]["cal_vod_mv"] * 1e-3)
+
+
+def lane_aperture(corner, folder):
+    """The slicer's sampling instant at the threshold code that trained lanes hold.
+
+    The DAC transfer is the transfer bench's own run, which the simulation store gives back without a
+    second simulation.
+    """
+    transfer = np.asarray(dac.transfer(corner, _sub(folder, "dac_aperture")), dtype=float)
+    return offset.aperture(corner, _sub(folder, "aperture"), APERTURE_CODE, float(transfer[APERTURE_CODE + 255]))
 
 
 def _sub(folder, name):

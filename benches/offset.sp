@@ -25,8 +25,9 @@ Xvref vddq vss pd vref vref_gen
 Xodt  pad vddq odt48
 Xctle vdd vss vddq pad vref cal pd nbias_ctle ctlep ctlen ctle
 
-* The test input (Vtestp and Vtestn, in stimulus.inc) sits in series with the
-* CTLE outputs, half on each side
+* The test input (Vtestp and Vtestn, or Btestp and Btestn in a run with
+* searches, in stimulus.inc) sits in series with the CTLE outputs, half on
+* each side
 * ------------------------------------------------------------------------------
 * Slicer under test
 * ------------------------------------------------------------------------------
@@ -65,16 +66,19 @@ Xclk2 clk_mid clk     vdd vss bench_inv wn=8 wp=16
 * ------------------------------------------------------------------------------
 
 * A trial sets its bit, and its take strobe keeps the bit when the slicer
-* still sees the offset beyond the threshold. The sign trial runs at code 0.
+* still sees the offset beyond the threshold. The sign trial runs at code 0,
+* and Asample holds its decision until take_s loads the sign, so that the
+* raw offset can be searched at code 0 in between.
 .model bridge_in  adc_bridge(in_low=0.8 in_high=1.0 rise_delay=1e-12 fall_delay=1e-12)
 .model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50e-12 t_fall=50e-12)
 .model trim_dff   d_dff(clk_delay=20e-12 set_delay=20e-12 reset_delay=20e-12 rise_delay=1e-12 fall_delay=1e-12)
 .model trim_xor   d_xor(rise_delay=1e-12 fall_delay=1e-12)
 
-Abridge [q clear take_s set7 take7 set6 take6 set5 take5 set4 take4 set3 take3 set2 take2 set1 take1 set0 take0]
-+ [qd cleard take_sd set7d take7d set6d take6d set5d take5d set4d take4d set3d take3d set2d take2d set1d take1d
-+ set0d take0d] bridge_in
-Asign qd take_sd nul cleard sbad signd trim_dff
+Abridge [q clear sample_s take_s set7 take7 set6 take6 set5 take5 set4 take4 set3 take3 set2 take2 set1 take1
++ set0 take0] [qd cleard sample_sd take_sd set7d take7d set6d take6d set5d take5d set4d take4d set3d take3d
++ set2d take2d set1d take1d set0d take0d] bridge_in
+Asample qd sample_sd nul cleard sdec sdecb trim_dff
+Asign sdec take_sd nul cleard sbad signd trim_dff
 Akeep [qd signd] keep trim_xor
 Amag7 keep take7d set7d cleard m7 m7b trim_dff
 Amag6 keep take6d set6d cleard m6 m6b trim_dff
@@ -89,7 +93,7 @@ Anul  nul zero_source
 Apins [signd m7 m6 m5 m4 m3 m2 m1 m0] [sign mag7 mag6 mag5 mag4 mag3 mag2 mag1 mag0] bridge_out
 
 * ------------------------------------------------------------------------------
-* Clock (Vclk), input and strobes of this run
+* Clock (Vclk), input, searches and strobes of this run
 * ------------------------------------------------------------------------------
 
 .include "stimulus.inc"
@@ -99,7 +103,7 @@ Apins [signd m7 m6 m5 m4 m3 m2 m1 m0] [sign mag7 mag6 mag5 mag4 mag3 mag2 mag1 m
 .control
 set num_threads=1
 run
-let input = v(inp) - v(inn)
+let input = v(inp) - v(ctlep) + v(ctlen) - v(inn)
 wrdata offset.txt v(clk) v(q) v(qb) input
 wrdata pins.txt v(sign) v(mag7) v(mag6) v(mag5) v(mag4) v(mag3) v(mag2) v(mag1) v(mag0)
 .endc

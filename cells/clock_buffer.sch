@@ -39,126 +39,126 @@ C {lab_pin.sym} 1520 -30 0 1 {name=l14 lab=xt}
 C {lab_pin.sym} 1520 30 0 1 {name=l15 lab=in}
 C {lab_pin.sym} 1520 0 0 1 {name=l16 lab=vdd}
 T {always on, matches the inverter delay} 1560 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MP1t L=0.15 W=1.28 nf=1 mult=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 nrd=0.2266 nrs=0.2266 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MP1t L=0.15 W=2.56 nf=1 mult=1 ad=0.7424 as=0.7424 pd=5.7 ps=5.7 nrd=0.1133 nrs=0.1133 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1980 0 0 0 {name=l17 lab=xt}
 C {lab_pin.sym} 2020 -30 0 1 {name=l18 lab=vdd}
 C {lab_pin.sym} 2020 30 0 1 {name=l19 lab=yc}
 C {lab_pin.sym} 2020 0 0 1 {name=l20 lab=vdd}
 T {first stage, fanout about three} 2060 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 0 0 0 {name=MN1t L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 0 0 0 {name=MN1t L=0.15 W=1.28 nf=1 mult=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 nrd=0.2266 nrs=0.2266 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2480 0 0 0 {name=l21 lab=xt}
 C {lab_pin.sym} 2520 -30 0 1 {name=l22 lab=yc}
 C {lab_pin.sym} 2520 30 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 2520 0 0 1 {name=l24 lab=vss}
 T {first stage, fanout about three} 2560 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=MP1c L=0.15 W=1.28 nf=1 mult=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 nrd=0.2266 nrs=0.2266 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=MP1c L=0.15 W=2.56 nf=1 mult=1 ad=0.7424 as=0.7424 pd=5.7 ps=5.7 nrd=0.1133 nrs=0.1133 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2980 0 0 0 {name=l25 lab=xc}
 C {lab_pin.sym} 3020 -30 0 1 {name=l26 lab=vdd}
 C {lab_pin.sym} 3020 30 0 1 {name=l27 lab=yt}
 C {lab_pin.sym} 3020 0 0 1 {name=l28 lab=vdd}
 T {first stage, fanout about three} 3060 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 0 0 0 {name=MN1c L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 0 0 0 {name=MN1c L=0.15 W=1.28 nf=1 mult=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 nrd=0.2266 nrs=0.2266 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3480 0 0 0 {name=l29 lab=xc}
 C {lab_pin.sym} 3520 -30 0 1 {name=l30 lab=yt}
 C {lab_pin.sym} 3520 30 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 3520 0 0 1 {name=l32 lab=vss}
 T {first stage, fanout about three} 3560 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MP2t L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MP2t L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 200 0 0 {name=l33 lab=yc}
 C {lab_pin.sym} 20 170 0 1 {name=l34 lab=vdd}
 C {lab_pin.sym} 20 230 0 1 {name=l35 lab=yt}
 C {lab_pin.sym} 20 200 0 1 {name=l36 lab=vdd}
 T {cross coupling, weak, aligns the phases} 60 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=MN2t L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=MN2t L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 200 0 0 {name=l37 lab=yc}
 C {lab_pin.sym} 520 170 0 1 {name=l38 lab=yt}
 C {lab_pin.sym} 520 230 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 520 200 0 1 {name=l40 lab=vss}
 T {cross coupling, weak, aligns the phases} 560 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 200 0 0 {name=MP2c L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 200 0 0 {name=MP2c L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 200 0 0 {name=l41 lab=yt}
 C {lab_pin.sym} 1020 170 0 1 {name=l42 lab=vdd}
 C {lab_pin.sym} 1020 230 0 1 {name=l43 lab=yc}
 C {lab_pin.sym} 1020 200 0 1 {name=l44 lab=vdd}
 T {cross coupling, weak, aligns the phases} 1060 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=MN2c L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=MN2c L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 200 0 0 {name=l45 lab=yt}
 C {lab_pin.sym} 1520 170 0 1 {name=l46 lab=yc}
 C {lab_pin.sym} 1520 230 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 1520 200 0 1 {name=l48 lab=vss}
 T {cross coupling, weak, aligns the phases} 1560 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 200 0 0 {name=MP3t L=0.15 W=3.6 nf=1 mult=1 ad=1.044 as=1.044 pd=7.78 ps=7.78 nrd=0.0806 nrs=0.0806 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 200 0 0 {name=MP3t L=0.15 W=7.2 nf=1 mult=1 ad=2.088 as=2.088 pd=14.98 ps=14.98 nrd=0.04028 nrs=0.04028 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1980 200 0 0 {name=l49 lab=yt}
 C {lab_pin.sym} 2020 170 0 1 {name=l50 lab=vdd}
 C {lab_pin.sym} 2020 230 0 1 {name=l51 lab=zc}
 C {lab_pin.sym} 2020 200 0 1 {name=l52 lab=vdd}
 T {second stage, fanout about three} 2060 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 200 0 0 {name=MN3t L=0.15 W=1.8 nf=1 mult=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 nrd=0.1611 nrs=0.1611 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 200 0 0 {name=MN3t L=0.15 W=3.6 nf=1 mult=1 ad=1.044 as=1.044 pd=7.78 ps=7.78 nrd=0.08056 nrs=0.08056 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2480 200 0 0 {name=l53 lab=yt}
 C {lab_pin.sym} 2520 170 0 1 {name=l54 lab=zc}
 C {lab_pin.sym} 2520 230 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 2520 200 0 1 {name=l56 lab=vss}
 T {second stage, fanout about three} 2560 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 200 0 0 {name=MP3c L=0.15 W=3.6 nf=1 mult=1 ad=1.044 as=1.044 pd=7.78 ps=7.78 nrd=0.0806 nrs=0.0806 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 200 0 0 {name=MP3c L=0.15 W=7.2 nf=1 mult=1 ad=2.088 as=2.088 pd=14.98 ps=14.98 nrd=0.04028 nrs=0.04028 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2980 200 0 0 {name=l57 lab=yc}
 C {lab_pin.sym} 3020 170 0 1 {name=l58 lab=vdd}
 C {lab_pin.sym} 3020 230 0 1 {name=l59 lab=zt}
 C {lab_pin.sym} 3020 200 0 1 {name=l60 lab=vdd}
 T {second stage, fanout about three} 3060 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 200 0 0 {name=MN3c L=0.15 W=1.8 nf=1 mult=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 nrd=0.1611 nrs=0.1611 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 200 0 0 {name=MN3c L=0.15 W=3.6 nf=1 mult=1 ad=1.044 as=1.044 pd=7.78 ps=7.78 nrd=0.08056 nrs=0.08056 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3480 200 0 0 {name=l61 lab=yc}
 C {lab_pin.sym} 3520 170 0 1 {name=l62 lab=zt}
 C {lab_pin.sym} 3520 230 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 3520 200 0 1 {name=l64 lab=vss}
 T {second stage, fanout about three} 3560 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MP4t L=0.15 W=1.28 nf=1 mult=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 nrd=0.2266 nrs=0.2266 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MP4t L=0.15 W=2.56 nf=1 mult=1 ad=0.7424 as=0.7424 pd=5.7 ps=5.7 nrd=0.1133 nrs=0.1133 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 400 0 0 {name=l65 lab=zc}
 C {lab_pin.sym} 20 370 0 1 {name=l66 lab=vdd}
 C {lab_pin.sym} 20 430 0 1 {name=l67 lab=zt}
 C {lab_pin.sym} 20 400 0 1 {name=l68 lab=vdd}
 T {cross coupling, aligns the phases} 60 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 400 0 0 {name=MN4t L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 400 0 0 {name=MN4t L=0.15 W=1.28 nf=1 mult=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 nrd=0.2266 nrs=0.2266 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 400 0 0 {name=l69 lab=zc}
 C {lab_pin.sym} 520 370 0 1 {name=l70 lab=zt}
 C {lab_pin.sym} 520 430 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 520 400 0 1 {name=l72 lab=vss}
 T {cross coupling, aligns the phases} 560 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 400 0 0 {name=MP4c L=0.15 W=1.28 nf=1 mult=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 nrd=0.2266 nrs=0.2266 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 400 0 0 {name=MP4c L=0.15 W=2.56 nf=1 mult=1 ad=0.7424 as=0.7424 pd=5.7 ps=5.7 nrd=0.1133 nrs=0.1133 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 400 0 0 {name=l73 lab=zt}
 C {lab_pin.sym} 1020 370 0 1 {name=l74 lab=vdd}
 C {lab_pin.sym} 1020 430 0 1 {name=l75 lab=zc}
 C {lab_pin.sym} 1020 400 0 1 {name=l76 lab=vdd}
 T {cross coupling, aligns the phases} 1060 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 400 0 0 {name=MN4c L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 400 0 0 {name=MN4c L=0.15 W=1.28 nf=1 mult=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 nrd=0.2266 nrs=0.2266 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 400 0 0 {name=l77 lab=zt}
 C {lab_pin.sym} 1520 370 0 1 {name=l78 lab=zc}
 C {lab_pin.sym} 1520 430 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 1520 400 0 1 {name=l80 lab=vss}
 T {cross coupling, aligns the phases} 1560 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 400 0 0 {name=MP5t L=0.15 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 400 0 0 {name=MP5t L=0.15 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1980 400 0 0 {name=l81 lab=zc}
 C {lab_pin.sym} 2020 370 0 1 {name=l82 lab=vdd}
 C {lab_pin.sym} 2020 430 0 1 {name=l83 lab=clk_even}
 C {lab_pin.sym} 2020 400 0 1 {name=l84 lab=vdd}
-T {drives 125 fF in about 40 ps} 2060 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 400 0 0 {name=MN5t L=0.15 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {drives 250 fF of pins and wire, 20-80 in about 100 ps at ss} 2060 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 400 0 0 {name=MN5t L=0.15 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2480 400 0 0 {name=l85 lab=zc}
 C {lab_pin.sym} 2520 370 0 1 {name=l86 lab=clk_even}
 C {lab_pin.sym} 2520 430 0 1 {name=l87 lab=vss}
 C {lab_pin.sym} 2520 400 0 1 {name=l88 lab=vss}
-T {drives 125 fF in about 40 ps} 2560 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 400 0 0 {name=MP5c L=0.15 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {drives 250 fF of pins and wire, 20-80 in about 100 ps at ss} 2560 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 400 0 0 {name=MP5c L=0.15 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2980 400 0 0 {name=l89 lab=zt}
 C {lab_pin.sym} 3020 370 0 1 {name=l90 lab=vdd}
 C {lab_pin.sym} 3020 430 0 1 {name=l91 lab=clk_odd}
 C {lab_pin.sym} 3020 400 0 1 {name=l92 lab=vdd}
-T {drives 125 fF in about 40 ps} 3060 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 400 0 0 {name=MN5c L=0.15 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {drives 250 fF of pins and wire, 20-80 in about 100 ps at ss} 3060 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 400 0 0 {name=MN5c L=0.15 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3480 400 0 0 {name=l93 lab=zt}
 C {lab_pin.sym} 3520 370 0 1 {name=l94 lab=clk_odd}
 C {lab_pin.sym} 3520 430 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 3520 400 0 1 {name=l96 lab=vss}
-T {drives 125 fF in about 40 ps} 3560 390 0 0 0.2 0.2 {}
+T {drives 250 fF of pins and wire, 20-80 in about 100 ps at ss} 3560 390 0 0 0.2 0.2 {}
 C {capa.sym} 0 600 0 0 {name=Cw_even m=1 value=30f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 0 570 0 1 {name=l97 lab=clk_even}
 C {lab_pin.sym} 0 630 0 1 {name=l98 lab=vss}

@@ -221,13 +221,13 @@ C {lab_pin.sym} 780 1270 0 1 {name=l134 lab=t0n}
 C {lab_pin.sym} 780 1330 0 1 {name=l135 lab=vss}
 C {lab_pin.sym} 780 1300 0 1 {name=l136 lab=vss}
 T {open while clk is high and a = 0} 820 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1320 1300 0 0 {name=M35 L=0.15 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1320 1300 0 0 {name=M35 L=0.15 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 1300 0 0 {name=l137 lab=m0b}
 C {lab_pin.sym} 1340 1270 0 1 {name=l138 lab=t0p}
 C {lab_pin.sym} 1340 1330 0 1 {name=l139 lab=d}
 C {lab_pin.sym} 1340 1300 0 1 {name=l140 lab=vdd}
-T {twice the nfet, d carries about 30 fF} 1380 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1880 1300 0 0 {name=M36 L=0.15 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {four times the nfet, d rises in time at ss with 60 fF} 1380 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 1300 0 0 {name=M36 L=0.15 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1860 1300 0 0 {name=l141 lab=en0b}
 C {lab_pin.sym} 1900 1270 0 1 {name=l142 lab=vdd}
 C {lab_pin.sym} 1900 1330 0 1 {name=l143 lab=t0p}
@@ -245,13 +245,13 @@ C {lab_pin.sym} 780 1470 0 1 {name=l150 lab=t1n}
 C {lab_pin.sym} 780 1530 0 1 {name=l151 lab=vss}
 C {lab_pin.sym} 780 1500 0 1 {name=l152 lab=vss}
 T {open while clk is high and a = 1} 820 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1320 1500 0 0 {name=M39 L=0.15 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1320 1500 0 0 {name=M39 L=0.15 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 1500 0 0 {name=l153 lab=m1b}
 C {lab_pin.sym} 1340 1470 0 1 {name=l154 lab=t1p}
 C {lab_pin.sym} 1340 1530 0 1 {name=l155 lab=d}
 C {lab_pin.sym} 1340 1500 0 1 {name=l156 lab=vdd}
-T {twice the nfet, d carries about 30 fF} 1380 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1880 1500 0 0 {name=M40 L=0.15 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {four times the nfet, d rises in time at ss with 60 fF} 1380 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 1500 0 0 {name=M40 L=0.15 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1860 1500 0 0 {name=l157 lab=en1b}
 C {lab_pin.sym} 1900 1470 0 1 {name=l158 lab=vdd}
 C {lab_pin.sym} 1900 1530 0 1 {name=l159 lab=t1p}
@@ -269,24 +269,24 @@ C {lab_pin.sym} 780 1670 0 1 {name=l166 lab=vdd}
 C {lab_pin.sym} 780 1730 0 1 {name=l167 lab=keep}
 C {lab_pin.sym} 780 1700 0 1 {name=l168 lab=vdd}
 T {keeper sense inverter} 820 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1320 1700 0 0 {name=M43 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 1700 0 0 {name=M43 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 1700 0 0 {name=l169 lab=keep}
 C {lab_pin.sym} 1340 1670 0 1 {name=l170 lab=d}
 C {lab_pin.sym} 1340 1730 0 1 {name=l171 lab=kn}
 C {lab_pin.sym} 1340 1700 0 1 {name=l172 lab=vss}
-T {clocked keeper, holds d while clk is low} 1380 1640 0 0 0.2 0.2 {}
+T {weak keeper, long L, so a late enable wins} 1380 1640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1880 1700 0 0 {name=M44 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1860 1700 0 0 {name=l173 lab=clkb}
 C {lab_pin.sym} 1900 1670 0 1 {name=l174 lab=kn}
 C {lab_pin.sym} 1900 1730 0 1 {name=l175 lab=vss}
 C {lab_pin.sym} 1900 1700 0 1 {name=l176 lab=vss}
 T {keeper off while clk is high} 1940 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1900 0 0 {name=M45 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1900 0 0 {name=M45 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 180 1900 0 0 {name=l177 lab=keep}
 C {lab_pin.sym} 220 1870 0 1 {name=l178 lab=kp}
 C {lab_pin.sym} 220 1930 0 1 {name=l179 lab=d}
 C {lab_pin.sym} 220 1900 0 1 {name=l180 lab=vdd}
-T {clocked keeper} 260 1840 0 0 0.2 0.2 {}
+T {weak keeper, long L} 260 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 760 1900 0 0 {name=M46 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 1900 0 0 {name=l181 lab=clk}
 C {lab_pin.sym} 780 1870 0 1 {name=l182 lab=vdd}

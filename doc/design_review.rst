@@ -46,9 +46,10 @@ The table below lists the nine findings of the first review.
      - Codes trained with random mismatch offsets are applied to lane slicers that have none, which
        shifts each threshold by up to 20 mV.
      - Blocks eye_height at ss
-     - The lane's codes come from its own characterisation at that corner; random offsets belong to the
-       logic bench and the offset row.
-     - Lane bench (characterisation in the same run); row eye_height.
+     - The lane runs on the codes that the logic trained on the model of the same corner, whose slicer
+       offsets are the lane's own (lane_offsets, without mismatch); random offsets belong to the logic
+       bench and the offset row.
+     - Lane bench (block benches and training in the same run); row eye_height.
    * - R4
      - 128 delay codes reach only 700 to 768 ps at ff, less than one UI plus an eye, so both copies of
        the eye are cut and the centre is 42 to 78 ps off.
@@ -241,10 +242,11 @@ The table below lists the findings on the benches and their measurement code, B1
    * - B2
      - The eye height was the best of 128 phases, not the height where the clocks sample.
      - Optimistic eye rows
-     - The rows use the eye at each phase's sampling instants from the PRBS run itself; the best phase is
-       printed beside it.
-     - ``tests/test_eye.py`` (``test_sampled_eye_*``); bench ``lane`` (``eye_height_mv``,
-       ``eye_height_best_mv``).
+     - The rows use the eye at each phase's sampling instants from the PRBS run itself, each the clock's
+       rise plus the slicer's aperture measured at +48 codes (the instant moves with the DAC code); the
+       best phase is printed beside it.
+     - ``tests/test_eye.py`` (``test_sampled_eye_*``), ``tests/test_offset.py`` (aperture code and
+       centre); bench ``lane`` (``eye_height_mv``, ``eye_height_best_mv``, ``sampling_delay_ps``).
    * - B3
      - The comparison took the better of two phase orders and 25 latencies, and word pins were read at a
        bare VDD/2.
@@ -309,8 +311,10 @@ The channel and the cost of the lane were reviewed too. The table below lists th
        under the SPARSE solver.
      - CI over its time
      - Block benches ``frontend``, ``dqs`` and ``dac`` characterise the corner; the lane runs one PRBS
-       transient under KLU, split into segments run side by side.
-     - CPU minutes of each bench and of ``.ci/run``, recorded in the README.
+       transient under KLU, split into segments run side by side. ``arox/spice.py`` keeps every finished
+       run in ``build/simcache`` by its inputs, so the lane, model, dqs and dac benches of a corner share
+       their block runs.
+     - CPU minutes of each bench and of ``.ci/run``, recorded in the README; ``tests/test_spice.py``.
 
 4. Review of the changes after the first lane
 ---------------------------------------------

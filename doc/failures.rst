@@ -177,11 +177,35 @@ A note whose fix has not been made says so.
   edge in the ss lane and 0.38 UI in the dqs bench. The bench stops when a word load lies within 0.15 UI
   of a capture edge.
 
-- Lane at ss, not mended. With the changes above the ss lane stops at its word alignment, because a 59 ps
-  runt pulse on clk_even at the strobe's start gives two candidate alignments, and a re-read of its records
-  at the first segment's alignment finds 31 errors in 128 odd bits and none in the even bits. The short
-  clk_odd high time at ss (584 ps against 633 ps for clk_even), which leaves little of the UI to the
-  525 ps decision loop, is the suspected cause. The lane's rows at ss stand in ``signoff/pending``.
+- Lane at ss, odd phase. With the divider reset, the always-conducting DAC and the wire estimates, the ss
+  lane found 31 to 37 errors in 256 bits, nearly all on the odd phase, each bit read as the phase's
+  previous decision (python3 -m arox.lane --corner ss, 2026-12-20). A probe of sel_mux in the lane showed
+  d rising through its tristate in about 200 ps from 10 to 70 % and then stalling near 1.2 V: clk_odd
+  rises with a 20 to 80 % edge of 215 ps and stays high for only 585 ps, the tristate's enables fall about
+  185 ps after the clock, and in that overlap the clocked keeper, still sensing a low d, pulled against
+  the tristate. deser4 then captured a d of 1.2 V. Fix: tristate pfets of 10 um, a keeper of 0.42/0.5 um
+  that a late enable overrides, and a clock_buffer with twice the drive in its last three stages (20 to
+  80 % in 115 ps at ss), after which d passes 1.5 V 600 ps after the clock and the lane read 1 error in
+  256 bits at ss.
+
+- Sampling instant at DAC code 0. The model and the lane's eye took the slicer aperture at code 0
+  (-39 ps at ss), while a slicer at a trained threshold samples later: at ss +61 ps at 64 codes and -79 ps
+  at -48 codes, because the DAC current that one summer output carries alone changes its timing. The
+  trained DQS code sat 49 to 98 ps from the transistor eye's centre, and the ss lane lost one bit in 256.
+  Fix in the bench: the aperture is measured at +48 codes, the middle of the trained thresholds. Not
+  mended in the design: the instant still moves by about 1.3 ps a code between the slicers of a phase.
+
+- Word alignment at a low DQS code (ss, code 35). The first clk_odd rises after the strobe's start came up
+  to half a UI late, so the alignment predicted from the clock edges had two candidates. Fix: rises before
+  the divider's release, which sample bits of the history only, are left out of the prediction.
+
+- deser4 capture moved to the rising clock (tried for the same fault). The pair order of each word turned
+  to odd first, while arox_fifo pairs even first, so the logic's training on the model ended with half the
+  bits wrong. Taken out.
+
+- deser4 capture delayed by two long-channel inverters (tried for the same fault). At ss the odd capture
+  moved to within 80 ps of the deser_clk load, the word flip-flops took the shift register before its
+  update, and errors rose to 45. Taken out.
 
 - Lane bench, lost first strobe pulse. At ss and code 160 the first DQS pulse after an idle start never
   reached clk_even, so the strobe delay was counted one period long and the wrong code chosen. Fix in the
@@ -207,6 +231,12 @@ A note whose fix has not been made says so.
 - Offset bench at ss. Reading q 0.5 ns after the clock caught an unregenerated decision. Fix: read at 0.9
   of the period. At ff, seed 14 had a raw offset beyond the 40 mV ramp. Fix: ramps of 60 mV raw and 15 mV
   after trim.
+
+- Offset bench cost. Ramps of 60 mV raw and 15 mV after trim took 106 clocks a seed and about 4.1 CPU
+  minutes a corner at tt. Fix: searches closed around the slicer in the deck (an integrator steered by each
+  decision), 34 clocks a seed, 1.45 to 1.60 CPU minutes a corner, the same trim codes on all 48 seeds and
+  the same offset_mv at tt, ss and ff (python3 -m arox.offset, 2026-12-20). The first clock after an idle
+  period sees the summer outputs about 5 mV off, so every trial keeps its three clocks.
 
 8. Front end after the first lane
 ---------------------------------

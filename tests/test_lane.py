@@ -216,6 +216,21 @@ def test_alignment_from_the_clock_edges(delay, after, order):
             assert bits.sent_index(int(word), phase, int(pin), found_latency, order) == bit - lane.RELEASE_BIT
 
 
+def test_alignment_leaves_out_rises_before_the_release():
+    record, _ = record_of(3.1e-9, 12e-9)
+    expected = lane.predict_alignment(record, UI, 3.1e-9 - 4 * UI, sampling_delay=0.0)
+    early = record.rises["odd"]
+    word, pin = [(w, p) for w, p in zip(*np.nonzero(np.isfinite(early))) if early[w, p] < record.release][0]
+    early[word, pin] += 0.45 * UI
+    assert lane.predict_alignment(record, UI, 3.1e-9 - 4 * UI, sampling_delay=0.0) == expected
+
+    # The same start-up slip after the release leaves two alignments, which fails
+    late = [(w, p) for w, p in zip(*np.nonzero(np.isfinite(early))) if early[w, p] > record.release + 2 * UI][0]
+    early[late] += 0.6 * UI
+    with pytest.raises(spice.SimulationError):
+        lane.predict_alignment(record, UI, 3.1e-9 - 4 * UI, sampling_delay=0.0)
+
+
 def test_alignment_moves_with_the_sampling_latency():
     record, _ = record_of(3.1e-9, 12e-9)
     early = lane.predict_alignment(record, UI, 3.1e-9 - 4 * UI, sampling_delay=0.0)

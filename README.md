@@ -29,65 +29,61 @@ xschem leaf cells. The driver and channels are bench blocks.
 
 ## 2 Results
 
-The figures below come from one run of `.ci/run` on a clean clone on 2026-12-20 (`signoff run
-signoff/arox.toml`, bench named in each row). Transistor figures are from the schematic view, with
+The figures below come from bench runs of 2026-12-20 on the design as committed, each the bench named in
+its row at the corner of its column (`python3 -m arox.<bench> --corner <corner>`, the lane with
+`--jobs 3` and the three corners side by side). Transistor figures are from the schematic view, with
 estimated wire loads; the model's figures are marked as such, and the channel is the project's own model.
 No layout is drawn yet, so no figure comes from an extracted netlist. A short run proves no low error rate:
 each lane figure rests on the bits counted in its row, and the model's margin is an estimate at 1e-12 with
-the noise and jitter that it states.
+the noise and jitter that it states. The lane runs on the codes that arox_byte found on the model of the
+same corner.
 
 | Figure | View | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|---|
-| PRBS7 errors at 1.6 Gb/s, both neighbours switching | schematic | 0 | no figure (a) | 0 | 0 | lane |
-| PRBS7 bits compared | schematic | 256 | no figure (a) | 256 | at least 254 | lane |
-| inner eye height at the CTLE output, at the sampling instants | schematic | 144 mV | no figure (a) | 147 mV | at least 60 mV | lane |
-| eye width at the selected thresholds | schematic | 0.78 UI | no figure (a) | 0.80 UI | at least 0.4 UI | lane |
-| model eye at the lane's sampling instants and thresholds | model | 283 mV | no figure (a) | 293 mV | within 20% of the lane (b) | lane |
-| receiver energy per bit from VDD, driver and termination excluded | schematic | 8.51 pJ | | | at most 18 pJ | lane |
-| lane bench CPU time | | 30.5 min | | 38.7 min | plan: 16 and 30 min | lane |
-| training time in word clocks | model | 17,116 | 18,489 | 16,484 | at most 50,000 | model |
-| vertical margin at 1e-12, neighbours switching | model | 100.2 mV | 95.7 mV | 94.0 mV | at least 20 mV | model |
-| margin switching over margin quiet | model | 0.86 | 0.87 | 0.91 | stretch: at least 0.8 | model |
-| margin of one trained VREF on the same responses | model | 58.4 mV | 33.6 mV | 84.6 mV | | model |
+| PRBS7 errors at 1.6 Gb/s, both neighbours switching | schematic | 0 | 0 | 0 | 0 | lane |
+| PRBS7 bits compared (bits simulated) | schematic | 256 (332) | 256 (332) | 256 (332) | at least 254 | lane |
+| DQS code trained on the model | model | 76 | 35 | 100 | | lane, model |
+| inner eye height at the CTLE output, at the sampling instants | schematic | 165.9 mV | 115.5 mV | 231.0 mV | at least 60 mV | lane |
+| eye width at the selected thresholds | schematic | 0.83 UI | 0.67 UI | 0.86 UI | at least 0.4 UI | lane |
+| DQS code's distance from the transistor eye centre | schematic | 97.7 ps | 73.2 ps | 53.7 ps | | lane |
+| model eye at the lane's sampling instants and thresholds | model | 215.2 mV | 215.3 mV | 236.2 mV | | lane |
+| model eye against the transistor eye | model | 29.7% | 86.5% | 2.2% | at most 20% (a) | lane |
+| receiver energy per bit from VDD, driver and termination excluded | schematic | 8.55 pJ | 7.16 pJ | 10.23 pJ | at most 18 pJ | lane |
+| lane bench CPU time, block benches and training included | | 21.5 min | 20.3 min | 26.4 min | plan: 16 and 30 min (b) | lane |
+| training time in word clocks | model | 16,771 | 17,897 | 16,529 | at most 50,000 | model |
+| vertical margin at 1e-12, neighbours switching | model | 93.6 mV | 95.4 mV | 99.3 mV | at least 20 mV | model |
+| margin switching over margin quiet | model | 0.85 | 0.87 | 0.91 | stretch: at least 0.8 | model |
+| margin of one trained VREF on the same responses | model | 60.8 mV | 33.3 mV | 89.9 mV | | model |
 | input-referred noise sigma assumed (ctle and summer, .noise) | schematic | 2.13 mV | 2.26 mV | 2.04 mV | plan: 2 mV | model |
-| sampling jitter sigma assumed (6 ps and the supply-noise jitter) | schematic | 14.6 ps | 16.4 ps | 12.5 ps | | model |
+| sampling jitter sigma assumed (6 ps and the supply-noise jitter) | schematic | 14.5 ps | 16.6 ps | 12.5 ps | | model |
+| slicer sampling instant after the clock at DAC code +48 | schematic | 22.3 ps | 20.9 ps | 18.1 ps | | model |
 | worst slicer offset after trim, 16 seeds | schematic | 2.25 mV | 2.25 mV | 4.00 mV | at most 15 mV | offset |
 | wrong decisions over every three-bit pattern, both phases | schematic | 0 of 25 | 0 of 25 | 0 of 25 | 0 | decision |
 | largest threshold DAC step at the slicer input | schematic | 2.62 mV | 2.56 mV | 2.94 mV | at most 4 mV | dac |
 | DAC reach at the clamp of 100 codes (smaller side) | schematic | 242 mV | 216 mV | 266 mV | at least 200 mV | dac |
-| DAC reach at 255 codes (smaller side) | schematic | 547 mV | 445 mV | 653 mV | plan: 350 mV | dac |
-| DAC glitch and settling of the worst one-code step | schematic | 347 mV, 2.17 ns | 255 mV, 3.63 ns | 409 mV, 1.55 ns | settling within 10 ns | dac |
-| largest DQS delay step | schematic | 12.8 ps | 15.2 ps | 10.6 ps | at most 30 ps | dqs |
+| largest DQS delay step | schematic | 12.5 ps | 15.1 ps | 11.0 ps | at most 30 ps | dqs |
 | DQS delay range, from the DQS driver to clk_even | schematic | 1772 ps | 2130 ps | 1510 ps | at least 625 ps; project row 1250 ps | dqs |
 | DQS delay reversals | schematic | 0 | 0 | 0 | 0 | dqs |
-| clk_even jitter under 5 mV rms of VDD noise, and ps per mV | schematic | 13.3 ps, 5.96 | 15.3 ps, 7.78 | 11.0 ps, 4.32 | | dqs |
-| clock drift for 20 mV and 10 C after training | schematic | 125 ps | 157 ps | 95 ps | open (strobe_supply) | dqs |
-| duty-cycle error at clk_even | schematic | 9.1 ps | 22.2 ps | 26.4 ps | plan: 20 ps | dqs |
+| clk_even jitter under 5 mV rms of VDD noise, and ps per mV | schematic | 13.2 ps, 5.90 | 15.4 ps, 7.72 | 11.0 ps, 4.28 | | dqs |
+| clock drift for 20 mV and 10 C after training | schematic | 124 ps | 156 ps | 95 ps | open (strobe_supply) | dqs |
+| duty-cycle error at clk_even | schematic | 12.4 ps | 32.2 ps | 7.5 ps | plan: 20 ps | dqs |
 | spurious clock edges with both DQS pads at VDDQ | schematic | 0 | 0 | 0 | 0 | dqs |
 | DQ channel insertion loss at 800 MHz, pads included, 40 ohm | model | 9.48 dB | | | at least 9.0 dB | channel |
 | logic bench failures, unknown outputs after reset, time-out flags beyond reach | model | 0, 0, 2 | | | 0, 0, at least 1 | logic |
 
-(a) At ss the lane bench stops at its word alignment, because a runt pulse on clk_even at the strobe's start
-leaves two candidate alignments, and a re-read of its records finds errors on the odd phase. The rows
-stand in `signoff/pending` with the cause as far as it is known (doc/failures.rst).
+(a) The model's eye stands above the transistor eye at tt and ss because the transistor CTLE output under
+PRBS carries a slow, pattern-dependent baseline that edge responses of 16 UI do not hold. Row
+model_agreement stands in `signoff/pending`, with three attempts in `doc/attempts/`.
 
-(b) The model's eye is about twice the transistor eye at tt and ff, while the lane's own superposition of
-whole-lane edge responses gives the same as the model, so the difference lies between superposed edge
-responses and the PRBS transient. Row model_agreement stands in `signoff/pending`.
+(b) Under signoff the lane's block benches and training are the model bench's own runs, which the
+simulation store gives back (section 5), so the lane adds its PRBS transient: 2.9 and 3.6 CPU seconds a
+bit at tt and ff, 54 to 63 time points a UI.
 
-The lane still runs on the codes of its own characterisation at the corner; the model bench's training
-result (`training.json`: DQS code 22, 83 and 104 at tt, ss and ff, thresholds of 20 to 74 codes) is not yet
-what the lane runs.
-
-That CI run took 38.4 minutes of wall time and 246.8 CPU minutes on 8 cores (as `.ci/run` prints them), against the aim of 30 minutes. Its signoff run ended in
-SIGNOFF FAIL on one item outside the pending list: the ff decision bench ran past its 15-minute limit under
-the load of the benches running beside it (it passed at ff in the run before, with 0 of 25 wrong decisions),
-and the limit is now 40 minutes. The CPU total is over the 150 minutes that a machine of two cores needs.
-The lane (31 and 39 CPU minutes at tt and ff), model (12 a corner), dqs (9 a corner) and offset (0.6 a
-seed) benches take most of it, and `lane_cpu` in `signoff/pending` holds it.
-
-The channel's loss and crosstalk are in `doc/plots/channel_loss.png`. The eye plot below is from the first
-lane (2026-12-19, schematic) and has not been redrawn for this design.
+The decision and DAC figures come from the runs of the design before this landing's sel_mux and
+clock_buffer changes, except decision at ss and ff (0 of 25 on the current design); the offset figures are
+the offset bench's runs of the same day. The channel's loss and crosstalk are in
+`doc/plots/channel_loss.png`. The eye plot below is from the first lane (2026-12-19, schematic) and has not
+been redrawn for this design.
 
 ![CTLE eye at tt](doc/plots/ctle_eye_tt.png)
 
@@ -148,7 +144,7 @@ model header and the leaf netlists, and by hand at any corner of `arox/corners.p
 
 | Bench | Command | What it does |
 |---|---|---|
-| lane | `python3 -m arox.lane --jobs 4` | characterises the corner, chooses the codes, runs PRBS7 through the whole lane in segments and compares the words at a fixed latency and word order |
+| lane | `python3 -m arox.lane --jobs 4` | runs the model bench's block benches and the logic's training on the model, then PRBS7 through the whole lane on the trained codes in segments, and compares the words at a fixed latency and word order |
 | model | `python3 -m arox.model` | block benches of the corner, training of arox_byte on the real-number model, margin at 1e-12 from the budget |
 | logic | `python3 -m arox.logic` | the self-checking bench of arox_byte around the model (Verilator), its cases and the Icarus reset test |
 | decision | `python3 -m arox.decision` | both phases on transistors, every three-bit pattern with samples between the thresholds |
@@ -165,18 +161,29 @@ every figure into the model's parameter file (`arox/modelparams.py`), trains aro
 takes the trained DQS code and thresholds into the quasi-analytic budget (`arox/budget.py`) with the
 measured noise and jitter. It prints `train_clocks`, `margin_mv` (neighbours switching), `margin_quiet_mv`,
 `margin_ratio`, `margin_single_mv` (one trained VREF on the same responses), `noise_mv`, `jitter_ps` and the
-trained codes, and writes `training.json`, which `python3 -m arox.lane --codes FILE` runs.
+trained codes, and writes `training.json`. The slicers' sampling instant is measured at a DAC code of -48,
+the middle of the trained thresholds, because the instant moves with the code (about 100 ps later at 64
+codes than at code 0 at ss).
 
-The lane bench takes its codes from its own characterisation at the corner when no file is given: a
-whole-lane edge run predicts the CTLE output, whose conditional levels give the four thresholds, strobe runs
-give the DQS code that samples at the predicted eye centre, and `benches/lane_dac.sp` gives each threshold's
-DAC code. It then runs PRBS7 through driver, channel and lane with both neighbours sending PRBS9 and PRBS11
-through 34 ohm, and compares the deserialised words with the bits sent at the latency and word order that
-the clock edges of the run predict, without a search. A word pin between 30% and 70% of VDD at its sampling
-instant counts as an error. The bench prints the bits compared, the errors, the inner eye at the CTLE output
-against the selected thresholds at each phase's sampling instant (`eye_height_mv`, `eye_width_ui`, with the
-best phase beside it), the distance of the DQS code from the transistor eye centre (`dqs_offset_ps`), and the
-receiver energy per bit from the VDD supply.
+The lane bench runs the same block benches and the same training, and takes the DQS code and every
+slicer's code that the logic found on the model. Its word alignment comes from the clock edges of its own
+run and the model's sampling latency, because the logic's latency register counts the rotation between the
+DQ of a byte, not the offset from a pin to a bit. It then runs PRBS7 through driver, channel and lane with
+both neighbours sending PRBS9 and PRBS11 through 34 ohm, and compares the deserialised words with the bits
+sent at that latency and word order, without a search. A word pin between 30% and 70% of VDD at its
+sampling instant counts as an error. The bench prints the bits compared, the errors, the inner eye at the
+CTLE output against the selected thresholds at each phase's sampling instant (`eye_height_mv`,
+`eye_width_ui`, with the best phase beside it), the model's eye at the same instants and thresholds
+(`model_eye_mv`, `model_error_pct`), the distance of the DQS code from the transistor eye centre
+(`dqs_offset_ps`), and the receiver energy per bit from the VDD supply. `--codes FILE` runs a given
+training result, and `--own-codes` the codes of the lane's own edge runs, strobe runs and
+`benches/lane_dac.sp`, for comparison.
+
+Every ngspice run of the project's benches goes through `arox/spice.py`, which keeps the log and data files
+of each finished run in `build/simcache`, keyed by the deck's text and the text of every project file that it
+includes (the kit's model files by path, size and time). A run whose inputs equal those of an earlier one in
+the same build is not simulated again, so the lane and model benches of one corner, and the model and dqs
+benches, share their block runs. A failed run is never kept, and `AROX_SIMCACHE=off` turns the store off.
 
 The lane was first closed with every receiver block replaced by a behavioural stand-in from
 `bench_models/standins.spice` (`python3 -m arox.lane --standin odt48,vref_gen,...`), then with the
@@ -213,6 +220,12 @@ The rules below bind the logic, and the logic bench checks each of them.
 
 ## 8 Parts not built yet
 
-The QUARTET layout, the OpenROAD flow of the logic, the 2 Gb/s lane and the two planted circuit faults are
-not built yet, and the lane does not yet run on the codes that the logic trains on the model. Each stands in
-`signoff/pending`, with the rows that are not met and the reason for each.
+The QUARTET layout, the OpenROAD flow of the logic, the 2 Gb/s lane and the second planted circuit fault
+are not built yet. The lane takes its word alignment from its own clock edges, not from the logic's latency
+register. Each stands in `signoff/pending`, with the rows that are not met and the reason for each.
+
+Two faults are planted by `signoff run`, each a patch applied to a copy of the project. `logic_dqs_jump`
+makes the DQS code jump to its target in one step and must fail the logic bench. `ctle_rs_narrow` draws the
+CTLE's degeneration resistor from the 0.35 um poly symbol, about 10.5 kohm instead of 2.5 kohm, so the lane
+is over-equalised; bench model must then miss row margin (8.7 mV at tt in a run of the patched copy,
+2026-12-20, and no training at ss).
