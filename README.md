@@ -79,9 +79,9 @@ model_agreement stands in `signoff/pending`, with three attempts in `doc/attempt
 simulation store gives back (section 5), so the lane adds its PRBS transient: 2.9 and 3.6 CPU seconds a
 bit at tt and ff, 54 to 63 time points a UI.
 
-The decision and DAC figures come from the runs of the design before this landing's sel_mux and
-clock_buffer changes, except decision at ss and ff (0 of 25 on the current design); the offset figures are
-the offset bench's runs of the same day. The channel's loss and crosstalk are in
+The DAC figures come from runs of the DAC bench on 2026-12-20 before this landing's sel_mux and
+clock_buffer changes, which its deck does not hold. The decision figures are runs of the current design
+(decision loop 408, 547 and 304 ps at tt, ss and ff). The channel's loss and crosstalk are in
 `doc/plots/channel_loss.png`. The eye plot below is from the first lane (2026-12-19, schematic) and has not
 been redrawn for this design.
 
