@@ -635,6 +635,9 @@ def trained_codes(corner, rate, folder):
     """
     result = blockmodel.run(corner, folder, rate)
     blocks, trained = result["blocks"], result["trained"]
+    if trained["failures"]:
+        raise spice.SimulationError("the logic's training on the model failed: " +
+                                    "; ".join(trained["failure_lines"]))
     thresholds = {phase: {(int(name[1]), int(name[2])): value for name, value in levels.items()}
                   for phase, levels in result["thresholds"].items()}
     return {"dqs_code": int(trained["dqs_code"]), "codes": trained["codes"], "latency_ui": None,

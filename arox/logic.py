@@ -206,12 +206,13 @@ def _margin_samples(path):
     return samples
 
 
-def train(params_path, folder, root=ROOT):
+def train(params_path, folder, root=ROOT, strict=True):
     """One nominal training on a parameter file; the result for the transistor lane's DQ.
 
     codes and trims are DAC codes by phase and slicer. margin_samples holds, for each phase, 1000
     samples after training of (CTLE output, DAC threshold of the selected slicer's code, decision),
-    in volts; the slicer offset is not in either voltage.
+    in volts; the slicer offset is not in either voltage. A training that ends with failures raises,
+    unless strict is False, which returns them with the codes that training left.
     """
     params_path = Path(params_path).resolve()
     modelparams.read(params_path)
@@ -219,7 +220,7 @@ def train(params_path, folder, root=ROOT):
     binary = build(folder, root)
     margin = folder / "margin_samples.txt"
     result = run_case(binary, folder, "train", params_path, {}, margin_path=margin)
-    if result["failures"]:
+    if result["failures"] and strict:
         raise BenchError("training failed: " + "; ".join(result["failure_lines"]))
     codes = {phase: {slicer: result["codes"][(LANE_DQ, number, index)]
                      for index, slicer in enumerate(SLICER_NAMES)}
@@ -230,6 +231,7 @@ def train(params_path, folder, root=ROOT):
     return {"dqs_code": result["dqs_code"], "latency_ui": result["latency"][LANE_DQ],
             "word_order": "even_first", "codes": codes, "trims": trims,
             "train_clocks": result["train_clocks"], "flags": result["flags"],
+            "failures": result["failures"], "failure_lines": result["failure_lines"],
             "margin_samples": _margin_samples(margin), "cpu_s": result["cpu_s"]}
 
 

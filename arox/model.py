@@ -177,7 +177,7 @@ def run(corner, folder, rate=RATE):
     blocks = characterise(corner, folder, rate)
     params = parameters(blocks, rate, corner)
     path = modelparams.write(params, folder / "model_params.txt")
-    trained = logic.train(path, _sub(folder, "train"))
+    trained = logic.train(path, _sub(folder, "train"), strict=False)
     times = sample_times(blocks, trained["dqs_code"])
     chosen = thresholds(blocks, trained)
     jitter = jitter_sigma(blocks.strobe)
@@ -198,6 +198,8 @@ def report(result):
     trained, switching, quiet = result["trained"], result["switching"], result["quiet"]
     ratio = switching.margin_v / quiet.margin_v if quiet.margin_v > 0 else float("nan")
     lines = [
+        f"train_failures = {trained['failures']}",
+        f"train_flags = {trained['flags']}",
         f"train_clocks = {trained['train_clocks']}",
         f"dqs_code = {trained['dqs_code']}",
         f"latency_ui = {trained['latency_ui']}",

@@ -284,43 +284,52 @@ unmet, each with its cause where it is known.
 --------------
 
 The strobe testbench (``python3 -m arox.dqs --corner CORNER``, doc/blocks/clocking.txt, section 3) was run
-once at each crossed corner on 2026-12-20, on schematics with junction areas and estimated wire loads.
-The runs were made before the estimated wire of AROX_LANE was copied into the testbench. At tt, ss
-and ff that wire adds 50 to 70 ps to every delay and 2 to 11 ps to the duty-cycle error
-(doc/blocks/clocking.txt, section 4.4).
-The figures of the five runs that completed are listed below.
+once at each crossed corner on 2026-12-20, on schematics with junction areas and estimated wire loads and
+the clock_buffer of twice the output drive (doc/failures.rst, section 6). The figures of the six runs are
+listed below.
 
-===========  =======  =======  =========  =========  ========
-Figure       ss_cold  ff_hot   ss_rc_low  vddq_high  vddq_low
-===========  =======  =======  =========  =========  ========
-step_ps      15.60    11.96    15.11      13.24      11.92
-range_ps     2267.9   1675.1   2129.1     1901.3     1663.8
-reversals    0        0        0          0          0
-duty_ps      3.21     8.32     16.18      4.03       6.87
-ps_per_mv    11.081   4.919    7.860      7.426      4.865
-jitter_ps    21.33    11.28    15.63      15.09      11.19
-drift_ps     199.6    110.4    153.6      143.9      109.4
-idle_edges   0        0        0          0          0
-misfit_ps    0.99     1.53     0.85       0.79       1.99
-even_min_ps  6162.8   4903.4   6177.1     5361.0     4872.8
-even_max_ps  8433.9   6583.3   8313.6     7267.2     6541.2
-odd_min_ps   6196.2   4914.8   6201.5     5380.8     4885.1
-odd_max_ps   8464.1   6589.9   8330.5     7282.1     6548.9
-rx_pj        0.495    0.612    0.612      0.534      0.630
-line_pj      1.043    1.076    1.110      1.057      1.283
-buffer_pj    0.550    0.705    0.605      0.626      0.777
-CPU time     7.5 min  8.8 min  7.3 min    7.9 min    7.2 min
-===========  =======  =======  =========  =========  ========
+==============  =======  =======  =========  ==========  =========  ========
+Figure          ss_cold  ff_hot   ss_rc_low  ff_rc_high  vddq_high  vddq_low
+==============  =======  =======  =========  ==========  =========  ========
+step_ps         15.41    11.98    14.98      10.89       13.23      11.61
+range_ps        2267.8   1675.3   2128.9     1510.0      1901.8     1664.4
+reversals       0        0        0          0           0          0
+duty_ps         16.12    15.52    37.06      9.13        17.39      12.78
+ps_per_mv       11.130   4.927    7.868      4.253       7.454      4.874
+jitter_ps       21.59    11.35    15.54      11.36       15.13      11.09
+drift_ps        199.7    110.3    153.7      94.9        144.0      109.6
+idle_edges      0        0        0          0           0          0
+misfit_ps       0.82     1.46     0.83       1.42        1.06       1.64
+divider_start   2        2        2          2           2          2
+deser_delay_ps  360.1    249.9    356.8      206.9       297.2      250.3
+==============  =======  =======  =========  ==========  =========  ========
 
-Every delay row is met at these five corners: the largest step is 15.6 ps (ss_cold), the smallest range
-1664 ps (vddq_low) and no step reverses. No corner shows a clock edge while both pads idle at VDDQ. The
-divider check (deser_clk first rising on the second clk_even rise after the release) ran at vddq_high
-and vddq_low and passed. It was added to the testbench after the other runs. ss_cold is the worst corner for the supply:
-11.1 ps per mV, 21.3 ps rms of jitter under the 5 mV rms noise and 200 ps of drift for 20 mV and 10 C.
-ss_rc_low has the largest duty-cycle error, 16.2 ps against the plan's 20 ps.
+Every delay row is met at the six corners: the largest step is 15.4 ps (ss_cold), the smallest range
+1510 ps (ff_rc_high) and no step reverses. No corner shows a clock edge while both pads idle at VDDQ, and
+deser_clk first rises on the second clk_even rise after the release everywhere. ff_rc_high, which stopped
+on its 2 ps check with the earlier clock_buffer (a check code 2.2 ps off its delay built from the levels),
+now passes with a misfit of 1.42 ps. ss_cold is the worst corner for the supply: 11.1 ps per mV, 21.6 ps
+rms of jitter under the 5 mV rms noise and 200 ps of drift for 20 mV and 10 C. The duty-cycle error
+reaches 37.1 ps at ss_rc_low against the plan's 20 ps (32.2 ps at ss, listed as duty_error).
 
-ff_rc_high failed. Its run stopped because check code 7 read 2.2 ps slower on clk_even than its delay
-built from the levels, over the testbench's bound of 2 ps (clk_odd 1.4 ps). The delays built from the
-same run's levels give a largest step of 10.7 ps, a range of 1510 ps and no reversal, so the delay rows
-would be met, but the testbench printed no figure and the miss is not mended. vddq_low passed with a
-misfit of 1.99 ps, at the bound.
+4. Decision path
+----------------
+
+The decision testbench (``python3 -m arox.decision --corner CORNER``, doc/blocks/decision.txt, section 2)
+was run once at each crossed corner on 2026-12-20, on schematics with the sel_mux of 10 um tristate pfets
+and the weak keeper (doc/failures.rst, section 6). Both phases decide every three-bit pattern with samples
+between the thresholds. The figures are listed below.
+
+================  =======  =======  =========  ==========  =========  ========
+Figure            ss_cold  ff_hot   ss_rc_low  ff_rc_high  vddq_high  vddq_low
+================  =======  =======  =========  ==========  =========  ========
+errors            0        0        0          0           0          0
+loop_ps           502.8    410.0    541.7      306.7       447.3      375.9
+loop_margin_ps    72.2     165.0    33.3       268.3       127.7      199.1
+slicer_ps         202.8    154.4    209.5      122.9       173.0      151.8
+slicer_2mv_ps     261.6    172.7    234.2      138.4       202.9      166.6
+================  =======  =======  =========  ==========  =========  ========
+
+Row decision_patterns holds at every crossed corner. The loop from the slicer clock through sel_mux to the
+held decision leaves 33 ps of the UI, less the 50 ps allowed for clock edge spacing, at ss_rc_low, the
+least of any corner, locked ones included (27.6 ps at ss).

@@ -51,6 +51,7 @@ same corner.
 | receiver energy per bit from VDD, driver and termination excluded | schematic | 8.55 pJ | 7.16 pJ | 10.23 pJ | at most 18 pJ | lane |
 | lane bench CPU time, block benches and training included | | 21.5 min | 20.3 min | 26.4 min | plan: 16 and 30 min (b) | lane |
 | training time in word clocks | model | 16,771 | 17,897 | 16,529 | at most 50,000 | model |
+| failed checks at the end of training (time-out flags, verify errors) | model | 0 | 0 | 0 | project row: 0 | model |
 | vertical margin at 1e-12, neighbours switching | model | 93.6 mV | 95.4 mV | 99.3 mV | at least 20 mV | model |
 | margin switching over margin quiet | model | 0.85 | 0.87 | 0.91 | stretch: at least 0.8 | model |
 | margin of one trained VREF on the same responses | model | 60.8 mV | 33.3 mV | 89.9 mV | | model |
@@ -78,6 +79,11 @@ model_agreement stands in `signoff/pending`, with three attempts in `doc/attempt
 (b) Under signoff the lane's block benches and training are the model bench's own runs, which the
 simulation store gives back (section 5), so the lane adds its PRBS transient: 2.9 and 3.6 CPU seconds a
 bit at tt and ff, 54 to 63 time points a UI.
+
+A clean-clone `.ci/run` of the committed design before its last change (the model bench reporting a failed
+training as figures) took 27.5 wall minutes and 138.1 CPU minutes on 8 cores, as `.ci/run` prints them,
+against the aim of 30 and the limit of 150 CPU minutes; every row was met or open in `signoff/pending`, and
+its one failure was the planted CTLE fault, whose ss run then stopped the bench instead of missing a row.
 
 The DAC figures come from runs of the DAC bench on 2026-12-20 before this landing's sel_mux and
 clock_buffer changes, which its deck does not hold. The decision figures are runs of the current design
@@ -159,7 +165,9 @@ responses and each neighbour's crosstalk), the noise and operating point of the 
 the DAC transfer and settling, and the lane's own slicer offsets and sampling instant, side by side. It writes
 every figure into the model's parameter file (`arox/modelparams.py`), trains arox_byte on the model, and
 takes the trained DQS code and thresholds into the quasi-analytic budget (`arox/budget.py`) with the
-measured noise and jitter. It prints `train_clocks`, `margin_mv` (neighbours switching), `margin_quiet_mv`,
+measured noise and jitter. A training that ends with a failed check still gives its codes to the budget,
+and the bench prints the count of those checks (`train_failures`, judged by the project row training_clean)
+and the logic's flags (`train_flags`). It prints `train_clocks`, `margin_mv` (neighbours switching), `margin_quiet_mv`,
 `margin_ratio`, `margin_single_mv` (one trained VREF on the same responses), `noise_mv`, `jitter_ps` and the
 trained codes, and writes `training.json`. The slicers' sampling instant is measured at a DAC code of -48,
 the middle of the trained thresholds, because the instant moves with the code (about 100 ps later at 64
@@ -227,5 +235,5 @@ register. Each stands in `signoff/pending`, with the rows that are not met and t
 Two faults are planted by `signoff run`, each a patch applied to a copy of the project. `logic_dqs_jump`
 makes the DQS code jump to its target in one step and must fail the logic bench. `ctle_rs_narrow` draws the
 CTLE's degeneration resistor from the 0.35 um poly symbol, about 10.5 kohm instead of 2.5 kohm, so the lane
-is over-equalised; bench model must then miss row margin (8.7 mV at tt in a run of the patched copy,
-2026-12-20, and no training at ss).
+is over-equalised; bench model must then miss row margin (8.7 mV at tt and -31.6 mV at ss, where training
+ends with a failed check, in runs of the patched copy on 2026-12-20).
