@@ -80,10 +80,12 @@ model_agreement stands in `signoff/pending`, with three attempts in `doc/attempt
 simulation store gives back (section 5), so the lane adds its PRBS transient: 2.9 and 3.6 CPU seconds a
 bit at tt and ff, 54 to 63 time points a UI.
 
-A clean-clone `.ci/run` of the committed design before its last change (the model bench reporting a failed
-training as figures) took 27.5 wall minutes and 138.1 CPU minutes on 8 cores, as `.ci/run` prints them,
-against the aim of 30 and the limit of 150 CPU minutes; every row was met or open in `signoff/pending`, and
-its one failure was the planted CTLE fault, whose ss run then stopped the bench instead of missing a row.
+A clean-clone `.ci/run` of commit "Model bench reports a failed training as figures" on 2026-12-20 took 22.2
+wall minutes and 125.8 CPU minutes on 8 cores, as `.ci/run` prints them, against the aim of 30 wall minutes
+and the limit of 150 CPU minutes. Its signoff run ended in SIGNOFF OPEN: every row was met except
+model_agreement and the three flow rows, all four open in `signoff/pending`, and both planted faults were
+caught. Its lane and model figures equal those of the table. The lane bench took 25.2, 25.2 and 30.5 CPU
+minutes at tt, ss and ff there, because it ran the block benches that it shares with bench model first.
 
 The DAC figures come from runs of the DAC bench on 2026-12-20 before this landing's sel_mux and
 clock_buffer changes, which its deck does not hold. The decision figures are runs of the current design
