@@ -136,9 +136,10 @@ def _kit_file(path):
 def deck_inputs(path):
     """(fingerprint, data files written) of a deck and every file it includes.
 
-    Project files count by their text without comment lines, with each include's path replaced by the text
-    it names, so that two benches that include equal files from different folders share a fingerprint. The kit's model files,
-    which no bench writes, count by path, size and time. A missing include fails, as it would in ngspice.
+    Project files count by their text without comment lines, with each include's path replaced by the
+    text it names, so that two benches that include equal files from different folders share a
+    fingerprint. The kit's model files, which no bench writes, count by path, size and time. A missing
+    include fails, as it would in ngspice.
     """
     digest = hashlib.sha256(SPICEINIT.encode())
     outputs = []
