@@ -60,10 +60,13 @@ def characterise(corner, folder, rate=RATE, workers=4):
         "transfer":  lambda: dac.transfer(corner, _sub(folder, "dac")),
         "settle":    lambda: dac.settling(corner, _sub(folder, "settle")),
         "offsets":   lambda: offset.lane_offsets(corner, _sub(folder, "offsets")),
-        "aperture":  lambda: lane_aperture(corner, folder),
     }
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {name: pool.submit(job) for name, job in jobs.items()}
+
+        # The aperture run centres its step on the transfer's threshold, so it starts after the
+        # transfer job, which was submitted before it
+        futures["aperture"] = pool.submit(lambda: lane_aperture(corner, folder, futures["transfer"].result()))
         found = {name: future.result() for name, future in futures.items()}
     return Blocks(responses=found["responses"], noise_sigma=found["noise"] * 1e-3, strobe=found["strobe"],
                   transfer=np.asarray(found["transfer"], dtype=float), settle=float(found["settle"]),
@@ -71,14 +74,11 @@ def characterise(corner, folder, rate=RATE, workers=4):
                   limit=output_limit(found["responses"]), cal_level=found["operating"]["cal_vod_mv"] * 1e-3)
 
 
-def lane_aperture(corner, folder):
-    """The slicer's sampling instant at the threshold code that trained lanes hold.
-
-    The DAC transfer is the transfer bench's own run, which the simulation store gives back without a
-    second simulation.
-    """
-    transfer = np.asarray(dac.transfer(corner, _sub(folder, "dac_aperture")), dtype=float)
-    return offset.aperture(corner, _sub(folder, "aperture"), APERTURE_CODE, float(transfer[APERTURE_CODE + 255]))
+def lane_aperture(corner, folder, transfer):
+    """The slicer's sampling instant at the threshold code that trained lanes hold, with the step centred on
+    that code's threshold from the DAC transfer (volts, indexed by code + 255)."""
+    centre = float(np.asarray(transfer, dtype=float)[APERTURE_CODE + 255])
+    return offset.aperture(corner, _sub(folder, "aperture"), APERTURE_CODE, centre)
 
 
 def _sub(folder, name):
