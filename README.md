@@ -80,12 +80,12 @@ model_agreement stands in `signoff/pending`, with three attempts in `doc/attempt
 simulation store gives back (section 5), so the lane adds its PRBS transient: 2.9 and 3.6 CPU seconds a
 bit at tt and ff, 54 to 63 time points a UI.
 
-A clean-clone `.ci/run` of commit "Model bench reports a failed training as figures" on 2026-12-20 took 22.2
-wall minutes and 125.8 CPU minutes on 8 cores, as `.ci/run` prints them, against the aim of 30 wall minutes
-and the limit of 150 CPU minutes. Its signoff run ended in SIGNOFF OPEN: every row was met except
-model_agreement and the three flow rows, all four open in `signoff/pending`, and both planted faults were
-caught. Its lane and model figures equal those of the table. The lane bench took 25.2, 25.2 and 30.5 CPU
-minutes at tt, ss and ff there, because it ran the block benches that it shares with bench model first.
+A clean-clone `.ci/run` of commit 714152e on 2026-12-20 took 24.8 wall minutes and 138.1 CPU minutes on 8
+cores, as `.ci/run` prints them, against the aim of 30 wall minutes and the limit of 150 CPU minutes. Its
+signoff run ended in SIGNOFF OPEN: every row was met except model_agreement and the three flow rows, all four
+open in `signoff/pending`, and both planted faults were caught. Its lane and model figures equal those of the
+table. The lane bench took 28.5, 26.8 and 32.6 CPU minutes at tt, ss and ff there, because it ran the block
+benches that it shares with bench model first.
 
 The DAC figures come from runs of the DAC bench on 2026-12-20 before this landing's sel_mux and
 clock_buffer changes, which its deck does not hold. The decision figures are runs of the current design
