@@ -69,3 +69,42 @@ def census(top, subcircuits, kit_cells=None):
 def ideal_elements(counts):
     """The kinds in a census that are neither kit devices, kit cells nor estimated wire loads."""
     return {kind: number for kind, number in counts.items() if kind.startswith("element ")}
+
+
+def element(line):
+    """(name, nets, model, {parameter: value}) of one element line; for R, C and V the value is the model."""
+    words = line.split()
+    params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+    plain = [word for word in words[1:] if "=" not in word]
+    if not plain:
+        raise ValueError(f"element with no nets: {line}")
+    return words[0].lower(), [net.lower() for net in plain[:-1]], plain[-1].lower(), params
+
+
+def circuit_differences(old, new, ports):
+    """Where two element lists of one cell differ by devices, sizes or connections.
+
+    Element names must agree. Port nets must keep their names; every inner net may be renamed, as long as
+    one old net maps to exactly one new net.
+    """
+    old_elements = {name: rest for name, *rest in map(element, old)}
+    new_elements = {name: rest for name, *rest in map(element, new)}
+    problems = [f"{name} is gone" for name in sorted(set(old_elements) - set(new_elements))]
+    problems += [f"{name} is new" for name in sorted(set(new_elements) - set(old_elements))]
+
+    ports = {port.lower() for port in ports}
+    forward, backward = {port: port for port in ports}, {port: port for port in ports}
+    for name in sorted(set(old_elements) & set(new_elements)):
+        old_nets, old_model, old_params = old_elements[name]
+        new_nets, new_model, new_params = new_elements[name]
+        if old_model != new_model:
+            problems.append(f"{name}: {old_model} became {new_model}")
+        if old_params != new_params:
+            problems.append(f"{name}: {old_params} became {new_params}")
+        if len(old_nets) != len(new_nets):
+            problems.append(f"{name}: {len(old_nets)} pins became {len(new_nets)}")
+            continue
+        for pin, (old_net, new_net) in enumerate(zip(old_nets, new_nets)):
+            if forward.setdefault(old_net, new_net) != new_net or backward.setdefault(new_net, old_net) != old_net:
+                problems.append(f"{name} pin {pin + 1}: {old_net} is now {new_net}")
+    return problems

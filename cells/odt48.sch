@@ -7,9 +7,11 @@ E {}
 T {============================================================
 odt48.sch : 48 ohm on-die termination to VDDQ
 ============================================================} -200 -320 0 0 0.3 0.3 {}
-C {iopin.sym} -200 -200 0 0 {name=p1 lab=pad}
-C {iopin.sym} -200 -180 0 0 {name=p2 lab=vddq}
+C {iopin.sym} 0 80 0 1 {name=p1 lab=pad}
+C {iopin.sym} 0 -80 0 1 {name=p2 lab=vddq}
 C {sky130_fd_pr/res_generic_po.sym} 100 0 0 0 {name=R1 W=40 L=39.85 model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} 100 -30 0 0 {name=l1 lab=vddq}
-C {lab_pin.sym} 100 30 0 0 {name=l2 lab=pad}
-T {40 um wide for 20 mA, length sets 48 ohm at tt} 130 -10 0 0 0.2 0.2 {}
+T {40 um wide for 20 mA, length sets 48 ohm at tt} 230 -10 0 0 0.2 0.2 {}
+N 0 -80 100 -80 {}
+N 100 -80 100 -30 {}
+N 0 80 100 80 {}
+N 100 80 100 30 {}
