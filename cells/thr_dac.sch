@@ -422,7 +422,9 @@ C {sky130_fd_pr/nfet_01v8.sym} 6900 -500 0 0 {name=M40 L=0.15 W=2 nf=1 mult=1 ad
 C {sky130_fd_pr/nfet_01v8.sym} 7350 -500 0 0 {name=M41 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {sign low raises the threshold} 7050 -510 0 0 0.2 0.2 {}
 T {sign high lowers the threshold} 7500 -510 0 0 0.2 0.2 {}
-N 6620 -500 6880 -500 {}
+N 6620 -500 6750 -500 {}
+N 6750 -500 6880 -500 {}
+C {lab_pin.sym} 6750 -500 0 0 {name=l118 lab=sign_b}
 C {lab_pin.sym} 7330 -500 0 0 {name=l113 lab=sign}
 N 6920 -530 6920 -570 {}
 C {lab_pin.sym} 6920 -570 0 1 {name=l114 lab=ioutp}
@@ -451,3 +453,35 @@ N 3130 400 4030 400 {}
 N 4030 400 4930 400 {}
 N 4930 400 5830 400 {}
 N 5830 400 6730 400 {}
+C {sky130_fd_pr/nfet_01v8.sym} 7950 -500 0 0 {name=M44 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 8400 -500 0 0 {name=M45 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {dummy sign pair, twin of steer on the other output} 8100 -510 0 0 0.2 0.2 {}
+T {so that both summer sources carry equal switch capacitance} 8100 -480 0 0 0.2 0.2 {}
+C {lab_pin.sym} 7930 -500 0 0 {name=l119 lab=sign_b}
+N 7970 -530 7970 -570 {}
+C {lab_pin.sym} 7970 -570 0 1 {name=l120 lab=ioutn}
+C {lab_pin.sym} 7970 -500 0 1 {name=l121 lab=vss}
+C {lab_pin.sym} 8380 -500 0 0 {name=l122 lab=sign}
+N 8420 -530 8420 -570 {}
+C {lab_pin.sym} 8420 -570 0 1 {name=l123 lab=ioutp}
+C {lab_pin.sym} 8420 -500 0 1 {name=l124 lab=vss}
+N 7970 -470 7970 -430 {}
+N 7970 -430 8070 -430 {}
+N 8070 -430 8270 -430 {}
+N 8270 -430 8420 -430 {}
+N 8420 -430 8420 -470 {}
+C {sky130_fd_pr/nfet_01v8.sym} 8050 -300 0 0 {name=M46 L=0.15 W=1 nf=1 mult=7 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 8250 -300 0 0 {name=M47 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {steer twin, off copies of the bit switches} 8400 -310 0 0 0.2 0.2 {}
+N 8070 -430 8070 -330 {}
+N 8270 -430 8270 -330 {}
+N 8030 -300 8010 -300 {}
+C {lab_pin.sym} 8010 -300 0 0 {name=l125 lab=vss}
+N 8230 -300 8210 -300 {}
+C {lab_pin.sym} 8210 -300 0 0 {name=l126 lab=vss}
+C {lab_pin.sym} 8070 -300 0 1 {name=l127 lab=vss}
+C {lab_pin.sym} 8270 -300 0 1 {name=l128 lab=vss}
+N 8070 -270 8070 -250 {}
+C {lab_pin.sym} 8070 -250 0 1 {name=l129 lab=vss}
+N 8270 -270 8270 -250 {}
+C {lab_pin.sym} 8270 -250 0 1 {name=l130 lab=vss}

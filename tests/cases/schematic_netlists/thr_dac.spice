@@ -1,5 +1,6 @@
 * Reference netlist of thr_dac, written by xschem (make netlists) from cells/thr_dac.sch as it stood
-* before the schematic was drawn with wires; tests/test_schematics.py holds the present netlist to it
+* before the schematic was drawn with wires; tests/test_schematics.py holds the present netlist to it.
+* M44 to M47, the dummy sign pair and its steer twin, were added to the circuit after the redraw.
 .subckt thr_dac vdd vss iref inp inn sign mag7 mag6 mag5 mag4 mag3 mag2 mag1 mag0 ioutp ioutn
 *.PININFO vdd:B vss:B iref:B inp:I inn:I sign:I mag7:I mag6:I mag5:I mag4:I mag3:I mag2:I mag1:I mag0:I ioutp:B ioutn:B
 XM1 iref iref ref vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0
@@ -114,4 +115,8 @@ XM42 sign_b sign vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29
 + mult=1 m=1
 XM43 sign_b sign vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0
 + sd=0 mult=1 m=1
+XM44 ioutn sign_b steer_twin vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0  sd=0 mult=1 m=1
+XM45 ioutp sign steer_twin vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0  sd=0 mult=1 m=1
+XM46 steer_twin vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0  mult=7 m=7
+XM47 steer_twin vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0  mult=1 m=1
 .ends
