@@ -11,9 +11,9 @@ SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS   := $(patsubst cells/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 HEADERS    := build/corners/tt.spice build/corners/ss.spice build/corners/ff.spice
 
-.PHONY: all netlists headers lane channel decision crossed test plots clean
+.PHONY: all netlists headers layout extract quartet lane channel decision crossed test plots clean
 
-all: netlists headers logic-build
+all: netlists headers extract logic-build
 
 # ------------------------------------------------------------------------------
 # Leaf cell netlists
@@ -30,6 +30,28 @@ build/xschem/%.spice: cells/%.sch
 
 headers: $(HEADERS)
 
+# ------------------------------------------------------------------------------
+# QUARTET layout and its extracted netlist
+# ------------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT  := layout/quartet.tcl layout/summer.tcl layout/strongarm.tcl layout/sel_mux.tcl
+
+layout: build/layout/quartet.gds
+
+build/layout/quartet.gds: $(LAYOUT)
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/quartet.tcl </dev/null >build/layout/magic.log 2>&1 \
+	    || { tail -20 build/layout/magic.log >&2; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@" >&2; exit 1; }
+
+# The lane and the benches outside signoff simulate this netlist, the one that signoff extracts
+extract: build/extracted/quartet.spice
+
+build/extracted/quartet.spice: build/layout/quartet.gds signoff/quartet.toml spice/quartet.spice \
+    build/xschem/summer.spice build/xschem/strongarm.spice build/xschem/sel_mux.spice
+	signoff extract signoff/quartet.toml quartet
+
 $(HEADERS): arox/corners.py
 	$(PYTHON) -m arox.corners build/corners
 
@@ -37,14 +59,17 @@ $(HEADERS): arox/corners.py
 # Benches
 # ------------------------------------------------------------------------------
 
-lane: netlists headers
+lane: netlists headers extract
 	$(PYTHON) -m arox.lane --corner $(CORNER)
 
 channel: headers
 	$(PYTHON) -m arox.channel --corner $(CORNER)
 
-decision: netlists headers
+decision: netlists headers extract
 	$(PYTHON) -m arox.decision --corner $(CORNER)
+
+quartet: netlists headers extract
+	$(PYTHON) -m arox.quartet --corner $(CORNER)
 
 # Crossed corners, outside CI: each block's shortest benches, one log a bench
 # and corner in build/crossed; every failure is listed at the end
@@ -71,8 +96,13 @@ crossed: all
 test: all
 	$(PYTHON) -m pytest -q tests
 
-plots: all
+plots: all doc/plots/quartet_layout.png
 	$(PYTHON) -m arox.plots
+
+# The klayout module is in the EDA Python, not in the project's own
+doc/plots/quartet_layout.png: build/layout/quartet.gds layout/render.py
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set" >&2; exit 1; }
+	$(PYTHON_EXE) layout/render.py $< $@
 
 clean:
 	rm -rf build

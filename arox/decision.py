@@ -136,10 +136,10 @@ def clock_points(stop, phase, vdd):
     return points
 
 
-def input_points(values, side):
+def input_points(values, side, lead=DATA_LEAD):
     points, sign = [], 0.5 if side == "p" else -0.5
     for k, value in enumerate(values):
-        centre = START + k * UI + DATA_LEAD
+        centre = START + k * UI + lead
         level = INPUT_CM + sign * value
         points += [(centre - UI / 2 + DATA_EDGE / 2, level), (centre + UI / 2 - DATA_EDGE / 2, level)]
     return [(0.0, points[0][1])] + points
@@ -193,7 +193,7 @@ def threshold_deck():
         lines += [f"Xsum{name} vdd vss inp inn nbias idac{name}p idac{name}n out{name}p out{name}n summer",
                   f"Xdac{name} vdd vss iref{name} inp inn {' '.join(code_nodes(TARGETS[name]))} idac{name}p idac{name}n thr_dac"]
     columns = " ".join(f"v(out{name}p)-v(out{name}n)" for name in SLICERS)
-    lines += [".control", "set num_threads=1", f"dc vdiff {-SWEEP} {SWEEP + SWEEP_STEP / 2} {SWEEP_STEP}",
+    lines += [".option klu", ".control", "set num_threads=1", f"dc vdiff {-SWEEP} {SWEEP + SWEEP_STEP / 2} {SWEEP_STEP}",
               f"wrdata thresholds.txt v(inp)-v(inn) {columns}", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -201,7 +201,7 @@ def threshold_deck():
 def pattern_deck(values, stop, vdd):
     """Both phases on transistors, clocked in antiphase, with the DAC codes of TARGETS."""
     lines = ["* decision bench, both phases over every three-bit pattern",
-             spice.includes("spice/quartet.spice", "spice/rx_phase.spice"), BENCH_CELLS,
+             spice.includes("spice/rx_phase.spice"), BENCH_CELLS,
              "Vdd vdd 0 {vdd}", "Vss vss 0 0", ""]
     irefs = [f"iref_{phase}{index}" for phase in PHASES for index in range(5)]
     lines += bias_lines(irefs)
@@ -227,7 +227,7 @@ def pattern_deck(values, stop, vdd):
         lines += [f"X{phase} vdd vss clk_{phase} deser_clk inp inn nbias {iref}",
                   f"+ {codes}", f"+ {error_code}",
                   f"+ d_{other} d_{phase} {words} {errors} RX_PHASE"]
-    lines += ["", ".control", "set num_threads=1", f"tran 2p {stop:.4e} 0 5p",
+    lines += ["", ".option klu", ".control", "set num_threads=1", f"tran 2p {stop:.4e} 0 5p",
               "wrdata pattern.txt v(clk_even) v(clk_odd) v(d_even) v(d_odd)", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -251,7 +251,7 @@ def slicer_deck(vdd, cm, amplitude, name):
               f"Rinp inp_src inp {INPUT_OHMS}", f"Rinn inn_src inn {INPUT_OHMS}",
               "Xslicer vdd vss clk inp inn q qb strongarm",
               "Xload vdd vss clk q vss vss vss vss d dself sel_mux",
-              ".control", "set num_threads=1", f"tran 2p {stop:.4e} 0 5p",
+              ".option klu", ".control", "set num_threads=1", f"tran 2p {stop:.4e} 0 5p",
               f"wrdata {name}.txt v(clk) v(q)", ".endc", ".end", ""]
     return "\n".join(lines)
 

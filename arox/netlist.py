@@ -108,3 +108,29 @@ def circuit_differences(old, new, ports):
             if forward.setdefault(old_net, new_net) != new_net or backward.setdefault(new_net, old_net) != old_net:
                 problems.append(f"{name} pin {pin + 1}: {old_net} is now {new_net}")
     return problems
+
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def value(text):
+    """A SPICE number such as 2.5f or 1.74e-15, in base units."""
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)\w*", text.strip().lower())
+    if not found:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(found[1]) * SUFFIX.get(found[2], 1.0)
+
+
+def net_capacitance(lines, net):
+    """Total capacitance of the capacitors that touch one net of a subcircuit's element lines, in farads."""
+    net = net.lower()
+    total, found = 0.0, False
+    for line in lines:
+        words = line.split()
+        if words[0][0].upper() != "C" or net not in (words[1].lower(), words[2].lower()):
+            continue
+        total += value(words[3])
+        found = True
+    if not found:
+        raise ValueError(f"no capacitor touches {net}")
+    return total

@@ -2,11 +2,8 @@
 # spice.py : ngspice runs for the project's own benches
 # ==============================================================================
 
-import fcntl
-import hashlib
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -41,14 +38,18 @@ def model_header(corner=None):
 
 
 def cell_netlist():
-    """The leaf cells: signoff's netlist when signoff runs the bench, else the xschem netlists of the build."""
+    """The leaf cells: signoff's netlist when signoff runs the bench, else the xschem netlists of the build
+    and the extracted quartet (AROX_QUARTET names another quartet netlist for a hand run)."""
     given = os.environ.get("SIGNOFF_NETLIST")
     if given:
         return [Path(given)]
     found = sorted((ROOT / "build/xschem").glob("*.spice"))
     if not found:
         raise SimulationError("no leaf cell netlists in build/xschem: run make netlists")
-    return found
+    quartet = Path(os.environ.get("AROX_QUARTET", ROOT / "build/extracted/quartet.spice"))
+    if not quartet.is_file():
+        raise SimulationError(f"no quartet netlist {quartet}: run make extract")
+    return found + [quartet]
 
 
 def supply(corner=None):
@@ -88,110 +89,27 @@ def includes(*extra):
 
 
 def run(deck, folder, name="run", minutes=30):
-    """Run one deck in batch mode, one thread, and return its log. Any ngspice error raises.
-
-    A deck whose text and included files equal those of a run already made in this build is not
-    simulated again: its log and data files come from build/simcache (see cached_run).
-    """
+    """Run one deck in batch mode, one thread, and return its log. Any ngspice error raises."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    if os.environ.get("AROX_SIMCACHE", "on") == "off":
-        log = _simulate(path, minutes)
-    else:
-        log = cached_run(path, minutes)
-    (folder / f"{name}.log").write_text(log)
-    return log
-
-
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
-CACHE = ROOT / "build/simcache"
-# .include FILE, and .lib FILE SECTION; a .lib with one word opens a section and includes nothing
-INCLUDE = re.compile(r"(?im)^[ \t]*\.(?:include|inc[ \t]|lib[ \t]+[\"']?(?=[^\"'\s]+[\"']?[ \t]+\S))[ \t]*[\"']?([^\"'\s]+)")
-OUTPUT = re.compile(r"(?im)^\s*(?:wrdata|write)\s+([^\s]+)")
-
-
-def _simulate(path, minutes):
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(path.parent), OMP_NUM_THREADS="1")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True,
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
                               env=environment, timeout=minutes * 60)
     except subprocess.TimeoutExpired as error:
         raise SimulationError(f"ngspice ran over {minutes} minutes on {path}") from error
     log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
     bad = [line for line in log.split("\n") if ERROR.search(line)]
     if done.returncode != 0 or bad:
-        (path.parent / f"{path.stem}.log").write_text(log)
         raise SimulationError(f"ngspice failed on {path}: {(bad or ['exit code %d' % done.returncode])[0]}")
     return log
 
 
-def _kit_file(path):
-    kit = os.environ.get("PDK_ROOT", "/opt/pdk")
-    return str(path).startswith(kit.rstrip("/") + "/")
-
-
-def deck_inputs(path):
-    """(fingerprint, data files written) of a deck and every file it includes.
-
-    Project files count by their text without comment lines, with each include's path replaced by the
-    text it names, so that two benches that include equal files from different folders share a
-    fingerprint. The kit's model files, which no bench writes, count by path, size and time. A missing
-    include fails, as it would in ngspice.
-    """
-    digest = hashlib.sha256(SPICEINIT.encode())
-    outputs = []
-
-    def add(current, depth):
-        if depth > 20:
-            raise SimulationError(f"{path} includes files more than 20 deep")
-        if not current.is_file():
-            raise SimulationError(f"{path} includes {current}, which does not exist")
-        if _kit_file(current):
-            state = current.stat()
-            digest.update(f"kit {current}:{state.st_size}:{state.st_mtime_ns}\n".encode())
-            return
-        text = current.read_text(errors="replace")
-        kept = "\n".join(line for line in text.split("\n") if not line.lstrip().startswith("*"))
-        digest.update(INCLUDE.sub("<include>", kept).encode())
-        outputs.extend(OUTPUT.findall(text))
-        for given in INCLUDE.findall(text):
-            target = Path(given)
-            add(target if target.is_absolute() else current.parent / target, depth + 1)
-
-    add(Path(path), 0)
-    return digest.hexdigest(), sorted(set(outputs))
-
-
-def cached_run(path, minutes):
-    """ngspice on a deck, or the stored result of the same inputs; one run per inputs at a time."""
-    key, outputs = deck_inputs(path)
-    CACHE.mkdir(parents=True, exist_ok=True)
-    entry = CACHE / key
-    with open(CACHE / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if not (entry / "log.txt").is_file():
-            for stale in outputs:
-                (path.parent / stale).unlink(missing_ok=True)
-            log = _simulate(path, minutes)
-            building = CACHE / f"{key}.new"
-            shutil.rmtree(building, ignore_errors=True)
-            building.mkdir()
-            for output in outputs:
-                if (path.parent / output).is_file():
-                    shutil.copy2(path.parent / output, building / output)
-            (building / "log.txt").write_text(log)
-            building.rename(entry)
-            return log
-    for output in outputs:
-        stored = entry / output
-        if stored.is_file():
-            shutil.copy2(stored, path.parent / output)
-        else:
-            (path.parent / output).unlink(missing_ok=True)
-    return (entry / "log.txt").read_text()
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
 
 def read_table(path, columns):

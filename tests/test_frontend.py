@@ -178,12 +178,12 @@ def test_phase_load_leaves_out_only_the_deserialiser(tmp_path):
     lines = [line for line in text.replace("\n+", " ").split("\n") if line and not line.startswith("*")]
     assert not [line for line in lines if line.lower().startswith("xdeser") or line.endswith(" deser4")]
     assert len([line for line in lines if line.endswith(" thr_dac")]) == 5
-    assert len([line for line in lines if line.endswith(" QUARTET")]) == 1
+    assert len([line for line in lines if line.endswith(" quartet")]) == 1
 
 
 def test_phase_load_without_a_deserialiser_fails(tmp_path, monkeypatch):
     (tmp_path / "spice").mkdir()
-    (tmp_path / "spice/rx_phase.spice").write_text(".subckt RX_PHASE vdd vss\nXq vdd vss QUARTET\n.ends RX_PHASE\n")
+    (tmp_path / "spice/rx_phase.spice").write_text(".subckt RX_PHASE vdd vss\nXq vdd vss quartet\n.ends RX_PHASE\n")
     monkeypatch.setattr(spice, "ROOT", tmp_path)
     with pytest.raises(spice.SimulationError, match="Xdeser"):
         frontend.phase_load(tmp_path)

@@ -65,3 +65,28 @@ def test_lane_has_no_ideal_element():
     counts = netlist.census("arox_lane", found)
     assert netlist.ideal_elements(counts) == {}
     assert sum(number for kind, number in counts.items() if kind.startswith("sky130_fd_pr__")) > 500
+
+
+# ------------------------------------------------------------------------------
+# Capacitance of a net
+# ------------------------------------------------------------------------------
+
+def test_net_capacitance_sums_both_terminals(tmp_path):
+    path = write(tmp_path, ".subckt q clk d vss\nC1 clk d 1.5e-15\nC2 vss clk 2f\nC3 d vss 7f\n.ends\n")
+    lines = netlist.read_subcircuits([path])["q"]
+    assert netlist.net_capacitance(lines, "clk") == pytest.approx(3.5e-15)
+    assert netlist.net_capacitance(lines, "d") == pytest.approx(8.5e-15)
+
+
+def test_net_capacitance_of_a_net_without_capacitors_fails(tmp_path):
+    path = write(tmp_path, ".subckt q clk d\nC1 clk d 1f\n.ends\n")
+    with pytest.raises(ValueError):
+        netlist.net_capacitance(netlist.read_subcircuits([path])["q"], "vdd")
+
+
+def test_spice_numbers():
+    assert netlist.value("2f") == pytest.approx(2e-15)
+    assert netlist.value("1.74227e-15") == pytest.approx(1.74227e-15)
+    assert netlist.value("3p") == pytest.approx(3e-12)
+    with pytest.raises(ValueError):
+        netlist.value("abc")
