@@ -23,8 +23,8 @@ namespace eval strongarm {
     # Tracks and tap lines
     variable clk_low     2.075
     variable tail_y      2.475
-    variable inp_y       2.875
-    variable inn_y       3.275
+    variable input_low   2.875
+    variable input_high  3.275
     variable xp_y        5.82
     variable xn_y        6.22
     variable outp_low    8.775
@@ -273,11 +273,12 @@ proc strongarm::draw {} {
             via $drain $level
             riser $drain [expr {$pair_bottom + 1.64}] [expr {$level + 0.16}]
 
-            if {$k % 2} {
-                column $x [expr {$inp_y - 0.085}] $inn_y
-                mcon $x $inp_y
+            # inn on the upper track at the left, inp at the right
+            if {($k % 2) == ($s > 0)} {
+                mcon $x $input_high
             } else {
-                mcon $x $inn_y
+                column $x [expr {$input_low - 0.085}] $input_high
+                mcon $x $input_low
             }
         }
 
@@ -285,21 +286,43 @@ proc strongarm::draw {} {
         set x [expr {$s * [slot 4]}]
         area metal1 [expr {$s * ([inner 4] - 0.115)}] [expr {$pair_bottom + 0.87}] \
                     [expr {$s * ($ring + 0.15)}] [expr {$pair_bottom + 1.13}]
-        area locali $x [expr {$inn_y - 0.085}] [expr {$s * ($ring + 0.085)}] [expr {$inn_y + 0.085}]
+        area locali $x [expr {$input_high - 0.085}] [expr {$s * ($ring + 0.085)}] \
+                    [expr {$input_high + 0.085}]
     }
 
     track $clk_low  [expr {-[slot 3] - 0.145}] [expr {[slot 3] + 0.145}]
     track $tail_y   [expr {-[inner 3] - 0.16}] [expr {[inner 3] + 0.16}]
-    track $inp_y    [expr {-[slot 3] - 0.145}] [expr {[slot 3] + 0.145}]
-    track $inn_y    [expr {-[slot 3] - 0.145}] [expr {[slot 3] + 0.145}] ;# as long as inp, for equal load
     track $xp_y     [expr {-[outer 2] - 0.16}] [expr {[outer 2] + 0.16}]
     track $xn_y     [expr {-[outer 3] - 0.16}] [expr {[outer 3] + 0.16}]
 
-    set input_x [expr {2 * $pitch}]
-    via -$input_x $inp_y
-    via $input_x $inn_y
-    riser -$input_x 0 [expr {$inp_y + 0.16}]
-    riser $input_x 0 [expr {$inn_y + 0.16}]
+    # --------------------------------------------------------------------------
+    # Input tracks
+    # --------------------------------------------------------------------------
+
+    # The tracks swap at the centre line, so that inp and inn each run half
+    # their length beside the tail track and half beside the pair. inp steps
+    # up on metal1 under the clock spine, and inn passes below it on a local
+    # interconnect bar between its two inner gates.
+    set end [expr {[slot 3] + 0.145}]
+    track $input_low  -$end 0.13
+    track $input_high -0.13 $end
+    area metal1 -0.13 [expr {$input_low - 0.13}] 0.13 [expr {$input_high + 0.13}]
+    area locali -[slot 0] [expr {$input_high - 0.085}] [slot 0] [expr {$input_high + 0.085}]
+
+    # inn runs 0.08 um further out at both ends to make up for the clock
+    # spine coupling of the inp step
+    track $input_high [expr {-$end - 0.08}] -0.27
+    track $input_low  0.27 [expr {$end + 0.08}]
+
+    # The inp riser stands 0.5 um nearer the centre than a mirror of the inn
+    # riser. The longer sp join in the quartet then makes up for the 0.14 fF
+    # more that the summer itself puts on outn than on outp.
+    set inp_x [expr {-[inner 1] - 0.4}]
+    set inn_x [expr {[inner 2] - 0.4}]
+    foreach x [list $inp_x $inn_x] {
+        via $x $input_low
+        riser $x 0 [expr {$input_low + 0.16}]
+    }
 
     # --------------------------------------------------------------------------
     # Cross-coupled NMOS
@@ -480,8 +503,8 @@ proc strongarm::draw {} {
     pin vdd   metal1 1 -$half [expr {$height - 0.6}] $half $height
     pin vss   metal1 2 -$half 0 $half 0.6
     pin clk   metal2 3 -0.13 $edge 0.13 $height
-    pin inp   metal2 4 [expr {-$input_x - 0.13}] 0 [expr {-$input_x + 0.13}] 0.26
-    pin inn   metal2 5 [expr {$input_x - 0.13}] 0 [expr {$input_x + 0.13}] 0.26
+    pin inp   metal2 4 [expr {$inp_x - 0.13}] 0 [expr {$inp_x + 0.13}] 0.26
+    pin inn   metal2 5 [expr {$inn_x - 0.13}] 0 [expr {$inn_x + 0.13}] 0.26
     pin q     metal2 6 [expr {-$q_pmos - 0.13}] $edge [expr {-$q_pmos + 0.13}] $height
     pin qb    metal2 7 [expr {$q_pmos - 0.13}] $edge [expr {$q_pmos + 0.13}] $height
 
