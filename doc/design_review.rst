@@ -366,3 +366,47 @@ The revised plan was reviewed once more. The table below lists its five findings
      - Data slicers are trimmed one at a time, the others parked at full-scale codes that steer the
        mux, samples attributed by (a, b).
      - Logic bench case ``trims``.
+
+5. Findings that the QUARTET layout covers
+------------------------------------------
+
+QUARTET is drawn in Magic (``layout/quartet.tcl``), and its extracted netlist replaces the schematic in both
+phases of every bench. The table below lists the earlier findings that the drawn block now covers, and the
+findings that the layout and its bench raised.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 25 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C6
+     - The quartet's own nets carried floorplan estimates of their wire load (24 fF on the clock, 3 fF
+       from summer to slicer).
+     - Optimistic timing and eye
+     - The estimates of QUARTET are gone; its extracted netlist (capacitance only, 795.7 fF of wiring,
+       62.1 fF on the clock, 12.34 fF on each summer output) serves both phases. The estimates of
+       the levels above stay.
+     - Configuration ``signoff/quartet.toml`` (DRC, LVS, extraction); every bench of
+       ``signoff/arox.toml`` that holds QUARTET.
+   * - C8
+     - Slicer offset measured on one slice wired by the bench.
+     - Optimistic offset row
+     - The offset bench measures through the extracted quartet, the other three slicers parked.
+     - Row slicer_offset.
+   * - L1
+     - The DAC's sign pair put the steer node's capacitance on one summer source, so under the
+       StrongARM's kickback each slicer's threshold moved 15 to 19 mV with the sign bit.
+     - Thresholds off by up to 19 mV, trims of the wrong sign
+     - thr_dac carries a dummy sign pair and a twin of the steer node on the other source.
+     - Bench ``quartet`` (clocked against DC thresholds, ``threshold_*_mv`` and ``dc_threshold_*_mv``).
+   * - L2
+     - A slicer is judged on its DC threshold, while it decides at its clocked one, 1.5 to 12.5 mV
+       above it on the extracted quartet at tt.
+     - A test that fails the design for the wrong reason, or passes it for one
+     - Bench ``quartet`` searches each clocked threshold and places its inputs 10 mV beyond it, with the
+       input network pre-distorted so that each sampled input lands on its level.
+     - Row quartet_decisions (0 of 25 at tt, ss and ff) and ``input_error_mv``.

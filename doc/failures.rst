@@ -318,3 +318,50 @@ A note whose fix has not been made says so.
 
 - The model bench's first sampling instant took the pulse peak half a UI early, so the budget sampled near
   the bit boundary and printed a margin of -313 mV at tt. Fix: the pulse read as r(t) - r(t - ui).
+
+12. QUARTET layout and its bench
+--------------------------------
+
+- Magic's ``gds write`` after ``drc style drc(full)`` in the same session dropped the high-resistance poly
+  implant, so the summer's res_high_po resistors extracted as res_generic_po and LVS failed. Fix: the
+  layout script writes the GDS and runs no DRC; DRC runs in signoff's own session.
+
+- summer, first layout: 32 met1 width errors where the wire drops met the device source and drain strips
+  of sel_mux, and guard rings of two abutted summers 0.26 um apart against the 0.27 um tap spacing.
+  Fix: wider joints in sel_mux, and the two summers of a pair 0.2 um apart with their met1 rails bridged.
+
+- strongarm: an n-well that stopped short of the cell edge left neighbouring slices' wells 0.17 um apart.
+  Fix: the well runs to both side edges, so slices side by side share one well.
+
+- thr_dac, sign-dependent slicer offset. With the clocks running, each slicer's threshold lay 15 to 19 mV
+  away from its DC threshold at DAC code 0, in the direction of the sign bit (schematic summer, thr_dac and
+  strongarm, clocked ramp against a DC sweep, tt, 2026-12-20). Cause: the sign pair hangs the steer node,
+  with the drains of the eight bit switches, on one summer source only, and the StrongARM's kickback (about
+  240 mV on the summer outputs at each rising clock) turns that capacitance difference into a differential
+  error. Fix: a dummy sign pair (M44, M45) puts a twin of the steer node (M46, M47, off copies of the bit
+  switches) on the other source, which brings the offset at code 0 to 0.0 mV in the same run. About 0.2 mV
+  a code remains from the on bits' cell capacitance (13.5 mV at code -26), not fixed.
+
+- quartet bench, first form. With each input placed 10 mV beyond the summer's DC threshold, 10 of 25
+  decisions were wrong at tt (schematic quartet, the thr_dac before the fix above). After the fix, on the
+  extracted quartet, the clocked thresholds lay 4.5 to 15.5 mV above the DC ones at tt: about +10 mV common
+  to all four, from 0.37 fF more wiring on sp than on sn under the kickback, and the code term above. The
+  strongarm's input tracks now swap places at the centre line and its inp pin sits 0.47 um nearer the
+  centre, so sp and sn carry 12.339 and 12.344 fF in every slice, and the clocked thresholds lie 1.5 to
+  12.5 mV above the DC ones. Fix for the bench: it finds each slicer's threshold with the clocks running,
+  by a closed-loop search from the DC threshold, and places the inputs 10 mV beyond those. Two circuit
+  changes were tried on a hand-edited copy of the extracted netlist and not taken: summer loads of L = 5
+  instead of 8 (0 errors at tt and 1 at ff, but the clocked thresholds moved 13.5 to 26.5 mV from the DC
+  ones) and a StrongARM input pair of W = 4 instead of 8 (1 error at tt and at ff, decisions 26 ps slower).
+
+- quartet bench, input settling. Through the CTLE's 1 kohm output resistance the two quartets' inputs
+  settle with a time constant near 170 ps, so after a step of 84 mV between neighbouring levels the input
+  at the sampling instant lay 10 mV short of its level and one decision of 25 was wrong at ff (pattern 0, 1,
+  1). Moving the data phase by 100 or 160 ps did not help. Fix: a run with the slicers held in reset fits
+  the input network's response over four UI, and the judged run's source levels are pre-distorted so that
+  each sampled input lands on its level; the bench fails if any misses by more than 2 mV (0.20 to 0.28 mV
+  at tt, ss and ff).
+
+- quartet bench, DC sweep. The DC threshold sweep of the extracted quartet stepped gmin at every point and
+  took about 8 CPU minutes at 0.5 mV steps. Fix: KLU and 4 mV steps from -100 to +100 mV, which the
+  clocked search refines.

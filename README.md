@@ -59,7 +59,11 @@ same corner.
 | sampling jitter sigma assumed (6 ps and the supply-noise jitter) | schematic | 14.5 ps | 16.6 ps | 12.5 ps | | model |
 | slicer sampling instant after the clock at DAC code +48 | schematic | 22.3 ps | 20.9 ps | 18.1 ps | | model |
 | worst slicer offset after trim, 16 seeds | schematic | 2.25 mV | 2.25 mV | 4.00 mV | at most 15 mV | offset |
-| wrong decisions over every three-bit pattern, both phases | schematic | 0 of 25 | 0 of 25 | 0 of 25 | 0 | decision |
+| wrong decisions over every three-bit pattern, both phases | extracted layout (QUARTET) | 0 of 25 | 0 of 25 | 0 of 25 | 0 | decision |
+| wrong decisions of the drawn quartet, every pattern and select state, inputs 10 mV beyond the clocked thresholds | extracted layout | 0 of 25 | 0 of 25 | 0 of 25 | 0 | quartet |
+| clock to held decision, 10 mV beyond the threshold | extracted layout | 551.8 ps | 630.1 ps | 412.8 ps | | quartet |
+| clocked thresholds less DC thresholds (S00, S01, S10, S11) | extracted layout | 12.5, 10.5, 4.5, 1.5 mV | 13.5, 11.5, 9.5, 5.5 mV | 19.5, 16.5, 9.5, 5.5 mV | | quartet |
+| QUARTET area and wiring capacitance | extracted layout | 5790.4 um2, 795.7 fF | | | | signoff |
 | largest threshold DAC step at the slicer input | schematic | 2.62 mV | 2.56 mV | 2.94 mV | at most 4 mV | dac |
 | DAC reach at the clamp of 100 codes (smaller side) | schematic | 242 mV | 216 mV | 266 mV | at least 200 mV | dac |
 | largest DQS delay step | schematic | 12.5 ps | 15.1 ps | 11.0 ps | at most 30 ps | dqs |
@@ -105,14 +109,18 @@ python3 -m pip install numpy matplotlib pytest
 make
 ```
 
-`make` builds the leaf netlists, the corner headers and the logic bench. The test command is `make test`.
+`make` builds the leaf netlists, the corner headers, the QUARTET layout and its extracted netlist, and the
+logic bench. The test command is `make test`.
 `make lane` runs the lane bench at the typical corner (`make lane CORNER=ss` at another) and prints bits,
 errors, eye and energy. `make logic` runs the logic bench, `make rtl` lints and synthesises arox_byte,
 `make reset-test` runs its Icarus reset test, and `make crossed` runs the short block benches at the crossed
-corners.
+corners. `make layout` draws QUARTET into `build/layout/quartet.gds`, `make extract` extracts it through
+`signoff extract signoff/quartet.toml quartet`, `make quartet` runs the drawn block's own bench, and
+`make plots` draws `doc/plots/quartet_layout.png` from the GDS with the klayout module of `$PYTHON_EXE`.
 
 The project needs the `signoff` command, which judges every row of the specification:
-`signoff run signoff/arox.toml`. Only a run that ends in SIGNOFF PASS is signed off. Rows that are not
+`signoff run signoff/arox.toml` for the lane and `signoff run signoff/quartet.toml` for the drawn quartet.
+Only a run that ends in SIGNOFF PASS is signed off. Rows that are not
 met yet, and parts not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
 ## 4 Blocks
@@ -134,7 +142,7 @@ significant bit first.
 | dqs_rx | xschem | vdd vss inp inn nbias clk | differential pair with matched converters and restorers |
 | delay_cell | xschem | vdd vss in out load7 ... load0 | inverting buffer with eight switched MIM loads |
 | clock_buffer | xschem | vdd vss in div_reset clk_even clk_odd deser_clk | true and complement drivers, Johnson divide-by-4 held by div_reset |
-| QUARTET | SPICE | vdd vss clk inp inn nbias idac00p ... idac11n dother d dself | four summer and strongarm pairs with sel_mux |
+| QUARTET | Magic layout, SPICE schematic | vdd vss clk inp inn nbias idac00p ... idac11n dother d dself | four summer and strongarm pairs with sel_mux; drawn by `layout/quartet.tcl`, and its extracted netlist serves both phases |
 | RX_PHASE | SPICE | vdd vss clk deser_clk inp inn nbias iref0 ... iref4, codes, dother d, words | one half-rate phase |
 | DELAY_LINE | SPICE | vdd vss in out code0 ... code159 | 20 delay_cell, thermometer code, bit k on cell k mod 20 |
 | AROX_LANE | SPICE | vdd vss vddq dq dqs_t dqs_c pd cal div_reset, DQS code, DAC codes, words, deser_clk | the IP top |
@@ -142,7 +150,18 @@ significant bit first.
 
 The DRAM-side pod_driver (xschem, 34 ohm arms of transistor and res_generic_po), CHANNEL_DQ3 and
 CHANNEL_DQS (`bench_models/channel.spice`) are bench blocks. Each block's design, sizing and measured
-figures are described in `doc/blocks/`.
+figures are described in `doc/blocks/`. Every leaf schematic is drawn as a circuit diagram with wires, and
+`tests/test_schematics.py` holds each cell's netlist to its reference in `tests/cases/schematic_netlists/`
+by element names, models, sizes and connections.
+
+QUARTET is drawn in Magic by `layout/quartet.tcl` from the kit's device generators, with one file a leaf
+cell (`layout/summer.tcl`, `layout/strongarm.tcl`, `layout/sel_mux.tcl`). Each slice is a summer with its
+StrongARM above it, and sel_mux sits between slices 01 and 10. The input pairs are common-centroid with
+dummies at both ends, the summer tails interleaved, the loads mirrored between dummy resistors, and every
+summer and StrongARM has its own guard ring. The clock runs as an H-tree on metal 3 and 4, 55.15 um from the port to
+each StrongARM, with sel_mux on its own branch at the root. The block measures 132.2 by 43.8 um.
+
+![QUARTET layout](doc/plots/quartet_layout.png)
 
 ## 5 Benches
 
@@ -156,6 +175,7 @@ model header and the leaf netlists, and by hand at any corner of `arox/corners.p
 | model | `python3 -m arox.model` | block benches of the corner, training of arox_byte on the real-number model, margin at 1e-12 from the budget |
 | logic | `python3 -m arox.logic` | the self-checking bench of arox_byte around the model (Verilator), its cases and the Icarus reset test |
 | decision | `python3 -m arox.decision` | both phases on transistors, every three-bit pattern with samples between the thresholds |
+| quartet | `python3 -m arox.quartet` (configuration `signoff/quartet.toml`) | the extracted quartet of both phases, every three-bit pattern and select state, each input 10 mV beyond its slicer's clocked threshold |
 | dac | `python3 -m arox.dac` | threshold of every code on the lane's bias and load, glitch and settling of one-code steps |
 | offset | `python3 -m arox.offset` | slicer offset through the summer from the CTLE, trim by successive approximation in one transient, one mismatch seed a run |
 | dqs | `python3 -m arox.dqs` | delay from the DQS driver to clk_even and clk_odd at every code, supply sensitivity, jitter under VDD noise, drift, idle strobe, divider start |
@@ -189,11 +209,19 @@ CTLE output against the selected thresholds at each phase's sampling instant (`e
 training result, and `--own-codes` the codes of the lane's own edge runs, strobe runs and
 `benches/lane_dac.sp`, for comparison.
 
-Every ngspice run of the project's benches goes through `arox/spice.py`, which keeps the log and data files
-of each finished run in `build/simcache`, keyed by the deck's text and the text of every project file that it
-includes (the kit's model files by path, size and time). A run whose inputs equal those of an earlier one in
-the same build is not simulated again, so the lane and model benches of one corner, and the model and dqs
-benches, share their block runs. A failed run is never kept, and `AROX_SIMCACHE=off` turns the store off.
+Every ngspice run of the project's benches goes through `arox/spice.py`, one thread a run. Benches share no
+results: the lane bench runs its block benches and its training again rather than take the model bench's.
+
+The quartet bench runs the extracted quartets of both phases with their thr_dac, bias_gen, deser4 and each
+other's sel_mux as loads, clocks through 200 ohm and two kit inverters, and inputs through the CTLE's 1 kohm
+output resistance. It first sweeps the summers at DC, then finds each slicer's threshold with the clocks
+running by a closed-loop search from the DC one (`benches/quartet_threshold.sp`), because under the
+StrongARM's kickback the two differ by 1.5 to 12.5 mV on the extracted quartet at tt. A run with the slicers held in
+reset fits the input network's response, and the judged run's source levels are pre-distorted so that each
+input is 10 mV beyond its selected threshold when its slicer samples; the bench fails if a sampled input
+misses its level by more than 2 mV. It prints the errors over every three-bit pattern on both phases
+(row quartet_decisions), `clock_to_d_ps`, the thresholds and `input_error_mv`; signoff adds the block's
+area and wiring capacitance.
 
 The lane was first closed with every receiver block replaced by a behavioural stand-in from
 `bench_models/standins.spice` (`python3 -m arox.lane --standin odt48,vref_gen,...`), then with the
@@ -202,8 +230,8 @@ crossed corners, outside CI; `doc/crossed.rst` records those runs.
 
 ## 6 No ideal element in the receiver
 
-`tests/test_netlist.py` flattens AROX_LANE from the built leaf netlists and the SPICE levels and counts
-every leaf element by kind. The test fails if any element is other than a kit device (sky130_fd_pr), a kit
+`tests/test_netlist.py` flattens AROX_LANE from the built leaf netlists and the SPICE levels, with QUARTET's
+schematic, and counts every leaf element by kind. The test fails if any element is other than a kit device (sky130_fd_pr), a kit
 standard cell or a capacitor named `Cw...`, which marks an estimated wire load. It finds no behavioural
 source, controlled source, switch, ideal resistor or ideal delay in the receiver.
 
@@ -230,11 +258,12 @@ The rules below bind the logic, and the logic bench checks each of them.
 
 ## 8 Parts not built yet
 
-The QUARTET layout, the OpenROAD flow of the logic, the 2 Gb/s lane and the second planted circuit fault
-are not built yet. The lane takes its word alignment from its own clock edges, not from the logic's latency
+The OpenROAD flow of the logic, the 2 Gb/s lane and the second planted circuit fault are not built yet. The lane takes its word alignment from its own clock edges, not from the logic's latency
 register. Each stands in `signoff/pending`, with the rows that are not met and the reason for each.
 
-Two faults are planted by `signoff run`, each a patch applied to a copy of the project. `logic_dqs_jump`
+Three faults are planted by `signoff run`, each a patch applied to a copy of the project.
+`quartet_clock_stub` (in `signoff/quartet.toml`) ends the clock branch of slicer 11 on a floating metal3 stub
+0.3 um above its pin and must fail LVS. `logic_dqs_jump`
 makes the DQS code jump to its target in one step and must fail the logic bench. `ctle_rs_narrow` draws the
 CTLE's degeneration resistor from the 0.35 um poly symbol, about 10.5 kohm instead of 2.5 kohm, so the lane
 is over-equalised; bench model must then miss row margin (8.7 mV at tt and -31.6 mV at ss, where training
