@@ -370,9 +370,9 @@ The revised plan was reviewed once more. The table below lists its five findings
 5. Findings that the QUARTET layout covers
 ------------------------------------------
 
-QUARTET is drawn in Magic (``layout/quartet.tcl``), and its extracted netlist replaces the schematic in both
-phases of every bench. The table below lists the earlier findings that the drawn block now covers, and the
-findings that the layout and its bench raised.
+QUARTET is drawn in Magic (``layout/quartet.tcl``) and judged on its extracted netlist by its own
+configuration; the lane still simulates its schematic. The table below lists the earlier findings that
+the drawn block bears on, and the findings that the layout and its bench raised.
 
 .. list-table::
    :header-rows: 1
@@ -384,19 +384,24 @@ findings that the layout and its bench raised.
      - Fix
      - Covered by
    * - C6
-     - The quartet's own nets carried floorplan estimates of their wire load (24 fF on the clock, 3 fF
+     - The quartet's own nets carry floorplan estimates of their wire load (24 fF on the clock, 3 fF
        from summer to slicer).
      - Optimistic timing and eye
-     - The estimates of QUARTET are gone; its extracted netlist (capacitance only, 795.7 fF of wiring,
-       62.1 fF on the clock, 12.34 fF on each summer output) serves both phases. The estimates of
-       the levels above stay.
-     - Configuration ``signoff/quartet.toml`` (DRC, LVS, extraction); every bench of
-       ``signoff/arox.toml`` that holds QUARTET.
+     - Measured, not yet taken into the lane. The extraction (capacitance only, 795.7 fF of wiring)
+       holds 62.1 fF on the clock, 40.5 and 42.7 fF on inp and inn, and 12.34 fF on each summer output.
+       With it in both phases the lane was error-free at tt and ff, but training on the model failed at
+       ss, so ``signoff/arox.toml`` keeps the schematic quartet.
+     - Configuration ``signoff/quartet.toml`` (DRC, LVS, extraction, bench ``quartet``);
+       ``signoff/pending`` (quartet_layout).
    * - C8
-     - Slicer offset measured on one slice wired by the bench.
+     - Slicer offset measured on one slice wired by the bench, without the quartet's wiring or the
+       other three slicers on the same CTLE outputs.
      - Optimistic offset row
-     - The offset bench measures through the extracted quartet, the other three slicers parked.
-     - Row slicer_offset.
+     - Not covered yet. A bench through the quartet, the other three slicers parked, was built and run
+       on the schematic quartet (offset_mv 2.88 and 2.75 mV at tt and ss, 16 seeds; the parked slicers'
+       side moves the slicer under test by +6.75 or -7.25 mV). It took 7.5 to 10 CPU minutes a corner,
+       and made the model bench 11.2 CPU minutes at tt, more than CI can hold; the row stays on one slice.
+     - ``signoff/pending`` (offset_quartet).
    * - L1
      - The DAC's sign pair put the steer node's capacitance on one summer source, so under the
        StrongARM's kickback each slicer's threshold moved 15 to 19 mV with the sign bit.

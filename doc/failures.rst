@@ -365,3 +365,14 @@ A note whose fix has not been made says so.
 - quartet bench, DC sweep. The DC threshold sweep of the extracted quartet stepped gmin at every point and
   took about 8 CPU minutes at 0.5 mV steps. Fix: KLU and 4 mV steps from -100 to +100 mV, which the
   clocked search refines.
+
+- offset bench through the quartet. The slicer under test as one position of a quartet, its trim search
+  as before and the other three slicers parked at full scale, gave offset_mv 2.88 and 2.75 mV at tt and
+  ss over 16 seeds (schematic quartet, 2026-12-20), but took 10.0 and 7.5 CPU minutes a corner against
+  1.7 and 1.6 for one slice, about 15 on the extracted quartet, and made bench model 11.2 CPU minutes at
+  tt through its lane offsets and aperture. Cause: every seed simulates four slices, four thr_dac and the
+  front end; the three parked DACs took about 40% of it. Some seeds also needed itl1=1000 and xmu=0.49 to
+  find an operating point with the quartet's five latches. Not taken: the offset row stays on one slice
+  and the item stands in ``signoff/pending``. On the extracted quartet, an aperture step centred on the
+  DAC transfer's threshold at code 48 lay off the clocked threshold and gave -125 ps, so such a run must
+  first search the clocked threshold.

@@ -29,4 +29,40 @@ Xsa11 vdd vss clk sp11 sn11 q11 qb11 strongarm
 
 Xmux vdd vss clk q00 q01 q10 q11 dother d dself sel_mux
 
+* ------------------------------------------------------------------------------
+* Wiring
+* ------------------------------------------------------------------------------
+
+* Estimated wire at 0.2 fF/um of met2, from a floorplan of four summer and
+* slicer columns 25 um wide with sel_mux at the far end (about 120 by 40 um)
+
+* CTLE output branches along the four summers, 100 um
+Cwinp inp vss 20f
+Cwinn inn vss 20f
+
+* summer bias along the four summers, 100 um
+Cwnbias nbias vss 20f
+
+* summer to slicer, 15 um
+Cwsp00 sp00 vss 3f
+Cwsn00 sn00 vss 3f
+Cwsp01 sp01 vss 3f
+Cwsn01 sn01 vss 3f
+Cwsp10 sp10 vss 3f
+Cwsn10 sn10 vss 3f
+Cwsp11 sp11 vss 3f
+Cwsn11 sn11 vss 3f
+
+* slicer to sel_mux, 20 to 95 um by column
+Cwq00 q00 vss 19f
+Cwq01 q01 vss 14f
+Cwq10 q10 vss 9f
+Cwq11 q11 vss 4f
+
+* clock to four slicers and sel_mux, 120 um
+Cwclk clk vss 24f
+
+* self latch inside sel_mux, 15 um
+Cwdself dself vss 3f
+
 .ends quartet

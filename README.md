@@ -59,7 +59,7 @@ same corner.
 | sampling jitter sigma assumed (6 ps and the supply-noise jitter) | schematic | 14.5 ps | 16.6 ps | 12.5 ps | | model |
 | slicer sampling instant after the clock at DAC code +48 | schematic | 22.3 ps | 20.9 ps | 18.1 ps | | model |
 | worst slicer offset after trim, 16 seeds | schematic | 2.25 mV | 2.25 mV | 4.00 mV | at most 15 mV | offset |
-| wrong decisions over every three-bit pattern, both phases | extracted layout (QUARTET) | 0 of 25 | 0 of 25 | 0 of 25 | 0 | decision |
+| wrong decisions over every three-bit pattern, both phases | schematic | 0 of 25 | 0 of 25 | 0 of 25 | 0 | decision |
 | wrong decisions of the drawn quartet, every pattern and select state, inputs 10 mV beyond the clocked thresholds | extracted layout | 0 of 25 | 0 of 25 | 0 of 25 | 0 | quartet |
 | clock to held decision, 10 mV beyond the threshold | extracted layout | 551.8 ps | 630.1 ps | 412.8 ps | | quartet |
 | clocked thresholds less DC thresholds (S00, S01, S10, S11) | extracted layout | 12.5, 10.5, 4.5, 1.5 mV | 13.5, 11.5, 9.5, 5.5 mV | 19.5, 16.5, 9.5, 5.5 mV | | quartet |
@@ -142,7 +142,7 @@ significant bit first.
 | dqs_rx | xschem | vdd vss inp inn nbias clk | differential pair with matched converters and restorers |
 | delay_cell | xschem | vdd vss in out load7 ... load0 | inverting buffer with eight switched MIM loads |
 | clock_buffer | xschem | vdd vss in div_reset clk_even clk_odd deser_clk | true and complement drivers, Johnson divide-by-4 held by div_reset |
-| QUARTET | Magic layout, SPICE schematic | vdd vss clk inp inn nbias idac00p ... idac11n dother d dself | four summer and strongarm pairs with sel_mux; drawn by `layout/quartet.tcl`, and its extracted netlist serves both phases |
+| QUARTET | Magic layout, SPICE schematic | vdd vss clk inp inn nbias idac00p ... idac11n dother d dself | four summer and strongarm pairs with sel_mux; drawn by `layout/quartet.tcl` and judged alone on its extraction, while the lane simulates its schematic with estimated wire loads |
 | RX_PHASE | SPICE | vdd vss clk deser_clk inp inn nbias iref0 ... iref4, codes, dother d, words | one half-rate phase |
 | DELAY_LINE | SPICE | vdd vss in out code0 ... code159 | 20 delay_cell, thermometer code, bit k on cell k mod 20 |
 | AROX_LANE | SPICE | vdd vss vddq dq dqs_t dqs_c pd cal div_reset, DQS code, DAC codes, words, deser_clk | the IP top |
@@ -258,7 +258,10 @@ The rules below bind the logic, and the logic bench checks each of them.
 
 ## 8 Parts not built yet
 
-The OpenROAD flow of the logic, the 2 Gb/s lane and the second planted circuit fault are not built yet. The lane takes its word alignment from its own clock edges, not from the logic's latency
+The OpenROAD flow of the logic, the 2 Gb/s lane and the second planted circuit fault are not built yet.
+The lane does not yet run on the extracted quartet: with it in both phases, training on the model failed at
+ss (`signoff/pending`, quartet_layout), and the offset row is measured on one slice, not through the quartet
+(offset_quartet). The lane takes its word alignment from its own clock edges, not from the logic's latency
 register. Each stands in `signoff/pending`, with the rows that are not met and the reason for each.
 
 Three faults are planted by `signoff run`, each a patch applied to a copy of the project.
