@@ -376,3 +376,15 @@ A note whose fix has not been made says so.
   and the item stands in ``signoff/pending``. On the extracted quartet, an aperture step centred on the
   DAC transfer's threshold at code 48 lay off the clocked threshold and gave -125 ps, so such a run must
   first search the clocked threshold.
+
+- lane on the extracted quartet. With the extraction in both phases of every bench (clean-clone .ci/run of
+  commit 91a2223, 2026-12-20) the lane carried 256 bits without error at tt and ff, eye 163.1 and 197.9 mV,
+  width 0.83 and 0.80 UI, and the model's eye came within 14.3 and 11.3 % of the transistor eye. At ss the
+  logic's training on the model ended with the no-window and verify-errors flags: one DQ's odd S10
+  threshold adapted to code 5 instead of about 66, and the model's margin fell from 95.4 to 57.9 mV.
+  Cause: the extracted wiring on the CTLE outputs (40.5 and 42.7 fF a phase on inp and inn, against the
+  20 fF estimate) and on the summer outputs (12.3 fF against 3 fF) slows the front end and adds ISI. The
+  same run without the extracted clock wire in the strobe bench still failed at ss (margin 67.1 mV,
+  no-window flag), so the clock load is not the cause. That run also took 163.3 CPU minutes, against 150,
+  because the extracted quartet doubled bench model to 8 to 9 CPU minutes a corner in its three uses. Not
+  fixed: signoff/arox.toml keeps the schematic quartet and the item stands in ``signoff/pending``.

@@ -191,39 +191,32 @@ proc draw_summer {} {
         set side [expr {$index % 2 ? 1 : -1}]
         set source [expr {$x - $side * 0.22}]
         set drain [expr {$x + $side * 0.22}]
-        switch $role {
-            dummy {
-                summer::mcon $x [expr {$pair_y - 1.525}]
-                summer::rect metal1 [expr {$x - 0.335}] [expr {$pair_y - 1.675}] \
-                    [expr {$x + 0.335}] [expr {$pair_y + 1.25}]
-                set edge [expr {$index == 0 ? 0.335 : $width - 0.335}]
-                summer::rect metal1 [expr {min($x, $edge) - 0.145}] [expr {$pair_y - 0.15}] \
-                    [expr {max($x, $edge) + 0.145}] [expr {$pair_y + 0.15}]
-                summer::mcon $edge $pair_y
-            }
-            inp {
-                summer::rect locali [expr {$x - 0.085}] [expr {$gate_inp - 0.085}] \
-                    [expr {$x + 0.085}] [expr {$pair_y - 1.525}]
-                summer::mcon $x $gate_inp
-                summer::via1 $source [expr {$pair_y - 0.755}]
-                summer::riser $source [expr {$pair_y - 0.755}] $bus_n
-                summer::via1 $source $bus_n
-                summer::via1 $drain [expr {$pair_y + 0.745}]
-                summer::riser $drain [expr {$pair_y + 0.745}] $out_n
-                summer::via1 $drain $out_n
-            }
-            inn {
-                summer::rect locali [expr {$x - 0.085}] [expr {$gate_inn - 0.085}] \
-                    [expr {$x + 0.085}] [expr {$pair_y - 1.525}]
-                summer::mcon $x $gate_inn
-                summer::via1 $source [expr {$pair_y - 0.755}]
-                summer::riser $source [expr {$pair_y - 0.755}] $bus_p
-                summer::via1 $source $bus_p
-                summer::via1 $drain [expr {$pair_y + 0.745}]
-                summer::riser $drain [expr {$pair_y + 0.745}] $out_p
-                summer::via1 $drain $out_p
-            }
+        if {$role eq "dummy"} {
+            summer::mcon $x [expr {$pair_y - 1.525}]
+            summer::rect metal1 [expr {$x - 0.335}] [expr {$pair_y - 1.675}] \
+                [expr {$x + 0.335}] [expr {$pair_y + 1.25}]
+            set edge [expr {$index == 0 ? 0.335 : $width - 0.335}]
+            summer::rect metal1 [expr {min($x, $edge) - 0.145}] [expr {$pair_y - 0.15}] \
+                [expr {max($x, $edge) + 0.145}] [expr {$pair_y + 0.15}]
+            summer::mcon $edge $pair_y
+            continue
         }
+
+        # M1 (gate inp) drives outn from idacn, M2 (gate inn) drives outp from idacp
+        if {$role eq "inp"} {
+            lassign [list $gate_inp $bus_n $out_n] gate bus out
+        } else {
+            lassign [list $gate_inn $bus_p $out_p] gate bus out
+        }
+        summer::rect locali [expr {$x - 0.085}] [expr {$gate - 0.085}] \
+            [expr {$x + 0.085}] [expr {$pair_y - 1.525}]
+        summer::mcon $x $gate
+        summer::via1 $source [expr {$pair_y - 0.755}]
+        summer::riser $source [expr {$pair_y - 0.755}] $bus
+        summer::via1 $source $bus
+        summer::via1 $drain [expr {$pair_y + 0.745}]
+        summer::riser $drain [expr {$pair_y + 0.745}] $out
+        summer::via1 $drain $out
     }
 
     # gate lines, each fed from below over a source strip of the tail
