@@ -311,10 +311,9 @@ The channel and the cost of the lane were reviewed too. The table below lists th
        under the SPARSE solver.
      - CI over its time
      - Block benches ``frontend``, ``dqs`` and ``dac`` characterise the corner; the lane runs one PRBS
-       transient under KLU, split into segments run side by side. ``arox/spice.py`` keeps every finished
-       run in ``build/simcache`` by its inputs, so the lane, model, dqs and dac benches of a corner share
-       their block runs.
-     - CPU minutes of each bench and of ``.ci/run``, recorded in the README; ``tests/test_spice.py``.
+       transient under KLU in one segment. Benches share no results, so the lane runs the model bench's
+       block benches again; CI takes 166.8 CPU minutes against 150, open in ``signoff/pending`` (ci_cpu).
+     - CPU minutes of each bench and of ``.ci/run``, recorded in the README.
 
 4. Review of the changes after the first lane
 ---------------------------------------------

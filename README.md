@@ -29,42 +29,42 @@ xschem leaf cells. The driver and channels are bench blocks.
 
 ## 2 Results
 
-The figures below come from bench runs of 2026-12-20 on the design as committed, each the bench named in
-its row at the corner of its column (`python3 -m arox.<bench> --corner <corner>`, the lane with
-`--jobs 3` and the three corners side by side). Transistor figures are from the schematic view, with
-estimated wire loads; the model's figures are marked as such, and the channel is the project's own model.
-No layout is drawn yet, so no figure comes from an extracted netlist. A short run proves no low error rate:
-each lane figure rests on the bits counted in its row, and the model's margin is an estimate at 1e-12 with
-the noise and jitter that it states. The lane runs on the codes that arox_byte found on the model of the
-same corner.
+The figures below come from the clean-clone `.ci/run` of commit 35d7c9a on 2026-12-20, each the bench
+named in its row as signoff ran it at the corner of its column. Transistor figures of the lane and the
+block benches are from the schematic view, with estimated wire loads; the quartet rows come from QUARTET's
+extracted layout (capacitance only) in `signoff/quartet.toml`; the model's figures are marked as such, and
+the channel is the project's own model. A short run proves no low error rate: each lane figure rests on the
+bits counted in its row, and the model's margin is an estimate at 1e-12 with the noise and jitter that it
+states. The lane runs on the codes that arox_byte found on the model of the same corner.
 
 | Figure | View | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|---|
 | PRBS7 errors at 1.6 Gb/s, both neighbours switching | schematic | 0 | 0 | 0 | 0 | lane |
-| PRBS7 bits compared (bits simulated) | schematic | 256 (332) | 256 (332) | 256 (332) | at least 254 | lane |
-| DQS code trained on the model | model | 76 | 35 | 100 | | lane, model |
-| inner eye height at the CTLE output, at the sampling instants | schematic | 165.9 mV | 115.5 mV | 231.0 mV | at least 60 mV | lane |
-| eye width at the selected thresholds | schematic | 0.83 UI | 0.67 UI | 0.86 UI | at least 0.4 UI | lane |
-| DQS code's distance from the transistor eye centre | schematic | 97.7 ps | 73.2 ps | 53.7 ps | | lane |
-| model eye at the lane's sampling instants and thresholds | model | 215.2 mV | 215.3 mV | 236.2 mV | | lane |
-| model eye against the transistor eye | model | 29.7% | 86.5% | 2.2% | at most 20% (a) | lane |
-| receiver energy per bit from VDD, driver and termination excluded | schematic | 8.55 pJ | 7.16 pJ | 10.23 pJ | at most 18 pJ | lane |
-| lane bench CPU time, block benches and training included | | 21.5 min | 20.3 min | 26.4 min | plan: 16 and 30 min (b) | lane |
-| training time in word clocks | model | 16,771 | 17,897 | 16,529 | at most 50,000 | model |
+| PRBS7 bits compared (bits simulated) | schematic | 256 (294) | 256 (294) | 256 (294) | at least 254 | lane |
+| DQS code trained on the model | model | 135 | 131 | 101 | | lane, model |
+| inner eye height at the CTLE output, at the sampling instants | schematic | 173.0 mV | 125.5 mV | 231.0 mV | at least 60 mV | lane |
+| eye width at the selected thresholds | schematic | 0.83 UI | 0.66 UI | 0.88 UI | at least 0.4 UI | lane |
+| DQS code's distance from the transistor eye centre | schematic | 83.0 ps | 39.1 ps | 58.6 ps | | lane |
+| model eye at the lane's sampling instants and thresholds | model | 238.3 mV | 212.3 mV | 232.9 mV | | lane |
+| model eye against the transistor eye | model | 37.8% | 69.1% | 0.8% | at most 20% (a) | lane |
+| receiver energy per bit from VDD, driver and termination excluded | schematic | 8.79 pJ | 7.53 pJ | 10.23 pJ | at most 18 pJ | lane |
+| lane bench CPU time, block benches and training included | | 23.3 min | 22.9 min | 27.4 min | plan: 16 and 30 min (b) | lane |
+| training time in word clocks | model | 17,176 | 17,947 | 16,556 | at most 50,000 | model |
 | failed checks at the end of training (time-out flags, verify errors) | model | 0 | 0 | 0 | project row: 0 | model |
-| vertical margin at 1e-12, neighbours switching | model | 93.6 mV | 95.4 mV | 99.3 mV | at least 20 mV | model |
-| margin switching over margin quiet | model | 0.85 | 0.87 | 0.91 | stretch: at least 0.8 | model |
-| margin of one trained VREF on the same responses | model | 60.8 mV | 33.3 mV | 89.9 mV | | model |
-| input-referred noise sigma assumed (ctle and summer, .noise) | schematic | 2.13 mV | 2.26 mV | 2.04 mV | plan: 2 mV | model |
+| vertical margin at 1e-12, neighbours switching | model | 97.4 mV | 96.1 mV | 91.5 mV | at least 20 mV | model |
+| margin switching over margin quiet | model | 0.86 | 0.87 | 0.91 | stretch: at least 0.8 | model |
+| margin of one trained VREF on the same responses | model | 64.1 mV | 35.8 mV | 85.5 mV | | model |
+| input-referred noise sigma assumed (ctle and summer, .noise) | schematic | 2.07 mV | 2.16 mV | 2.00 mV | plan: 2 mV | model |
 | sampling jitter sigma assumed (6 ps and the supply-noise jitter) | schematic | 14.5 ps | 16.6 ps | 12.5 ps | | model |
-| slicer sampling instant after the clock at DAC code +48 | schematic | 22.3 ps | 20.9 ps | 18.1 ps | | model |
-| worst slicer offset after trim, 16 seeds | schematic | 2.25 mV | 2.25 mV | 4.00 mV | at most 15 mV | offset |
+| worst slicer offset after trim, 16 seeds | schematic | 2.25 mV | 1.75 mV | 3.25 mV | at most 15 mV | offset |
 | wrong decisions over every three-bit pattern, both phases | schematic | 0 of 25 | 0 of 25 | 0 of 25 | 0 | decision |
+| decision loop, clock to held decision, samples between the thresholds | schematic | 402 ps | 542 ps | 299 ps | | decision |
 | wrong decisions of the drawn quartet, every pattern and select state, inputs 10 mV beyond the clocked thresholds | extracted layout | 0 of 25 | 0 of 25 | 0 of 25 | 0 | quartet |
-| clock to held decision, 10 mV beyond the threshold | extracted layout | 551.8 ps | 630.1 ps | 412.8 ps | | quartet |
-| clocked thresholds less DC thresholds (S00, S01, S10, S11) | extracted layout | 12.5, 10.5, 4.5, 1.5 mV | 13.5, 11.5, 9.5, 5.5 mV | 19.5, 16.5, 9.5, 5.5 mV | | quartet |
+| clock to held decision, 10 mV beyond the threshold | extracted layout | 551.8 ps | 625.2 ps | 412.1 ps | | quartet |
+| clocked thresholds less DC thresholds (S00, S01, S10, S11) | extracted layout | 12.5, 10.5, 4.5, 1.5 mV | 10.5, 10.5, 5.5, 2.5 mV | 15.5, 12.5, 5.5, 1.5 mV | | quartet |
+| QUARTET DRC errors (Magic full rules, KLayout deck), LVS | extracted layout | 0, 0, match (198 devices, 17 ports) | | | 0, 0, match | signoff |
 | QUARTET area and wiring capacitance | extracted layout | 5790.4 um2, 795.7 fF | | | | signoff |
-| largest threshold DAC step at the slicer input | schematic | 2.62 mV | 2.56 mV | 2.94 mV | at most 4 mV | dac |
+| largest threshold DAC step at the slicer input | schematic | 2.60 mV | 2.54 mV | 2.93 mV | at most 4 mV | dac |
 | DAC reach at the clamp of 100 codes (smaller side) | schematic | 242 mV | 216 mV | 266 mV | at least 200 mV | dac |
 | largest DQS delay step | schematic | 12.5 ps | 15.1 ps | 11.0 ps | at most 30 ps | dqs |
 | DQS delay range, from the DQS driver to clk_even | schematic | 1772 ps | 2130 ps | 1510 ps | at least 625 ps; project row 1250 ps | dqs |
@@ -78,24 +78,27 @@ same corner.
 
 (a) The model's eye stands above the transistor eye at tt and ss because the transistor CTLE output under
 PRBS carries a slow, pattern-dependent baseline that edge responses of 16 UI do not hold. Row
-model_agreement stands in `signoff/pending`, with three attempts in `doc/attempts/`.
+model_agreement stands in `signoff/pending`, with three attempts in `doc/attempts/`. The quartet bench
+also shows each slicer deciding 1.5 to 15.5 mV above the DC threshold of its code, while the model takes
+the DAC's DC transfer.
 
-(b) Under signoff the lane's block benches and training are the model bench's own runs, which the
-simulation store gives back (section 5), so the lane adds its PRBS transient: 2.9 and 3.6 CPU seconds a
-bit at tt and ff, 54 to 63 time points a UI.
+(b) The lane bench runs its own block benches and training (about 7.5 CPU minutes a corner in CI) before
+its PRBS transient of one segment: 3.2, 3.1 and 3.8 CPU seconds a bit at tt, ss and ff.
 
-A clean-clone `.ci/run` of commit 714152e on 2026-12-20 took 24.8 wall minutes and 138.1 CPU minutes on 8
-cores, as `.ci/run` prints them, against the aim of 30 wall minutes and the limit of 150 CPU minutes. Its
-signoff run ended in SIGNOFF OPEN: every row was met except model_agreement and the three flow rows, all four
-open in `signoff/pending`, and both planted faults were caught. Its lane and model figures equal those of the
-table. The lane bench took 28.5, 26.8 and 32.6 CPU minutes at tt, ss and ff there, because it ran the block
-benches that it shares with bench model first.
+That `.ci/run` took 37.8 wall minutes and 166.8 CPU minutes on 8 cores, as `.ci/run` prints them, against
+the aim of 30 wall minutes and the limit of 150 CPU minutes, which it misses (`signoff/pending`, ci_cpu).
+It exited 0. `signoff/arox.toml` ended in SIGNOFF OPEN: every row was met except model_agreement and the
+three flow rows, all open in `signoff/pending`, and both planted faults were caught. `signoff/quartet.toml`
+ended in SIGNOFF PASS: zero DRC errors, an LVS match, quartet_decisions met at tt, ss and ff, and the
+planted layout fault caught by LVS. The benches' CPU minutes there were lane 73.6, model 23.0, quartet 12.2,
+offset 5.8 and dac 3.0 over the three corners, and the two faults 22.3.
 
-The DAC figures come from runs of the DAC bench on 2026-12-20 before this landing's sel_mux and
-clock_buffer changes, which its deck does not hold. The decision figures are runs of the current design
-(decision loop 408, 547 and 304 ps at tt, ss and ff). The channel's loss and crosstalk are in
-`doc/plots/channel_loss.png`. The eye plot below is from the first lane (2026-12-19, schematic) and has not
-been redrawn for this design.
+A run of the same design with the extracted quartet in both phases of the lane (clean-clone `.ci/run` of
+commit 91a2223, 2026-12-20, extracted layout) was error-free at tt and ff over 256 bits each (eye 163.1 and
+197.9 mV, width 0.83 and 0.80 UI, model error 14.3 and 11.3%), but at ss the logic's training on the model
+ended with two failed checks, so `signoff/arox.toml` keeps the schematic quartet (`doc/failures.rst`,
+section 12). The channel's loss and crosstalk are in `doc/plots/channel_loss.png`. The eye plot below is
+from the first lane (2026-12-19, schematic) and has not been redrawn for this design.
 
 ![CTLE eye at tt](doc/plots/ctle_eye_tt.png)
 
