@@ -45,7 +45,7 @@ build/layout/quartet.gds: $(LAYOUT)
 	    || { tail -20 build/layout/magic.log >&2; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@" >&2; exit 1; }
 
-# The lane and the benches outside signoff simulate this netlist, the one that signoff extracts
+# The quartet bench outside signoff simulates this netlist, the one that signoff extracts
 extract: build/extracted/quartet.spice
 
 build/extracted/quartet.spice: build/layout/quartet.gds signoff/quartet.toml build/lvs/quartet.spice \
@@ -65,13 +65,13 @@ $(HEADERS): arox/corners.py
 # Benches
 # ------------------------------------------------------------------------------
 
-lane: netlists headers extract
+lane: netlists headers
 	$(PYTHON) -m arox.lane --corner $(CORNER)
 
 channel: headers
 	$(PYTHON) -m arox.channel --corner $(CORNER)
 
-decision: netlists headers extract
+decision: netlists headers
 	$(PYTHON) -m arox.decision --corner $(CORNER)
 
 quartet: netlists headers extract
