@@ -312,7 +312,7 @@ The channel and the cost of the lane were reviewed too. The table below lists th
      - CI over its time
      - Block benches ``frontend``, ``dqs`` and ``dac`` characterise the corner; the lane runs one PRBS
        transient under KLU in one segment. Benches share no results, so the lane runs the model bench's
-       block benches again; CI takes 166.8 CPU minutes against 150, open in ``signoff/pending`` (ci_cpu).
+       block benches again; two CI runs took 166.8 and 145.8 CPU minutes against 150 (``signoff/pending``, ci_cpu).
      - CPU minutes of each bench and of ``.ci/run``, recorded in the README.
 
 4. Review of the changes after the first lane

@@ -87,7 +87,9 @@ its PRBS transient of one segment: 3.2, 3.1 and 3.8 CPU seconds a bit at tt, ss 
 
 That `.ci/run` took 37.8 wall minutes and 166.8 CPU minutes on 8 cores, as `.ci/run` prints them, against
 the aim of 30 wall minutes and the limit of 150 CPU minutes, which it misses (`signoff/pending`, ci_cpu).
-It exited 0. `signoff/arox.toml` ended in SIGNOFF OPEN: every row was met except model_agreement and the
+It exited 0. A second clean-clone `.ci/run`, of commit 8660b31 (the same benches, documents changed and the
+summer's layout script merged into one branch with an unchanged extraction), took 34.2 wall minutes and
+145.8 CPU minutes, exited 0 and ended in the same verdicts. `signoff/arox.toml` ended in SIGNOFF OPEN: every row was met except model_agreement and the
 three flow rows, all open in `signoff/pending`, and both planted faults were caught. `signoff/quartet.toml`
 ended in SIGNOFF PASS: zero DRC errors, an LVS match, quartet_decisions met at tt, ss and ff, and the
 planted layout fault caught by LVS. The benches' CPU minutes there were lane 73.6, model 23.0, quartet 12.2,
