@@ -46,7 +46,7 @@ Xdeser vdd vss clk deser_clk d e data3 data2 data1 data0 err3 err2 err1 err0 des
 
 * Estimated wire at 0.2 fF/um of met2, from a floorplan of the quartet with
 * the five thr_dac beside their summers, the error slicer at the near end and
-* deser4 beyond it (about 200 by 80 um); the quartet's own nets are in its extracted layout
+* deser4 beyond it (about 200 by 80 um); the quartet's own nets are in spice/quartet.spice
 
 * CTLE output branches to the error summer and the five DAC followers, 60 um
 Cwinp inp vss 12f
