@@ -201,7 +201,7 @@ def threshold_deck():
 def pattern_deck(values, stop, vdd):
     """Both phases on transistors, clocked in antiphase, with the DAC codes of TARGETS."""
     lines = ["* decision bench, both phases over every three-bit pattern",
-             spice.includes("spice/quartet.spice", "spice/rx_phase.spice"), BENCH_CELLS,
+             spice.includes("spice/rx_phase.spice"), BENCH_CELLS,
              "Vdd vdd 0 {vdd}", "Vss vss 0 0", ""]
     irefs = [f"iref_{phase}{index}" for phase in PHASES for index in range(5)]
     lines += bias_lines(irefs)

@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import spice
+from . import netlist, spice
 
 # ------------------------------------------------------------------------------
 # Bench settings
@@ -474,8 +474,14 @@ def case_file(case, settings, volts):
 
 
 def setup_file(settings):
+    """Models, cells, the delay line and channel, the pin loads and the drawn quartet's clock wire."""
+    cells = spice.cell_netlist()
+    quartet = netlist.read_subcircuits(cells).get("quartet")
+    if quartet is None:
+        raise MeasurementError("the cell netlist has no quartet, whose clock wire loads the slicer clocks")
     lines = [f'.include "{spice.model_header(settings.corner)}"']
-    lines += [f'.include "{path}"' for path in spice.cell_netlist()]
+    lines += [f'.include "{path}"' for path in cells]
+    lines += [f".param quartet_clk={netlist.net_capacitance(quartet, 'clk'):.4e}"]
     lines += [f'.include "{spice.ROOT / "spice/delay_line.spice"}"',
               f'.include "{spice.ROOT / "bench_models/channel.spice"}"',
               f'.lib "{spice.ROOT / PINS}" {settings.load}']

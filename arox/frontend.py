@@ -13,7 +13,7 @@ import numpy as np
 from . import spice
 from .responses import EdgeResponses, settled, superpose
 
-LEVELS = ["spice/quartet.spice", "spice/rx_phase.spice"]
+LEVELS = ["spice/rx_phase.spice"]
 CHANNEL = "bench_models/channel.spice"
 DECKS = {"edges": "benches/frontend.sp", "dc": "benches/frontend_dc.sp", "noise": "benches/frontend_noise.sp"}
 EDGE = 60e-12

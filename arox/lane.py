@@ -22,7 +22,7 @@ from . import frontend, prbs, spice
 from . import model as blockmodel
 from .responses import EdgeResponses, settled, superpose
 
-LEVELS = ["spice/quartet.spice", "spice/rx_phase.spice", "spice/delay_line.spice", "spice/arox_lane.spice"]
+LEVELS = ["spice/rx_phase.spice", "spice/delay_line.spice", "spice/arox_lane.spice"]
 CHANNEL = "bench_models/channel.spice"
 STANDINS = "bench_models/standins.spice"
 DECK = "benches/lane.sp"

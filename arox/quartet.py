@@ -210,18 +210,8 @@ def sampled_inputs(table, vdd, count, delay):
 # ------------------------------------------------------------------------------
 
 def setup(folder, corner):
-    """setup.inc: the corner's models, the drawn quartet and the load cells.
-
-    Under signoff the quartet is signoff's extraction; by hand it is build/extracted/quartet.spice (make
-    extract), or the file that AROX_QUARTET names.
-    """
-    if os.environ.get("SIGNOFF_NETLIST"):
-        given = spice.cell_netlist()
-    else:
-        quartet = Path(os.environ.get("AROX_QUARTET", ROOT / "build/extracted/quartet.spice"))
-        if not quartet.is_file():
-            raise BenchError(f"no quartet netlist {quartet}: run make extract")
-        given = [quartet]
+    """setup.inc: the corner's models, the cell netlist with the drawn quartet, and any load cell it lacks."""
+    given = spice.cell_netlist()
     defined = netlist.read_subcircuits(given)
     if "quartet" not in defined:
         raise BenchError("the cell netlist has no quartet")

@@ -38,14 +38,18 @@ def model_header(corner=None):
 
 
 def cell_netlist():
-    """The leaf cells: signoff's netlist when signoff runs the bench, else the xschem netlists of the build."""
+    """The leaf cells: signoff's netlist when signoff runs the bench, else the xschem netlists of the build
+    and the extracted quartet (AROX_QUARTET names another quartet netlist for a hand run)."""
     given = os.environ.get("SIGNOFF_NETLIST")
     if given:
         return [Path(given)]
     found = sorted((ROOT / "build/xschem").glob("*.spice"))
     if not found:
         raise SimulationError("no leaf cell netlists in build/xschem: run make netlists")
-    return found
+    quartet = Path(os.environ.get("AROX_QUARTET", ROOT / "build/extracted/quartet.spice"))
+    if not quartet.is_file():
+        raise SimulationError(f"no quartet netlist {quartet}: run make extract")
+    return found + [quartet]
 
 
 def supply(corner=None):

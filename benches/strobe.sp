@@ -70,4 +70,8 @@ Cwnbias_dqs nbias_dqs 0 15f
 Xpins_even vload 0 clk_even deser_clk slicer_p slicer_n PINS
 Xpins_odd  vload 0 clk_odd  deser_clk slicer_n slicer_p PINS
 
+* the drawn quartet's clock wire, from its extraction (quartet_clk in the setup)
+Cquartet_even clk_even 0 {quartet_clk}
+Cquartet_odd  clk_odd  0 {quartet_clk}
+
 .end

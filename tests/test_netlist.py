@@ -6,12 +6,9 @@ from pathlib import Path
 
 import pytest
 
-from arox import netlist
+from arox import lane, netlist, spice
 
 ROOT = Path(__file__).resolve().parent.parent
-LEVELS = ["spice/quartet.spice", "spice/rx_phase.spice", "spice/delay_line.spice", "spice/arox_lane.spice"]
-
-
 def write(folder, text):
     path = folder / "cells.spice"
     path.write_text(text)
@@ -58,10 +55,8 @@ def test_missing_subcircuit_fails(tmp_path):
 
 
 def test_lane_has_no_ideal_element():
-    cells = sorted((ROOT / "build/xschem").glob("*.spice"))
-    if not cells:
-        pytest.fail("no leaf netlists in build/xschem: run make netlists")
-    found = netlist.read_subcircuits(cells + [ROOT / path for path in LEVELS])
+    cells = spice.cell_netlist()
+    found = netlist.read_subcircuits(cells + [ROOT / path for path in lane.LEVELS])
     counts = netlist.census("arox_lane", found)
     assert netlist.ideal_elements(counts) == {}
     assert sum(number for kind, number in counts.items() if kind.startswith("sky130_fd_pr__")) > 500
@@ -90,3 +85,10 @@ def test_spice_numbers():
     assert netlist.value("3p") == pytest.approx(3e-12)
     with pytest.raises(ValueError):
         netlist.value("abc")
+
+
+def test_cell_netlist_without_the_extracted_quartet_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.setenv("AROX_QUARTET", str(tmp_path / "absent.spice"))
+    with pytest.raises(spice.SimulationError):
+        spice.cell_netlist()

@@ -170,10 +170,6 @@ def test_an_undecided_slicer_fails():
 def test_setup_without_a_quartet_fails(tmp_path, monkeypatch):
     cells = tmp_path / "cells.spice"
     cells.write_text(".subckt summer a b\nR1 a b 1k\n.ends\n")
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
-    with pytest.raises(quartet.BenchError):
-        quartet.setup(tmp_path, "tt")
-    monkeypatch.delenv("SIGNOFF_NETLIST")
-    monkeypatch.setenv("AROX_QUARTET", str(tmp_path / "absent.spice"))
+    monkeypatch.setattr(spice, "cell_netlist", lambda: [cells])
     with pytest.raises(quartet.BenchError):
         quartet.setup(tmp_path, "tt")
