@@ -35,6 +35,7 @@ class Margin:
     limited_by: str
     bits: int
     patterns: int = 0
+    dead_band_v: float = 0.0
     notes: list = field(default_factory=list)
 
 
@@ -105,7 +106,7 @@ def _thresholds(thresholds):
     return {phase: _four(thresholds) for phase in PHASES}
 
 
-def _check(responses, noise_sigma_v, jitter_sigma_s, target):
+def _check(responses, noise_sigma_v, jitter_sigma_s, target, dead_band_v=0.0):
     for name, array in [("rise", responses.rise), ("fall", responses.fall)] + [
             (f"neighbour {name}", np.concatenate(pair)) for name, pair in responses.neighbours.items()]:
         if not np.all(np.isfinite(array)):
@@ -118,6 +119,8 @@ def _check(responses, noise_sigma_v, jitter_sigma_s, target):
         raise ValueError(f"jitter sigma must be zero or positive, not {jitter_sigma_s}")
     if not 0 < target < 0.5:
         raise ValueError(f"target rate must lie between 0 and 0.5, not {target}")
+    if not (np.isfinite(dead_band_v) and dead_band_v >= 0):
+        raise ValueError(f"the slicer dead band must be zero or positive, not {dead_band_v}")
 
 
 # ------------------------------------------------------------------------------
@@ -230,7 +233,7 @@ def crosstalk(responses, instant):
 class _Phase:
     """Everything the rate of one phase needs, ready for repeated evaluation."""
 
-    def __init__(self, samples, thresholds, noise, jitter, spread):
+    def __init__(self, samples, thresholds, noise, jitter, spread, dead_band=0.0):
         selected = np.array([thresholds[(a, b)] for a, b in zip(samples["last"], samples["before"])])
         flipped = np.array([thresholds[(1 - a, b)] for a, b in zip(samples["last"], samples["before"])])
         self.sign = np.where(samples["bit"] == 1, 1.0, -1.0)
@@ -238,11 +241,12 @@ class _Phase:
         self.selected, self.flipped = selected, flipped
         self.sigma = np.sqrt(noise ** 2 + (samples["slope"] * jitter) ** 2)
         self.values, self.weights, self.residual = spread
+        self.dead_band = dead_band
 
     def distance(self, offset, flip=False):
         threshold = (self.flipped if flip else self.selected) + offset
         level = self.value[:, None] + self.values[None, :]
-        return self.sign[:, None] * (level - threshold[:, None]) - self.residual
+        return self.sign[:, None] * (level - threshold[:, None]) - self.residual - self.dead_band
 
     def rate(self, offset=0.0, shrink=0.0, flip=False):
         terms = tail(self.distance(offset, flip) - shrink, self.sigma[:, None])
@@ -299,9 +303,10 @@ def _margin(phases, target, swing, propagate):
     return (upward, "+") if upward <= downward else (downward, "-")
 
 
-def _evaluate(responses, sample_times, noise_sigma_v, jitter_sigma_s, chosen, neighbours, target, propagate):
+def _evaluate(responses, sample_times, noise_sigma_v, jitter_sigma_s, chosen, neighbours, target, propagate,
+              dead_band_v=0.0):
     times = _times(sample_times)
-    _check(responses, noise_sigma_v, jitter_sigma_s, target)
+    _check(responses, noise_sigma_v, jitter_sigma_s, target, dead_band_v)
     if neighbours and not responses.neighbours:
         raise ValueError("neighbours switching was asked for, but the responses hold no crosstalk")
     samples = victim_samples(responses, times)
@@ -315,7 +320,7 @@ def _evaluate(responses, sample_times, noise_sigma_v, jitter_sigma_s, chosen, ne
         else:
             values, weights, residual = np.zeros(1), np.ones(1), 0.0
         prepared = _Phase(samples[phase], thresholds[phase], noise_sigma_v, jitter_sigma_s,
-                          (values, weights, residual))
+                          (values, weights, residual), dead_band_v)
         phases.append(prepared)
         alone, _ = _margin([prepared], target, responses.high - responses.low, propagate)
         figures[phase] = {"rate": prepared.rate(), "margin_v": alone, "inner_eye_v": prepared.inner_eye(),
@@ -326,11 +331,12 @@ def _evaluate(responses, sample_times, noise_sigma_v, jitter_sigma_s, chosen, ne
     margin_v, limited_by = _margin(phases, target, responses.high - responses.low, propagate)
     return Margin(margin_v=margin_v, rate=rate, rate_propagated=propagated, thresholds=thresholds,
                   phases=figures, neighbours=neighbours, target=target, limited_by=limited_by,
-                  bits=sum(len(samples[phase]["bit"]) for phase in PHASES), patterns=patterns)
+                  bits=sum(len(samples[phase]["bit"]) for phase in PHASES), patterns=patterns,
+                  dead_band_v=dead_band_v)
 
 
 def margin(responses, sample_times, noise_sigma_v, jitter_sigma_s, thresholds=None, neighbours=True,
-           target=1e-12):
+           target=1e-12, dead_band_v=0.0):
     """Margin of the four-threshold decision, S_ab selected by the two previous decisions.
 
     Thresholds are {(a, b): volts} for both phases or {"even": {...}, "odd": {...}}, with (a, b) the
@@ -338,13 +344,17 @@ def margin(responses, sample_times, noise_sigma_v, jitter_sigma_s, thresholds=No
     averages per-sample erfc terms over the PRBS7 victim and every neighbour pattern that matters.
     rate assumes correct previous decisions; rate_propagated adds error propagation as a geometric
     series over a wrong d(k-1), and the margin is taken on it.
+
+    A sample inside the slicer's dead band of its threshold is a wrong or late decision whatever the
+    noise, so dead_band_v is taken off every sample's distance to its threshold.
     """
     def chosen(samples):
         if thresholds is None:
             return {phase: conditional_midpoints(samples[phase]) for phase in PHASES}
         return _thresholds(thresholds)
 
-    return _evaluate(responses, sample_times, noise_sigma_v, jitter_sigma_s, chosen, neighbours, target, True)
+    return _evaluate(responses, sample_times, noise_sigma_v, jitter_sigma_s, chosen, neighbours, target, True,
+                     dead_band_v)
 
 
 def single_threshold_margin(responses, sample_times, noise_sigma_v, jitter_sigma_s, threshold=None,

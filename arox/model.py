@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import budget, dac, dqs, frontend, logic, modelparams, offset, spice
+from . import budget, dac, deadband, dqs, frontend, logic, modelparams, offset, spice
 
 RATE = 1.6e9
 TARGET = 1e-12
@@ -43,6 +43,7 @@ class Blocks:
     aperture: float
     limit: float
     cal_level: float
+    dead_band: float
 
 
 # ------------------------------------------------------------------------------
@@ -60,6 +61,7 @@ def characterise(corner, folder, rate=RATE, workers=4):
         "transfer":  lambda: dac.transfer(corner, _sub(folder, "dac")),
         "settle":    lambda: dac.settling(corner, _sub(folder, "settle")),
         "offsets":   lambda: offset.lane_offsets(corner, _sub(folder, "offsets")),
+        "deadband":  lambda: deadband.measure(corner, _sub(folder, "deadband"))[0],
     }
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {name: pool.submit(job) for name, job in jobs.items()}
@@ -71,7 +73,8 @@ def characterise(corner, folder, rate=RATE, workers=4):
     return Blocks(responses=found["responses"], noise_sigma=found["noise"] * 1e-3, strobe=found["strobe"],
                   transfer=np.asarray(found["transfer"], dtype=float), settle=float(found["settle"]),
                   offsets=_offset_table(found["offsets"]), aperture=float(found["aperture"]),
-                  limit=output_limit(found["responses"]), cal_level=found["operating"]["cal_vod_mv"] * 1e-3)
+                  limit=output_limit(found["responses"]), cal_level=found["operating"]["cal_vod_mv"] * 1e-3,
+                  dead_band=float(found["deadband"]))
 
 
 def lane_aperture(corner, folder, transfer):
@@ -181,8 +184,10 @@ def run(corner, folder, rate=RATE):
     times = sample_times(blocks, trained["dqs_code"])
     chosen = thresholds(blocks, trained)
     jitter = jitter_sigma(blocks.strobe)
-    switching = budget.margin(blocks.responses, times, blocks.noise_sigma, jitter, chosen, True, TARGET)
-    quiet = budget.margin(blocks.responses, times, blocks.noise_sigma, jitter, chosen, False, TARGET)
+    switching = budget.margin(blocks.responses, times, blocks.noise_sigma, jitter, chosen, True, TARGET,
+                              dead_band_v=blocks.dead_band)
+    quiet = budget.margin(blocks.responses, times, blocks.noise_sigma, jitter, chosen, False, TARGET,
+                          dead_band_v=blocks.dead_band)
     single = budget.single_threshold_margin(blocks.responses, times, blocks.noise_sigma, jitter,
                                             neighbours=True, target=TARGET)
     return {"blocks": blocks, "params": path, "trained": trained, "times": times, "thresholds": chosen,
@@ -203,6 +208,7 @@ def report(result):
         f"train_clocks = {trained['train_clocks']}",
         f"dqs_code = {trained['dqs_code']}",
         f"latency_ui = {trained['latency_ui']}",
+        f"deadband_mv = {switching.dead_band_v * 1e3:.2f}",
         f"margin_mv = {switching.margin_v * 1e3:.2f}",
         f"margin_quiet_mv = {quiet.margin_v * 1e3:.2f}",
         f"margin_single_mv = {result['single'].margin_v * 1e3:.2f}",
@@ -236,7 +242,7 @@ def main(argv=None):
     folder = spice.work_folder(f"model_{arguments.corner}")
     try:
         result = run(arguments.corner, folder, arguments.rate)
-    except (spice.SimulationError, logic.BenchError, ModelError, ValueError) as error:
+    except (spice.SimulationError, logic.BenchError, deadband.BenchError, ModelError, ValueError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
     print(report(result))

@@ -19,6 +19,7 @@ ROOT        = Path(__file__).resolve().parent.parent
 DECK        = ROOT / "benches/quartet.sp"
 DC_DECK     = ROOT / "benches/quartet_dc.sp"
 SEARCH_DECK = ROOT / "benches/quartet_threshold.sp"
+LATCH_DECK  = ROOT / "benches/sel_mux_setup.sp"
 OVERDRIVE   = 0.010     # V, input beyond the selected threshold
 PERIOD      = 2 * decision.UI
 CLOCK_EDGE  = decision.EDGE
@@ -32,7 +33,15 @@ STRONG      = 0.100     # V, beyond the outer thresholds, for the bits before th
 DATA_LEAD   = 0.0       # s, levels centred on the clock source edge, so the slicer samples in their second half
 TAPS        = 4         # UI of the input network's memory in the pre-distortion fit
 INPUT_ERROR = 0.002     # V, largest miss of a sampled input against its level
-LOADS       = ("bias_gen", "thr_dac", "deser4")
+LOADS       = ("bias_gen", "thr_dac", "deser4", "sel_mux")
+
+# dother setup of the other phase's latch
+LEAD_START  = 0.160e-9  # s, dother edge ahead of the clock source's falling edge
+LEAD_STEPS  = (128e-12, 64e-12, 32e-12, 16e-12, 8e-12, 4e-12, 2e-12, 1e-12)
+DOTHER_EDGE = 450e-12   # s, 0 to 100 % of a dother ramp; held d edges at ss take up to 360 ps from 10 to 90 %
+LATCH_READ  = 0.75      # of a period after the rising clock, inside the closed window
+LATCH_PULSE = 0.80      # of a period after the rising clock, where a search moves
+MONOTONE    = 2e-12     # s, a pass may come this much below a fail before the boundary is refused
 
 
 class BenchError(RuntimeError):
@@ -206,6 +215,141 @@ def sampled_inputs(table, vdd, count, delay):
 
 
 # ------------------------------------------------------------------------------
+# Setup of the other phase's latch and the loop margin
+# ------------------------------------------------------------------------------
+
+def latch_trials():
+    """Source clock edges of the setup trials as (rising clock, falling clock, dother rises)."""
+    trials = []
+    for index in range(2 * (len(LEAD_STEPS) + 1)):
+        rise = (WARMUP + index + 1) * PERIOD
+        trials.append((rise, rise + PERIOD / 2, index % 2 == 0))
+    return trials
+
+
+def latch_stimulus(vdd):
+    """latch.inc of the setup run: two closed-loop searches of the dother lead, one on rising and one on
+    falling edges, taking turns clock by clock.
+
+    d is the complement of dother. A trial passes when d holds the new complement after its latch
+    closes; the lead then shrinks by the next step, and grows after a fail.
+    """
+    trials = latch_trials()
+    terms, sources = [], []
+    for name, rising in (("rise", True), ("fall", False)):
+        rate = [(0.0, 0.0)]
+        mine = [trial for trial in trials if trial[2] == rising]
+        for (start, _, _), step in zip(mine, LEAD_STEPS):
+            begin, flat = start + LATCH_PULSE * PERIOD, INPUT_EDGE - 2 * SEEK_EDGE
+            height = step * 1e9 * SEEK_CAP / (flat + SEEK_EDGE)
+            rate += [(begin, 0.0), (begin + SEEK_EDGE, height), (begin + SEEK_EDGE + flat, height),
+                     (begin + INPUT_EDGE, 0.0)]
+        # a d between the readable bands is a fail, as in the reads of the run
+        low, high = decision.READABLE * vdd, (1 - decision.READABLE) * vdd
+        held = f"(v(d) - {low:.6g}) * {100 / vdd:.6g}" if rising else f"({high:.6g} - v(d)) * {100 / vdd:.6g}"
+        sources += [f"Vrate_{name} rate_{name} 0 {offset.pwl(rate)}",
+                    f"Bseek_{name} 0 seek_{name} I = v(rate_{name}) * min(max({held}, -1), 1)",
+                    f"Cseek_{name} seek_{name} 0 {SEEK_CAP:.3e}",
+                    f"Rseek_{name} seek_{name} 0 1e12"]
+        for _, fall, edge_rises in mine:
+            lead = f"({LEAD_START * 1e9:.6g} + v(seek_{name})) * 1e-9"
+            ramp = f"min(max((time - {fall:.6e} + {lead}) / {DOTHER_EDGE:.3e} + 0.5, 0), 1)"
+            terms.append(("+ " if edge_rises else "- ") + ramp)
+    stop = trials[-1][0] + PERIOD
+    clocks, time = [(0.0, 0.0)], PERIOD
+    while time < stop + PERIOD:
+        clocks += [(time - CLOCK_EDGE / 2, 0.0), (time + CLOCK_EDGE / 2, vdd),
+                   (time + PERIOD / 2 - CLOCK_EDGE / 2, vdd), (time + PERIOD / 2 + CLOCK_EDGE / 2, 0.0)]
+        time += PERIOD
+    lines = ["* clock and the dother searches of both edge directions",
+             f"Vclk clk_src 0 {offset.pwl(clocks)}"] + sources
+    lines += [f"Bdother dother 0 V = {vdd:.6g} * (0"] + [f"+ {term}" for term in terms] + ["+ )"]
+    lines += [f".tran 2p {stop:.4e} 0 20p", ""]
+    return "\n".join(lines)
+
+
+def boundary(leads, passes):
+    """Lead between the largest that failed and the smallest that passed."""
+    leads = np.asarray(leads, dtype=float)
+    passes = np.asarray(passes, dtype=bool)
+    if leads.shape != passes.shape or not np.all(np.isfinite(leads)):
+        raise BenchError("the setup trials are not usable")
+    if not passes.any() or passes.all():
+        raise BenchError("the setup lies beyond the reach of the search")
+    passed, failed = leads[passes].min(), leads[~passes].max()
+    if passed < failed - MONOTONE:
+        raise BenchError(f"a lead of {passed * 1e12:.1f} ps passed below a failed one of {failed * 1e12:.1f} ps")
+    return float((passed + failed) / 2)
+
+
+def latch_setup(table, vdd, trials):
+    """Setup of the latch against dother as (rising, falling), from the clock and dother at the cell pins."""
+    time = table["time"]
+    for name in ("time", "clk", "dother", "d"):
+        if not np.all(np.isfinite(table[name])):
+            raise BenchError(f"the setup run's {name} holds NaN or infinite values")
+    falls = decision.crossings(time, table["clk"], vdd / 2, -1)
+    moves = decision.crossings(time, table["dother"], vdd / 2)
+    found = {True: ([], []), False: ([], [])}
+    for rise, fall, edge_rises in trials:
+        close = falls[(falls > fall) & (falls < fall + PERIOD / 4)]
+        edge = moves[(moves > rise - PERIOD / 4) & (moves < fall + PERIOD / 4)]
+        if len(close) != 1 or len(edge) != 1:
+            raise BenchError(f"the setup trial at {rise * 1e9:.3f} ns has {len(close)} closing clock edges "
+                             f"and {len(edge)} dother edges")
+        read = rise + LATCH_READ * PERIOD
+        if read > time[-1]:
+            raise BenchError(f"the run ended before the read at {read:.3e} s")
+        held = decision.read_bit(float(np.interp(read, time, table["d"])), vdd)
+        found[edge_rises][0].append(close[0] - edge[0])
+        found[edge_rises][1].append(held == (0 if edge_rises else 1))
+    return boundary(*found[True]), boundary(*found[False])
+
+
+def loop_margin(table, vdd, setup, count, delay, first=2):
+    """Worst time between a held decision crossing VDD/2 and the closing of the other phase's latch that
+    it selects, less that latch's setup, over every decision from first on.
+
+    Decision k is taken at its own clock's rising edge; its last crossing before its own clock rises
+    again is its arrival, and the deadline is the falling edge that ends the other phase's next window.
+    A decision whose held output does not move has no arrival.
+    """
+    if not np.isfinite(setup):
+        raise BenchError("the latch setup is not a number")
+    time = np.asarray(table["time"], dtype=float)
+    for name in ("clk_even", "clk_odd", "d_even", "d_odd"):
+        if not np.all(np.isfinite(table[name])):
+            raise BenchError(f"{name} holds NaN or infinite values")
+    worst, moved = None, 0
+    for k in range(first, count):
+        phase, other = decision.PHASES[k % 2], decision.PHASES[1 - k % 2]
+        own = decision.crossings(time, table[f"clk_{phase}"], vdd / 2, +1)
+        expected = decision.START + k * decision.UI + delay
+        near = own[np.abs(own - expected) < decision.UI / 2]
+        if len(near) != 1:
+            raise BenchError(f"bit {k} has {len(near)} clock edges near {expected * 1e9:.3f} ns")
+        start = near[0]
+        later = own[own > start]
+        stop = later[0] if len(later) else time[-1]
+        opens = decision.crossings(time, table[f"clk_{other}"], vdd / 2, +1)
+        opens = opens[opens > start]
+        closes = decision.crossings(time, table[f"clk_{other}"], vdd / 2, -1)
+        closes = closes[closes > opens[0]] if len(opens) else closes[:0]
+        if not len(closes):
+            raise BenchError(f"the run ended before the latch that bit {k} selects closed")
+        moves = decision.crossings(time, table[f"d_{phase}"], vdd / 2)
+        moves = moves[(moves > start) & (moves < stop)]
+        if not len(moves):
+            continue
+        moved += 1
+        margin = closes[0] - moves[-1] - setup
+        worst = margin if worst is None else min(worst, margin)
+    if worst is None:
+        raise BenchError("no held decision moved")
+    return worst, moved
+
+
+# ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
 
@@ -283,6 +427,14 @@ def main(argv=None):
     loop = max(decision.loop_delay(table["time"], table[f"clk_{phase}"], table[f"d_{phase}"], vdd,
                                    decision.START + 1.5 * decision.UI) for phase in decision.PHASES)
 
+    # setup of the latch that each held decision selects, and the loop margin against it
+    (folder / "latch.inc").write_text(latch_stimulus(vdd))
+    spice.run(LATCH_DECK.read_text(), folder, "latch")
+    rising, falling = latch_setup(spice.read_table(folder / "latch.txt", ["clk", "dother", "d"]), vdd,
+                                  latch_trials())
+    setup_time = max(rising, falling)
+    margin, moved = loop_margin(table, vdd, setup_time, len(bits), delay)
+
     print(f"corner = {corner}")
     for name in decision.SLICERS:
         print(f"threshold_{name}_mv = {threshold[name] * 1e3:.2f}")
@@ -290,6 +442,10 @@ def main(argv=None):
     print(f"errors = {errors}")
     print(f"decisions = {decisions}")
     print(f"clock_to_d_ps = {loop * 1e12:.1f}")
+    print(f"setup_rise_ps = {rising * 1e12:.1f}")
+    print(f"setup_fall_ps = {falling * 1e12:.1f}")
+    print(f"loop_margin_ps = {margin * 1e12:.1f}")
+    print(f"moved = {moved}")
     print(f"input_error_mv = {miss * 1e3:.2f}")
     print(f"cpu_minutes = {spice.cpu_minutes():.2f}")
     return 0

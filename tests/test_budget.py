@@ -135,6 +135,37 @@ def test_margin_of_an_open_eye():
     assert single.margin_v == pytest.approx(expected, abs=3e-6)
 
 
+def test_dead_band_comes_off_the_margin_of_an_open_eye():
+    height, sigma, band = 0.3, 0.002, 0.012
+    ones, zeros = 64 / 127, 63 / 127
+
+    def rate(offset):
+        return ones * q((height / 2 - band - offset) / sigma) + zeros * q((height / 2 - band + offset) / sigma)
+
+    expected = min(largest(lambda m: rate(m) <= 1e-12), largest(lambda m: rate(-m) <= 1e-12))
+    responses = one_post_cursor(height, 0.0)
+    plain = budget.margin(responses, MIDDLE, sigma, 0.0, neighbours=False)
+    banded = budget.margin(responses, MIDDLE, sigma, 0.0, neighbours=False, dead_band_v=band)
+    assert banded.margin_v == pytest.approx(expected, abs=3e-6)
+    assert banded.margin_v == pytest.approx(plain.margin_v - band, abs=3e-6)
+    assert banded.dead_band_v == band
+    assert banded.rate == pytest.approx(rate(0.0), rel=1e-5)
+
+
+def test_dead_band_raises_the_rate_of_one_post_cursor_with_dfe():
+    g0, g1, sigma, band = 0.2, 0.06, 0.03, 0.01
+    responses = one_post_cursor(g0, g1)
+    result = budget.margin(responses, MIDDLE, sigma, 0.0, neighbours=False, dead_band_v=band)
+    assert result.rate == pytest.approx(q((g0 / 2 - band) / sigma), rel=1e-5)
+
+
+def test_a_negative_or_garbled_dead_band_fails():
+    responses = one_post_cursor(0.3, 0.0)
+    for band in (-1e-3, float("nan"), float("inf")):
+        with pytest.raises(ValueError):
+            budget.margin(responses, MIDDLE, 0.002, 0.0, neighbours=False, dead_band_v=band)
+
+
 def test_closed_eye_gives_a_negative_margin():
     g0, g1, sigma = 0.2, 0.18, 0.002
     result = budget.single_threshold_margin(one_post_cursor(g0, g1), MIDDLE, sigma, 0.0,
