@@ -18,9 +18,7 @@ from . import decision, offset, quartet, spice
 ROOT       = Path(__file__).resolve().parent.parent
 DECK       = ROOT / "benches/deadband.sp"
 SLICER     = "11"      # the latest held decision of the quartet bench at ss is d falling through S11
-# V, first level of the search, beyond the clocked threshold at every corner on the side of the reset, so
-# that the search sees the slicer decide both ways
-STARTS     = {"00": -0.060, "01": -0.002, "10": 0.016, "11": 0.072}
+STARTS     = {"00": -0.060, "01": -0.002, "10": 0.016, "11": 0.072}  # V, first level, near the clocked thresholds
 RESET      = 0.030     # V, beyond the start, the decision before each trial
 STEPS      = (0.008, 0.004, 0.002, 0.001, 0.0005, 0.00025)
 PERIOD     = quartet.PERIOD
