@@ -10,6 +10,7 @@ import resource
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -39,7 +40,7 @@ class Case:
 # Every case of the bench; the expectation of each sits in tb/logic_tb.sv through its options
 BENCH_CASES = (
     Case("nominal",         "model_nominal", {}),
-    Case("beyond_reach",    "model_reach",   {"expect_timeout": 1}),
+    Case("beyond_reach",    "model_reach",   {"hold_dqs": 96, "expect_timeout": 1, "expect_flags": 1 << 2}),
     Case("clamp_20",        "model_nominal", {"clamp": 20, "expect_timeout": 1, "expect_flags": 1 << 2}),
     Case("stuck_low",       "model_nominal", {"stuck_low": 1 << 3, "expect_timeout": 1}),
     Case("stuck_high",      "model_nominal", {"stuck_high": 1 << 5, "expect_timeout": 1}),
@@ -57,7 +58,16 @@ BENCH_CASES = (
     Case("trims",           "model_offsets", {"trims": 1}),
     Case("divider_lag",     "model_nominal", {"lag_mask": 1 << 2}),
     Case("extra_edge",      "model_nominal", {"extra_edge": 1}),
+    Case("extracted_ss",    "model_ss_extracted", {}),
 )
+
+# Nominal trainings of the seed sweep: noise, jitter and slicer offsets of each seed at each set
+SEED_SETS = ("model_tt_extracted", "model_ss_extracted", "model_ff_extracted", "model_nominal")
+SEEDS = (1, 2, 3, 4, 5, 6, 7, 8)
+# The bench draws 80 offsets of 10 mV sigma a seed; their rms lies within 7 to 13 mV unless the draw is wrong
+OFFSET_RMS_MV = (7.0, 13.0)
+SWEEP = "seed_sweep"
+JOBS = 2
 
 
 # ------------------------------------------------------------------------------
@@ -88,9 +98,22 @@ def _tool(name):
 
 def _run(command, cwd, log):
     """Run a tool, keep its output in log, and return (exit code, text)."""
-    result = subprocess.run(command, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    Path(log).write_text(result.stdout)
-    return result.returncode, result.stdout
+    code, text, _ = _run_timed(command, cwd, log)
+    return code, text
+
+
+def _run_timed(command, cwd, log):
+    """Run a tool and return (exit code, text, CPU seconds of that process alone).
+
+    The process is reaped with wait4, so that its CPU time stays its own while other runs go side by side.
+    """
+    process = subprocess.Popen(command, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    text = process.stdout.read()
+    process.stdout.close()
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    Path(log).write_text(text)
+    return process.returncode, text, usage.ru_utime + usage.ru_stime
 
 
 BUILT = Path("build") / "logic"
@@ -119,7 +142,9 @@ def build(folder, root=ROOT):
     shutil.rmtree(folder / "obj", ignore_errors=True)
     command = [_tool("verilator"), "--binary", "--timing", "-j", "2", "--timescale", "1ps/1fs",
                "-Wno-fatal", "-Wno-lint", "-Wno-style", "--top-module", "logic_tb",
-               "--Mdir", str(folder / "obj"), "-o", "logic_tb"] + [str(path) for path in files]
+               "--Mdir", str(folder / "obj"), "-o", "logic_tb",
+               # The model's sample loops call Verilator's compare helpers, which -Os leaves out of line
+               "-MAKEFLAGS", "OPT_FAST=-O2 OPT_GLOBAL=-O2"] + [str(path) for path in files]
     code, text = _run(command, folder, folder / "build.log")
     if code != 0 or not binary.is_file():
         raise BenchError(f"the bench did not build (see {folder / 'build.log'}): "
@@ -132,7 +157,8 @@ def build(folder, root=ROOT):
 # One run and its log
 # ------------------------------------------------------------------------------
 
-SCALARS = ("train_done", "train_clocks", "timeout_flags", "dqs_code", "assertions", "failures")
+SCALARS = ("train_done", "train_clocks", "timeout_flags", "dqs_code", "seed", "offsets_clipped", "assertions",
+           "failures")
 
 
 def parse(text, name):
@@ -157,6 +183,9 @@ def parse(text, name):
         key = (int(dq), int(phase), int(slicer))
         result["codes"][key] = int(code)
         result["trims"][key] = int(trim)
+    spread = re.findall(r"^offset_rms_mv = (\d+\.\d+)$", text, re.M)
+    if spread:
+        result["offset_rms_mv"] = float(spread[-1])
     offsets = re.findall(r"^word_offset trained = (-?\d+)$", text, re.M)
     if offsets:
         result["word_offset"] = int(offsets[0])
@@ -180,9 +209,7 @@ def run_case(binary, folder, name, params_path, options=None, margin_path=None):
     command += [f"+{key}={value}" for key, value in (options or {}).items()]
     if margin_path is not None:
         command.append(f"+margin={margin_path}")
-    start = _children_cpu()
-    code, text = _run(command, folder, folder / f"{name}.log")
-    cpu = _children_cpu() - start
+    code, text, cpu = _run_timed(command, folder, folder / f"{name}.log")
     if code != 0:
         raise BenchError(f"case {name} stopped with exit code {code} (see {folder / (name + '.log')})")
     result = parse(text, name)
@@ -326,7 +353,53 @@ def _coupled_term(nominal, one_phase):
     return max(changes)
 
 
-def bench(folder, cases=BENCH_CASES, root=ROOT):
+def sweep_cases(sets=SEED_SETS, seeds=SEEDS):
+    return [Case(f"{name}_seed{seed}", name, {"seed": seed}) for name in sets for seed in seeds]
+
+
+def sweep_failures(runs):
+    """Lines naming every failed training of the sweep, from (case, result) pairs.
+
+    A run whose log lacks its training figures, or that ran on another seed, is an error, not a pass.
+    """
+    lines = []
+    for case, result in runs:
+        missing = [key for key in ("seed", "train_done", "train_clocks", "flags", "offset_rms_mv", "offsets_clipped")
+                   if key not in result]
+        if missing:
+            raise BenchError(f"case {case.name}: no {', '.join(missing)} in its log")
+        if result["seed"] != case.options["seed"]:
+            raise BenchError(f"case {case.name}: ran on seed {result['seed']}, not {case.options['seed']}")
+        if not OFFSET_RMS_MV[0] <= result["offset_rms_mv"] <= OFFSET_RMS_MV[1]:
+            raise BenchError(f"case {case.name}: slicer offsets drawn with {result['offset_rms_mv']} mV rms")
+        if result["failures"]:
+            lines.append(f"seed_failure {case.params} seed {case.options['seed']} flags 0x{result['flags']:04x}: "
+                         + "; ".join(result["failure_lines"]))
+    return lines
+
+
+def run_all(binary, folder, cases, jobs=JOBS, extra=None):
+    """Run the cases in at most jobs processes; results in the order of cases."""
+    extra = extra or {}
+
+    def one(case):
+        options = dict(case.options)
+        options.update(extra.get(case.name, {}))
+        return run_case(binary, folder, case.name, CASES / f"{case.params}.txt", options)
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        futures = [pool.submit(one, case) for case in cases]
+        return [future.result() for future in futures]
+
+
+def _case_line(name, result):
+    return (f"case {name:26s} failures {result['failures']:2d}  train_clocks "
+            f"{result.get('train_clocks', 0):6d}  timeout_flags {result.get('timeout_flags', 0)}  "
+            f"flags 0x{result.get('flags', 0):04x}  dqs_code {result.get('dqs_code', 0):3d}  "
+            f"cpu_s {result['cpu_s']:.1f}")
+
+
+def bench(folder, cases=BENCH_CASES, root=ROOT, sweep=True, jobs=JOBS):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     start = _children_cpu()
@@ -335,19 +408,24 @@ def bench(folder, cases=BENCH_CASES, root=ROOT):
     for path in CASES.glob("model_*.txt"):
         modelparams.read(path)
 
+    seeded = sweep_cases() if sweep else []
+    found = run_all(binary, folder, list(cases) + seeded, jobs,
+                    {"nominal": {"equations": folder / "equation_samples.txt"}})
     results, failures = {}, 0
-    for case in cases:
-        options = dict(case.options)
-        if case.name == "nominal":
-            options["equations"] = folder / "equation_samples.txt"
-        result = run_case(binary, folder, case.name, CASES / f"{case.params}.txt", options)
+    for case, result in zip(cases, found):
         results[case.name] = result
         failures += result["failures"] > 0
-        print(f"case {case.name:16s} failures {result['failures']:2d}  train_clocks "
-              f"{result.get('train_clocks', 0):6d}  timeout_flags {result.get('timeout_flags', 0)}  "
-              f"flags 0x{result.get('flags', 0):04x}  cpu_s {result['cpu_s']:.1f}")
+        print(_case_line(case.name, result))
         for line in result["failure_lines"]:
             print(f"    {line}")
+
+    # Seed sweep
+    runs = list(zip(seeded, found[len(cases):]))
+    for case, result in runs:
+        print(_case_line(case.name, result))
+    lost = sweep_failures(runs)
+    for line in lost:
+        print(line)
 
     # The model's channel sum against the Python superposition of the same bits
     if "nominal" in results:
@@ -379,6 +457,9 @@ def bench(folder, cases=BENCH_CASES, root=ROOT):
         print(f"timeout_flags = {results['beyond_reach']['timeout_flags']}")
     if "nominal" in results:
         print(f"train_clocks = {results['nominal']['train_clocks']}")
+    if runs:
+        print(f"seed_trainings = {len(runs)}")
+        print(f"seed_failures = {len(lost)}")
     print(f"cpu_s = {_children_cpu() - start:.1f}")
     return failures
 
@@ -386,7 +467,8 @@ def bench(folder, cases=BENCH_CASES, root=ROOT):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="arox_byte trained on the real-number model")
     parser.add_argument("--folder", help="run folder (default $SIGNOFF_DIR or build/logic)")
-    parser.add_argument("--case", action="append", help="run only these cases")
+    parser.add_argument("--case", action="append", help=f"run only these cases ({SWEEP} for the seed sweep)")
+    parser.add_argument("--jobs", type=int, default=JOBS, help="trainings side by side")
     parser.add_argument("--train", help="one nominal training on this parameter file")
     parser.add_argument("--build", action="store_true", help="only build the bench into build/logic")
     arguments = parser.parse_args(argv)
@@ -402,12 +484,13 @@ def main(argv=None):
             for phase, codes in result["codes"].items():
                 print(f"codes {phase} = " + " ".join(f"{slicer}:{code}" for slicer, code in codes.items()))
             return 0
-        cases = BENCH_CASES
+        cases, sweep = BENCH_CASES, True
         if arguments.case:
             cases = [case for case in BENCH_CASES if case.name in arguments.case]
-            if len(cases) != len(arguments.case):
+            sweep = SWEEP in arguments.case
+            if len(cases) + sweep != len(set(arguments.case)):
                 raise BenchError(f"unknown case among {arguments.case}")
-        bench(folder, cases)
+        bench(folder, cases, sweep=sweep, jobs=arguments.jobs)
     except (BenchError, ValueError, FileNotFoundError) as error:
         print(f"logic bench error: {error}", file=sys.stderr)
         return 1

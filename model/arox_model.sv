@@ -241,7 +241,10 @@ module rx_phase #(parameter int DQ = 8, parameter int PHASE = 0) (
   real              spare [DQ];
   bit               has_spare [DQ];
 
+  // Seed 0 keeps the generator of every earlier run
   initial begin
+    longint unsigned seed;
+    if (!$value$plusargs("seed=%d", seed)) seed = 0;
     d = '0;
     e = '0;
     for (int dq = 0; dq < DQ; dq++) begin
@@ -250,7 +253,8 @@ module rx_phase #(parameter int DQ = 8, parameter int PHASE = 0) (
         code_old[dq][slicer] = '0;
         written[dq][slicer] = -1.0;
       end
-      random[dq] = 64'h9E3779B97F4A7C15 ^ (64'(dq) << 32) ^ (64'(PHASE) << 16);
+      random[dq] = 64'h9E3779B97F4A7C15 ^ (64'(dq) << 32) ^ (64'(PHASE) << 16) ^ (seed * 64'hD1B54A32D192ED03);
+      if (random[dq] == 0) random[dq] = 64'h9E3779B97F4A7C15;
       has_spare[dq] = 0;
     end
   end
@@ -305,8 +309,8 @@ module rx_phase #(parameter int DQ = 8, parameter int PHASE = 0) (
       level[dq] = value;
       instant[dq] = t;
       selected[dq] = threshold(code_at(dq, pick, t));
-      d[dq] = value + offsets[5 * PHASE + pick] + noise_sigma * normal(dq) > selected[dq];
-      e[dq] = value + offsets[5 * PHASE + 4] + noise_sigma * normal(dq) > threshold(code_at(dq, 4, t));
+      d[dq] = value + slicer_offset[dq][5 * PHASE + pick] + noise_sigma * normal(dq) > selected[dq];
+      e[dq] = value + slicer_offset[dq][5 * PHASE + 4] + noise_sigma * normal(dq) > threshold(code_at(dq, 4, t));
     end
 endmodule
 

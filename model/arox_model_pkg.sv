@@ -12,6 +12,7 @@ package arox_model_pkg;
   localparam int TRAINED_CODES = 160;
   localparam int DQS_CODES   = 161;
   localparam int LINES       = 10;
+  localparam int MODEL_DQ    = 8;
   localparam int HISTORY     = 128;
 
   // ----------------------------------------------------------------------------
@@ -27,6 +28,7 @@ package arox_model_pkg;
   int  counts[6];
   real dac_threshold[DAC_CODES];
   real offsets[10];
+  real slicer_offset[MODEL_DQ][10];
   real dqs_even[DQS_CODES], dqs_odd[DQS_CODES];
   int  window;
   bit  loaded;
@@ -104,6 +106,7 @@ package arox_model_pkg;
     dac_settle = scalar(fd, path, "dac_settle");
     if (array(fd, path, "offsets", 10) != 10) bad_file(path, "offsets need 10 values");
     foreach (offsets[slicer]) offsets[slicer] = buffer[slicer];
+    foreach (slicer_offset[dq, slicer]) slicer_offset[dq][slicer] = offsets[slicer];
     noise_sigma  = scalar(fd, path, "noise_sigma");
     jitter_sigma = scalar(fd, path, "jitter_sigma");
     sample_delay = scalar(fd, path, "sample_delay");
@@ -188,11 +191,10 @@ package arox_model_pkg;
   // Channel and CTLE
   // ----------------------------------------------------------------------------
 
-  function automatic real response(input int shape, input real delay);
-    real position;
-    int  index;
-    if (delay <= 0) return 0.0;
-    position = delay / step;
+  // Response of one shape at a position counted in steps from its edge
+  function automatic real response_at(input int shape, input real position);
+    int index;
+    if (position <= 0) return 0.0;
     index = $rtoi(position);
     if (index >= counts[shape] - 1) return shapes[shape][counts[shape] - 1];
     return shapes[shape][index] + (shapes[shape][index + 1] - shapes[shape][index]) * (position - index);
@@ -204,28 +206,36 @@ package arox_model_pkg;
     return index > newest[line] ? newest[line] : index;
   endfunction
 
+  // Sum over the window's edges of one line at time t, rising edges with shape rising and falling
+  // edges with the shape after it. The position of each edge is stepped down by one UI, which
+  // saves a division per edge; the sum runs for every sample of every DQ.
+  function automatic real edges(input int line, input real t, input int rising, input int first, input int last);
+    real value = 0.0;
+    real position = (t - launch[line] - first * ui) / step;
+    real per_bit = ui / step;
+    bit  previous = sent(line, first);
+    for (int index = first + 1; index <= last; index++) begin
+      bit now = sent(line, index);
+      position -= per_bit;
+      if (index > 0 && now != previous) value += response_at(now ? rising : rising + 1, position);
+      previous = now;
+    end
+    return value;
+  endfunction
+
   // v(t) = L(b_m) + sum over k > m of [b_k != b_k-1] s_bk(t - t_k), with s the rising or falling edge
   function automatic real victim(input int line, input real t);
-    int     last = launched(line, t);
-    int     first = last - window;
-    real    value = sent(line, first) ? high : low;
-    for (int index = first + 1; index <= last; index++)
-      if (index > 0 && sent(line, index) != sent(line, index - 1))
-        value += response(sent(line, index) ? RISE : FALL, t - launch[line] - index * ui);
-    return value;
+    int last = launched(line, t);
+    int first = last - window;
+    return (sent(line, first) ? high : low) + edges(line, t, RISE, first, last);
   endfunction
 
   // Far-end crosstalk of one neighbour; a rising and a falling edge cancel once settled
   function automatic real crosstalk(input int line, input real t, input bit upper);
-    int     last = launched(line, t);
-    int     first = last - window;
-    real    value = 0.0;
-    int     rising = upper ? B_RISE : A_RISE;
-    if (sent(line, first)) value = settled(rising);
-    for (int index = first + 1; index <= last; index++)
-      if (index > 0 && sent(line, index) != sent(line, index - 1))
-        value += response(sent(line, index) ? rising : rising + 1, t - launch[line] - index * ui);
-    return value;
+    int last = launched(line, t);
+    int first = last - window;
+    int rising = upper ? B_RISE : A_RISE;
+    return (sent(line, first) ? settled(rising) : 0.0) + edges(line, t, rising, first, last);
   endfunction
 
   // CTLE output of one DQ at time t; cal ties the input to vref

@@ -939,6 +939,17 @@ module arox_byte
       logic [7:0] match;
       logic [7:0] value;
 
+      // A level sample votes only where the PRBS check passes on its d, a and b. A decision
+      // error would otherwise file it under the wrong pattern: while a threshold still sits
+      // inside the spread of its zeros, many of them are decided as ones, and sign-sign LMS
+      // can then settle the pattern's one level among those zeros.
+      logic [7:0] checked;
+
+      always_comb begin
+        checked = '0;
+        for (int j = 4; j < 8; j++) checked[j] = check[2*j + p - 2 +: 3] == 3'b000;
+      end
+
       // Samples of this phase and their (d, a, b) pattern
       always_comb
         for (int j = 0; j < 8; j++) begin
@@ -955,7 +966,7 @@ module arox_byte
             match[j] = slot_phase == 1'(p) && a == slot_a && b == slot_b;
             value[j] = d;
           end else begin
-            match[j] = j >= 4 && d == level_d && a == level_a && b == level_b;
+            match[j] = checked[j] && d == level_d && a == level_a && b == level_b;
             value[j] = j >= 4 && word_err[i][(2*j + p) % 8];
           end
         end

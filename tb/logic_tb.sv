@@ -12,6 +12,7 @@ module logic_tb;
   localparam int LANE_DQ     = 3;
   localparam int MAX_CLOCKS  = 50000;
   localparam int CHECK_WORDS = 256;
+  localparam real OFFSET_SIGMA = 10e-3;
 
   // ----------------------------------------------------------------------------
   // Case settings
@@ -21,7 +22,7 @@ module logic_tb;
   real   dq_skew, dqs_skew, word_phase, word_period;
   int    stuck_low, stuck_high, lag_mask, expect_timeout, expect_assertions, dqs_stop, extra_edge;
   int    same_phase, code_write, trims, jump, margin_count, expect_all_steps, allow_flags;
-  int    clamp_codes, expect_flags;
+  int    clamp_codes, expect_flags, seed, hold_dqs;
 
   // ----------------------------------------------------------------------------
   // Byte and model
@@ -46,7 +47,8 @@ module logic_tb;
 
   arox_byte #(.DQ(DQ)) dut (.*);
 
-  assign model_dqs_code = jump ? jump_code : dqs_code;
+  // A held code keeps the strobe at one phase whatever the logic asks for
+  assign model_dqs_code = jump ? jump_code : hold_dqs >= 0 ? (160'(1) << hold_dqs) - 160'(1) : dqs_code;
 
   arox_model #(.DQ(DQ)) model (.word_clk, .rst_n, .div_reset, .cal, .dac_code, .dqs_code(model_dqs_code),
                                .deser_clk, .even_data, .odd_data, .even_err, .odd_err, .stuck, .lag,
@@ -245,11 +247,41 @@ module logic_tb;
     for (int dq = 0; dq < DQ; dq++)
       for (int phase = 0; phase < 2; phase++)
         for (int slicer = 0; slicer < 5; slicer++) begin
-          int expected = nearest_code(cal_level + offsets[5 * phase + slicer]);
+          int expected = nearest_code(cal_level + slicer_offset[dq][5 * phase + slicer]);
           if (trim[dq][phase][slicer] > expected + 1 || trim[dq][phase][slicer] < expected - 1)
             fail($sformatf("trim of DQ %0d phase %0d slicer %0d is %0d against %0d from the model's offset",
                            dq, phase, slicer, trim[dq][phase][slicer], expected));
         end
+  endtask
+
+  // Slicer offsets of a seed
+  // Each slicer of every DQ gets a normal draw of OFFSET_SIGMA on top of the file's offset. The sum is
+  // clipped one code inside the trim's reach (-32 to +31 codes around cal_level), because an offset
+  // beyond it cannot be trimmed in silicon either and would only test the clip.
+  task automatic draw_offsets(input int number);
+    longint unsigned state;
+    real low_limit, high_limit, radius, angle, draw, square;
+    int  clipped;
+    state = 64'hA0761D6478BD642F ^ (longint'(number) * 64'hE7037ED1A0B428DB);
+    if (state == 0) state = 64'hA0761D6478BD642F;
+    low_limit  = dac_threshold[255 - 31] - cal_level;
+    high_limit = dac_threshold[255 + 30] - cal_level;
+    square = 0.0;
+    clipped = 0;
+    for (int dq = 0; dq < DQ; dq++)
+      for (int slicer = 0; slicer < 10; slicer++) begin
+        state  = xorshift(state);
+        radius = $sqrt(-2.0 * $ln(uniform(state)));
+        state  = xorshift(state);
+        angle  = 6.283185307179586 * uniform(state);
+        draw   = OFFSET_SIGMA * radius * $cos(angle);
+        square += draw * draw;
+        draw   += offsets[slicer];
+        if (draw < low_limit || draw > high_limit) clipped++;
+        slicer_offset[dq][slicer] = draw < low_limit ? low_limit : draw > high_limit ? high_limit : draw;
+      end
+    $display("offset_rms_mv = %.3f", 1e3 * $sqrt(square / (10 * DQ)));
+    $display("offsets_clipped = %0d", clipped);
   endtask
 
   // Host write of a CODE register during data
@@ -328,6 +360,8 @@ module logic_tb;
     if (!$value$plusargs("allow_flags=%d", allow_flags)) allow_flags = 0;
     if (!$value$plusargs("clamp=%d", clamp_codes)) clamp_codes = -1;
     if (!$value$plusargs("expect_flags=%d", expect_flags)) expect_flags = 0;
+    if (!$value$plusargs("seed=%d", seed)) seed = 0;
+    if (!$value$plusargs("hold_dqs=%d", hold_dqs)) hold_dqs = -1;
     dq_skew *= 1e-12;
     dqs_skew *= 1e-12;
     word_phase *= 1e-12;
@@ -338,6 +372,8 @@ module logic_tb;
 
     load(params_path);
     $display("case %s", case_name);
+    $display("seed = %0d", seed);
+    if (seed != 0) draw_offsets(seed);
 
     // Every code write during data then settles over the longest time the DAC is allowed
     if (code_write) dac_settle = 16 * ui;

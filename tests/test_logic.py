@@ -11,9 +11,11 @@ from arox import logic
 CASES = Path(__file__).parent / "cases"
 
 
-def _log(name="nominal", failures=(), drop=None, flags="00000000"):
-    lines = [f"case {name}", "train_done = 1", "train_clocks = 17339", f"flags = 0x{flags}",
-             "timeout_flags = 0", "dqs_code = 23"]
+def _log(name="nominal", failures=(), drop=None, flags="00000000", seed=0, rms="10.212"):
+    lines = [f"case {name}", f"seed = {seed}"]
+    if seed:
+        lines += [f"offset_rms_mv = {rms}", "offsets_clipped = 0"]
+    lines += ["train_done = 1", "train_clocks = 17339", f"flags = 0x{flags}", "timeout_flags = 0", "dqs_code = 23"]
     lines += [f"latency {dq} = {dq % 3}" for dq in range(8)]
     for dq in range(8):
         for phase in range(2):
@@ -179,6 +181,94 @@ def test_equation_samples_garbled_fail(tmp_path):
 
 def test_case_options_are_read_by_the_bench():
     text = (logic.ROOT / "tb" / "logic_tb.sv").read_text()
-    for case in logic.BENCH_CASES:
+    for case in list(logic.BENCH_CASES) + logic.sweep_cases():
         for key in case.options:
             assert f'"{key}=' in text, f"{case.name}: +{key} is not read by tb/logic_tb.sv"
+    # The model's noise generator takes the same seed
+    assert '"seed=%d"' in (logic.ROOT / "model" / "arox_model.sv").read_text()
+
+
+# ------------------------------------------------------------------------------
+# Seed sweep
+# ------------------------------------------------------------------------------
+
+def _sweep_runs(failed=(), **changes):
+    runs = []
+    for case in logic.sweep_cases():
+        seed = case.options["seed"]
+        lost = (case.params, seed) in failed
+        text = _log(case.name, failures=["flags 0x00000a00 after training"] if lost else (),
+                    flags="00000a00" if lost else "00000000", seed=changes.get("seed", seed),
+                    rms=changes.get("rms", "10.212"))
+        for key, line in changes.get("replace", {}).items():
+            text = text.replace(key, line)
+        runs.append((case, logic.parse(text, case.name)))
+    return runs
+
+
+def test_sweep_covers_every_set_with_eight_seeds():
+    cases = logic.sweep_cases()
+    assert len({case.name for case in cases}) == len(cases)
+    for name in ("model_tt_extracted", "model_ss_extracted", "model_ff_extracted", "model_nominal"):
+        seeds = [case.options["seed"] for case in cases if case.params == name]
+        assert len(set(seeds)) >= 8 and 0 not in seeds
+        assert (CASES / f"{name}.txt").is_file()
+
+
+def test_sweep_names_each_failed_seed():
+    assert logic.sweep_failures(_sweep_runs()) == []
+    lines = logic.sweep_failures(_sweep_runs(failed={("model_ss_extracted", 4), ("model_tt_extracted", 8)}))
+    assert len(lines) == 2
+    assert lines[0].startswith("seed_failure model_tt_extracted seed 8 flags 0x0a00")
+    assert lines[1].startswith("seed_failure model_ss_extracted seed 4 flags 0x0a00")
+
+
+@pytest.mark.parametrize("changes", [
+    {"seed": 99},                                             # the bench ignored the seed
+    {"rms": "4.950"},                                         # offsets drawn at half the sigma
+    {"rms": "20.400"},                                        # or at twice it
+    {"replace": {"offset_rms_mv = 10.212": "offset_rms_mv = nan"}},
+    {"replace": {"train_clocks = 17339": "train_clocks = nan"}},
+    {"replace": {"flags = 0x00000000": "flags = 0xzz"}},
+])
+def test_sweep_run_without_its_figures_fails(changes):
+    with pytest.raises(logic.BenchError):
+        logic.sweep_failures(_sweep_runs(**changes))
+
+
+def test_bench_prints_the_sweep(monkeypatch, tmp_path, capsys):
+    lost = {("model_ff_extracted", 3)}
+
+    def fake_run(binary, folder, name, params_path, options=None, margin_path=None):
+        seed = (options or {}).get("seed", 0)
+        failed = (Path(params_path).stem, seed) in lost
+        result = logic.parse(_log(name, failures=["flags 0x00000a00 after training"] if failed else (),
+                                  flags="00000a00" if failed else "00000000", seed=seed), name)
+        result["cpu_s"] = 1.0
+        return result
+
+    monkeypatch.setattr(logic, "build", lambda folder, root=None: tmp_path / "logic_tb")
+    monkeypatch.setattr(logic, "run_case", fake_run)
+    monkeypatch.setattr(logic, "_garbled_case", lambda binary, folder: True)
+    monkeypatch.setattr(logic, "reset_test", lambda folder, root=None: 0)
+    cases = [case for case in logic.BENCH_CASES if case.name in ("beyond_reach", "extracted_ss")]
+    failures = logic.bench(tmp_path, cases)
+    text = capsys.readouterr().out
+    assert failures == 0
+    assert "seed_trainings = 32\n" in text
+    assert "seed_failures = 1\n" in text
+    assert "seed_failure model_ff_extracted seed 3 flags 0x0a00" in text
+    assert "failures = 0\n" in text and "timeout_flags = 0\n" in text
+    # Without the sweep no sweep figure is printed, so a subset run cannot pass its row
+    logic.bench(tmp_path, cases, sweep=False)
+    assert "seed_failures" not in capsys.readouterr().out
+
+
+def test_main_takes_the_sweep_as_a_case(monkeypatch, tmp_path):
+    seen = {}
+    monkeypatch.setattr(logic, "bench", lambda folder, cases, sweep, jobs: seen.update(cases=cases, sweep=sweep))
+    assert logic.main(["--folder", str(tmp_path), "--case", "seed_sweep"]) == 0
+    assert seen == {"cases": [], "sweep": True}
+    assert logic.main(["--folder", str(tmp_path), "--case", "nominal"]) == 0
+    assert seen["sweep"] is False and [case.name for case in seen["cases"]] == ["nominal"]
+    assert logic.main(["--folder", str(tmp_path), "--case", "no_such_case"]) == 1
