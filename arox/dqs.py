@@ -173,9 +173,9 @@ def chase(start, node_edges):
 
 
 def divider_start(release, clock_rises, deser_rises):
-    """Which clk_even rise after the divider release the first deser_clk rise follows (1 is the first).
+    """Which clk_odd rise after the divider release the first deser_clk rise follows (1 is the first).
 
-    deser_clk must not rise while the divider is held, and must follow a clk_even rise within half a period.
+    deser_clk must not rise while the divider is held, and must follow a clk_odd rise within half a period.
     """
     clock_rises = np.asarray(clock_rises, dtype=float)
     deser_rises = np.asarray(deser_rises, dtype=float)
@@ -186,7 +186,7 @@ def divider_start(release, clock_rises, deser_rises):
         raise MeasurementError("deser_clk never rose after the divider release")
     before = clock_rises[(clock_rises > release) & (clock_rises < later[0])]
     if before.size == 0 or later[0] - before[-1] > PERIOD / 2:
-        raise MeasurementError("the first deser_clk rise follows no clk_even rise")
+        raise MeasurementError("the first deser_clk rise follows no clk_odd rise")
     return int(before.size)
 
 
@@ -621,8 +621,8 @@ def characterise(corner, folder, settings=None):
     first, codes = np.array(plan["first"]), plan["codes"]
     switching = switch_times(found["empty"], found["full"], first, codes)
     rises = np.concatenate([first, plan["second"]])
-    # The divider reset is released halfway between two clk_even rises while the clocks run.
-    release = first[LEAD - 2] + found["even_empty"] + PERIOD / 2
+    # The divider reset is released halfway between two clk_odd rises, which clock the divider.
+    release = first[LEAD - 2] + found["odd_empty"] + PERIOD
     case = Case("main", list(rises), switching, plan["stop"], plan["idle"], plan["preamble"],
                 supply_points(plan, volts), release=release)
     table, edges = simulate(case, settings, folder)
@@ -664,11 +664,11 @@ def characterise(corner, folder, settings=None):
     # duty of clk_even over the directly simulated codes
     duty = np.array([even_fall[held(code)[0]] - even[held(code)[0]] for code in SEQUENCE])
 
-    # divider: deser_clk first rises on the second clk_even rise after the release
-    divider = divider_start(release + CODE_EDGE / 2, edges["clk_even"][0], edges["deser_clk"][0])
+    # divider: deser_clk first rises on the second clk_odd rise after the release
+    divider = divider_start(release + CODE_EDGE / 2, edges["clk_odd"][0], edges["deser_clk"][0])
     if divider != 2:
-        raise MeasurementError(f"deser_clk first rose after clk_even rise {divider} of the divider release")
-    deser_delay = deser_lag(edges["clk_even"][0], edges["deser_clk"][0], release)
+        raise MeasurementError(f"deser_clk first rose after clk_odd rise {divider} of the divider release")
+    deser_delay = deser_lag(edges["clk_odd"][0], edges["deser_clk"][0], release)
 
     # idle strobe: no clock edge while both pads sit at VDDQ
     second = np.array(plan["second"])
@@ -711,7 +711,7 @@ def characterise(corner, folder, settings=None):
 
 
 def deser_lag(clock_rises, deser_rises, release):
-    """Median time from each deser_clk rise back to the clk_even rise before it."""
+    """Median time from each deser_clk rise back to the clk_odd rise before it."""
     clock_rises = np.asarray(clock_rises, dtype=float)
     lags = []
     for rise in np.asarray(deser_rises, dtype=float):
@@ -721,7 +721,7 @@ def deser_lag(clock_rises, deser_rises, release):
         if len(before):
             lags.append(rise - before[-1])
     if not lags:
-        raise MeasurementError("no deser_clk rise follows a clk_even rise after the divider release")
+        raise MeasurementError("no deser_clk rise follows a clk_odd rise after the divider release")
     return float(np.median(lags))
 
 

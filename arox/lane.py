@@ -479,8 +479,8 @@ def tail_bits(chosen, end):
         word = (end - 1 - RELEASE_BIT + chosen["latency_ui"]) // 8
         last = RELEASE_BIT + 8 * (word + 2) + 4
     else:
-        # Sampled at the latency, captured a UI later, loaded within 8 UI and read 4 UI after that
-        last = end + math.ceil(chosen["sampling_latency"] * chosen["rate"]) + 14
+        # Sampled at the latency, captured two UI later, loaded within 8 UI and read 4 UI after that
+        last = end + math.ceil(chosen["sampling_latency"] * chosen["rate"]) + 15
     return max(0, last - end) + 4
 
 
@@ -501,7 +501,7 @@ def read_record(table, ui, vdd):
     """Words loaded at each deser_clk rise after the release, read at the fall that follows it.
 
     A word whose reading fall lies beyond the record is not read. For every word pin, the clock rise
-    that sampled its bit: deser4 captures on the falling edge of its phase clock, so data3 holds the
+    that sampled its bit: deser4 captures on the rising edge of its phase clock, so data3 holds the
     last capture before the load and data0 the fourth last, each sampled at the rise before its capture.
     """
     time = table["time"]
@@ -521,9 +521,8 @@ def read_record(table, ui, vdd):
         volts = np.array([[np.interp(read, time, table[f"v_{prefix}_data{pin}"]) for pin in range(4)]
                           for read in reads])
         words[phase] = bitcheck.read_pins(volts, vdd)
-        clock = table[f"v_xlane_clk_{phase}"]
-        rises[phase] = sampling_rises(loads, crossings(time, clock, vdd / 2, True),
-                                      crossings(time, clock, vdd / 2, False), ui)
+        clock_rises = crossings(time, table[f"v_xlane_clk_{phase}"], vdd / 2, True)
+        rises[phase] = sampling_rises(loads, clock_rises, clock_rises, ui)
     return Record(words=words, rises=rises, release=float(release))
 
 

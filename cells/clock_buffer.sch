@@ -136,12 +136,12 @@ C {lab_pin.sym} 2320 580 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 2320 550 0 1 {name=l48 lab=vss}
 C {lab_pin.sym} 2560 90 0 1 {name=l49 lab=vss}
 C {lab_pin.sym} 2560 570 0 1 {name=l50 lab=vss}
-C {lab_pin.sym} -20 1040 0 0 {name=l51 lab=clk_odd}
-C {lab_pin.sym} 260 1040 0 1 {name=l52 lab=clk_even}
+C {lab_pin.sym} -20 1040 0 0 {name=l51 lab=clk_even}
+C {lab_pin.sym} 260 1040 0 1 {name=l52 lab=clk_odd}
 C {lab_pin.sym} 20 1040 0 1 {name=l53 lab=vss}
 C {lab_pin.sym} 220 1040 0 0 {name=l54 lab=vdd}
-C {lab_pin.sym} -20 1200 0 0 {name=l55 lab=clk_odd}
-C {lab_pin.sym} 260 1200 0 1 {name=l56 lab=clk_even}
+C {lab_pin.sym} -20 1200 0 0 {name=l55 lab=clk_even}
+C {lab_pin.sym} 260 1200 0 1 {name=l56 lab=clk_odd}
 C {lab_pin.sym} 20 1200 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 220 1200 0 0 {name=l58 lab=vss}
 C {lab_pin.sym} 460 990 0 1 {name=l59 lab=vdd}
@@ -157,12 +157,12 @@ C {lab_pin.sym} 300 1570 0 0 {name=l68 lab=vss}
 C {lab_pin.sym} 300 1540 0 0 {name=l69 lab=vss}
 C {lab_pin.sym} 600 1310 0 1 {name=l70 lab=div_reset}
 C {lab_pin.sym} 340 1540 0 1 {name=l71 lab=div_reset}
-C {lab_pin.sym} 860 1040 0 0 {name=l72 lab=clk_even}
-C {lab_pin.sym} 1140 1040 0 1 {name=l73 lab=clk_odd}
+C {lab_pin.sym} 860 1040 0 0 {name=l72 lab=clk_odd}
+C {lab_pin.sym} 1140 1040 0 1 {name=l73 lab=clk_even}
 C {lab_pin.sym} 900 1040 0 1 {name=l74 lab=vss}
 C {lab_pin.sym} 1100 1040 0 0 {name=l75 lab=vdd}
-C {lab_pin.sym} 860 1200 0 0 {name=l76 lab=clk_even}
-C {lab_pin.sym} 1140 1200 0 1 {name=l77 lab=clk_odd}
+C {lab_pin.sym} 860 1200 0 0 {name=l76 lab=clk_odd}
+C {lab_pin.sym} 1140 1200 0 1 {name=l77 lab=clk_even}
 C {lab_pin.sym} 900 1200 0 1 {name=l78 lab=vdd}
 C {lab_pin.sym} 1100 1200 0 0 {name=l79 lab=vss}
 C {lab_pin.sym} 1340 900 0 1 {name=l80 lab=vdd}
@@ -178,12 +178,12 @@ C {lab_pin.sym} 1640 1370 0 0 {name=l89 lab=vdd}
 C {lab_pin.sym} 1640 1400 0 0 {name=l90 lab=vdd}
 C {lab_pin.sym} 1640 1570 0 0 {name=l91 lab=vss}
 C {lab_pin.sym} 1640 1540 0 0 {name=l92 lab=vss}
-C {lab_pin.sym} 1940 1040 0 0 {name=l93 lab=clk_odd}
-C {lab_pin.sym} 2220 1040 0 1 {name=l94 lab=clk_even}
+C {lab_pin.sym} 1940 1040 0 0 {name=l93 lab=clk_even}
+C {lab_pin.sym} 2220 1040 0 1 {name=l94 lab=clk_odd}
 C {lab_pin.sym} 1980 1040 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 2180 1040 0 0 {name=l96 lab=vdd}
-C {lab_pin.sym} 1940 1200 0 0 {name=l97 lab=clk_odd}
-C {lab_pin.sym} 2220 1200 0 1 {name=l98 lab=clk_even}
+C {lab_pin.sym} 1940 1200 0 0 {name=l97 lab=clk_even}
+C {lab_pin.sym} 2220 1200 0 1 {name=l98 lab=clk_odd}
 C {lab_pin.sym} 1980 1200 0 1 {name=l99 lab=vdd}
 C {lab_pin.sym} 2180 1200 0 0 {name=l100 lab=vss}
 C {lab_pin.sym} 2420 990 0 1 {name=l101 lab=vdd}
@@ -199,12 +199,12 @@ C {lab_pin.sym} 2260 1570 0 0 {name=l110 lab=vss}
 C {lab_pin.sym} 2260 1540 0 0 {name=l111 lab=vss}
 C {lab_pin.sym} 2560 1310 0 1 {name=l112 lab=div_reset}
 C {lab_pin.sym} 2300 1540 0 1 {name=l113 lab=div_reset}
-C {lab_pin.sym} 2820 1040 0 0 {name=l114 lab=clk_even}
-C {lab_pin.sym} 3100 1040 0 1 {name=l115 lab=clk_odd}
+C {lab_pin.sym} 2820 1040 0 0 {name=l114 lab=clk_odd}
+C {lab_pin.sym} 3100 1040 0 1 {name=l115 lab=clk_even}
 C {lab_pin.sym} 2860 1040 0 1 {name=l116 lab=vss}
 C {lab_pin.sym} 3060 1040 0 0 {name=l117 lab=vdd}
-C {lab_pin.sym} 2820 1200 0 0 {name=l118 lab=clk_even}
-C {lab_pin.sym} 3100 1200 0 1 {name=l119 lab=clk_odd}
+C {lab_pin.sym} 2820 1200 0 0 {name=l118 lab=clk_odd}
+C {lab_pin.sym} 3100 1200 0 1 {name=l119 lab=clk_even}
 C {lab_pin.sym} 2860 1200 0 1 {name=l120 lab=vdd}
 C {lab_pin.sym} 3060 1200 0 0 {name=l121 lab=vss}
 C {lab_pin.sym} 3300 900 0 1 {name=l122 lab=vdd}
@@ -247,6 +247,7 @@ T {drives 250 fF of pins and wire, 20-80 in about 100 ps at ss} 2260 320 0 0 0.2
 T {estimated wire} 2580 100 0 0 0.2 0.2 {}
 T {estimated wire} 2580 580 0 0 0.2 0.2 {}
 T {divide-by-4 Johnson counter for the deserialiser clock} -300 630 0 0 0.3 0.3 {}
+T {clocked on clk_odd, so each word load lies between an odd capture and the next even one} -300 700 0 0 0.2 0.2 {}
 T {divider first bit: master input gate} 40 930 0 0 0.2 0.2 {}
 T {master keeper gate} 40 1270 0 0 0.2 0.2 {}
 T {master forward inverter} 400 930 0 0 0.2 0.2 {}

@@ -388,3 +388,19 @@ A note whose fix has not been made says so.
   no-window flag), so the clock load is not the cause. That run also took 163.3 CPU minutes, against 150,
   because the extracted quartet doubled bench model to 8 to 9 CPU minutes a corner in its three uses. Not
   fixed: signoff/arox.toml keeps the schematic quartet and the item stands in ``signoff/pending``.
+
+- lane on the extracted quartet at ss, deser4 capture. With the drawn quartet in both phases, the ss lane
+  on its own codes read 89 errors in 256 bits with an inner eye of 110.8 mV (python3 -m arox.lane --corner
+  ss --own-codes --segments 1, 2026-12-20, extracted layout). A rerun of its first 100 ns with the slicer
+  outputs and held decisions probed showed every slicer output settled within 376 ps of its rising clock,
+  but the held d settling 597 ps after it in the median and 676 ps at worst, while clk_even stays high for
+  about 645 ps and deser4 captured at the clock's fall. Read at each rising clock, the held decisions
+  matched all 128 compared bits, and read at the fall 21 did not. Cause: the drawn quartet's wiring on q
+  and d slows the path to the held decision by 50 to 80 ps against the schematic, and the fall sits at the
+  start of the window in which d is valid. Fix: deser4 captures on the rising clock, at the end of that
+  window, and the divider in clock_buffer runs on clk_odd, so every word load still lies between an odd
+  capture and the next even one and words stay even first; the model's deser4 and divider follow. The
+  same run then read 0 errors in 256 bits, eye 110.3 mV, and the strobe bench at ss passed with the
+  divider starting on the second clk_odd rise and deser_clk 365.7 ps after it (python3 -m arox.dqs
+  --corner ss, 2026-12-20). The deser capture was tried at the rising clock once before, without moving
+  the divider, and then turned every word odd first (section 6).

@@ -177,8 +177,8 @@ endmodule
 // divider : divide-by-4 deser clock with reset
 // ------------------------------------------------------------------------------
 
-// The reset is taken on clk_even; lag adds whole strobe periods to its release, as a
-// late release from the word clock would. deser_clk follows clk_even by deser_delay, which is
+// The reset is taken on clk_odd; lag adds whole strobe periods to its release, as a
+// late release from the word clock would. deser_clk follows clk_odd by deser_delay, which is
 // shorter than a strobe period, so the block can wait for it in line.
 module divider (
   input  logic clk_even,
@@ -196,7 +196,7 @@ module divider (
 
   initial deser_clk = 1'b0;
 
-  always @(posedge clk_even) begin
+  always @(posedge clk_odd) begin
     held = {held[6:0], div_reset};
     if (held[lag]) count = 0;
     else begin
@@ -209,7 +209,7 @@ module divider (
   end
 
   always @(posedge deser_clk)
-    if (!(clk_even && !clk_odd)) flag("deser_clk rose outside the high phase of clk_even");
+    if (!(clk_odd && !clk_even)) flag("deser_clk rose outside the high phase of clk_odd");
 endmodule
 
 // ------------------------------------------------------------------------------
@@ -318,7 +318,8 @@ endmodule
 // deser4 : 1:4 deserialiser of data and error
 // ------------------------------------------------------------------------------
 
-// Bits are captured on the falling clock, while sel_mux holds them; bit 0 of a word is the oldest.
+// Bits are captured on the rising clock, half a UI after sel_mux closed on them; bit 0 of a word is
+// the oldest.
 module deser4 (
   input  logic       clk,
   input  logic       deser_clk,
@@ -331,15 +332,22 @@ module deser4 (
   timeprecision 1fs;
 
   logic [3:0] data_shift = '0, err_shift = '0;
+  logic       d_held = 1'b0, e_held = 1'b0;
 
   initial begin
     data = '0;
     err = '0;
   end
 
+  // The model's d and e change at the rising clock itself, so the values held since the fall are taken
   always @(negedge clk) begin
-    data_shift <= {d, data_shift[3:1]};
-    err_shift <= {e, err_shift[3:1]};
+    d_held = d;
+    e_held = e;
+  end
+
+  always @(posedge clk) begin
+    data_shift <= {d_held, data_shift[3:1]};
+    err_shift <= {e_held, err_shift[3:1]};
   end
 
   always @(posedge deser_clk) begin

@@ -1,5 +1,5 @@
-* Reference netlist of clock_buffer, written by xschem (make netlists) from cells/clock_buffer.sch as it stood
-* before the schematic was drawn with wires; tests/test_schematics.py holds the present netlist to it
+* Reference netlist of clock_buffer, written by xschem (make netlists) from cells/clock_buffer.sch, with the
+* divider on clk_odd; tests/test_schematics.py holds the present netlist to it
 .subckt clock_buffer vdd vss in div_reset clk_even clk_odd deser_clk
 *.PININFO vdd:B vss:B in:I div_reset:I clk_even:O clk_odd:O deser_clk:O
 XMP0 xc in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
@@ -52,9 +52,9 @@ XMN5c clk_odd zt vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1 ad=2.9 as=2.9 
 + sd=0 mult=1 m=1
 Cw_even clk_even vss 30f m=1
 Cw_odd clk_odd vss 30f m=1
-XMNFAa da clk_odd FA_m1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+XMNFAa da clk_even FA_m1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
 + sa=0 sb=0 sd=0 mult=1 m=1
-XMPFAa da clk_even FA_m1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+XMPFAa da clk_odd FA_m1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
 + sa=0 sb=0 sd=0 mult=1 m=1
 XMPFAb FA_m2 FA_m1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452
 + sa=0 sb=0 sd=0 mult=1 m=1
@@ -64,13 +64,13 @@ XMPFAc FA_m3 FA_m2 FA_mk vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.121
 + sa=0 sb=0 sd=0 mult=1 m=1
 XMNFAc FA_m3 FA_m2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
 + sa=0 sb=0 sd=0 mult=1 m=1
-XMNFAd FA_m3 clk_even FA_m1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905
+XMNFAd FA_m3 clk_odd FA_m1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905
 + nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
-XMPFAd FA_m3 clk_odd FA_m1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905
+XMPFAd FA_m3 clk_even FA_m1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905
 + nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
-XMNFAe FA_m2 clk_even FA_s1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905
+XMNFAe FA_m2 clk_odd FA_s1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905
 + nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
-XMPFAe FA_m2 clk_odd FA_s1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905
+XMPFAe FA_m2 clk_even FA_s1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905
 + nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
 XMPFAf qa FA_s1 FA_sk vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.56 nf=1 ad=0.7424 as=0.7424 pd=5.7 ps=5.7 nrd=0.1133 nrs=0.1133 sa=0
 + sb=0 sd=0 mult=1 m=1
@@ -80,13 +80,13 @@ XMPFAg FA_s3 qa vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=
 + sb=0 sd=0 mult=1 m=1
 XMNFAg FA_s3 qa vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0
 + sb=0 sd=0 mult=1 m=1
-XMNFAh FA_s3 clk_odd FA_s1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905
+XMNFAh FA_s3 clk_even FA_s1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905
 + nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
-XMPFAh FA_s3 clk_even FA_s1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905
+XMPFAh FA_s3 clk_odd FA_s1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905
 + nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
-XMNFBa qa clk_odd FB_m1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+XMNFBa qa clk_even FB_m1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
 + sa=0 sb=0 sd=0 mult=1 m=1
-XMPFBa qa clk_even FB_m1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+XMPFBa qa clk_odd FB_m1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
 + sa=0 sb=0 sd=0 mult=1 m=1
 XMPFBb FB_m2 FB_m1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452
 + sa=0 sb=0 sd=0 mult=1 m=1
@@ -96,13 +96,13 @@ XMPFBc FB_m3 FB_m2 FB_mk vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.121
 + sa=0 sb=0 sd=0 mult=1 m=1
 XMNFBc FB_m3 FB_m2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
 + sa=0 sb=0 sd=0 mult=1 m=1
-XMNFBd FB_m3 clk_even FB_m1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905
+XMNFBd FB_m3 clk_odd FB_m1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905
 + nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
-XMPFBd FB_m3 clk_odd FB_m1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905
+XMPFBd FB_m3 clk_even FB_m1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905
 + nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
-XMNFBe FB_m2 clk_even FB_s1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905
+XMNFBe FB_m2 clk_odd FB_s1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905
 + nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
-XMPFBe FB_m2 clk_odd FB_s1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905
+XMPFBe FB_m2 clk_even FB_s1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905
 + nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
 XMPFBf qb FB_s1 FB_sk vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.56 nf=1 ad=0.7424 as=0.7424 pd=5.7 ps=5.7 nrd=0.1133 nrs=0.1133 sa=0
 + sb=0 sd=0 mult=1 m=1
@@ -112,9 +112,9 @@ XMPFBg FB_s3 qb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=
 + sb=0 sd=0 mult=1 m=1
 XMNFBg FB_s3 qb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0
 + sb=0 sd=0 mult=1 m=1
-XMNFBh FB_s3 clk_odd FB_s1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905
+XMNFBh FB_s3 clk_even FB_s1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905
 + nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
-XMPFBh FB_s3 clk_even FB_s1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905
+XMPFBh FB_s3 clk_odd FB_s1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905
 + nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
 XMP6 da qb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0
 + sd=0 mult=1 m=1

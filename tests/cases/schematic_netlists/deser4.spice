@@ -1,14 +1,14 @@
-* Reference netlist of deser4, written by xschem (make netlists) from cells/deser4.sch as it stood
-* before the schematic was drawn with wires; tests/test_schematics.py holds the present netlist to it
+* Reference netlist of deser4, written by xschem (make netlists) from cells/deser4.sch, with the shift
+* flops on the rising clk; tests/test_schematics.py holds the present netlist to it
 .subckt deser4 vdd vss clk deser_clk d e data3 data2 data1 data0 err3 err2 err1 err0
 *.PININFO vdd:B vss:B clk:I deser_clk:I d:I e:I data3:O data2:O data1:O data0:O err3:O err2:O err1:O err0:O
-XMPC1 sb clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0
+XMPC1 sk clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0
 + mult=1 m=1
-XMNC1 sb clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0
+XMNC1 sk clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0
 + sd=0 mult=1 m=1
-XMPC2 sk sb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0
+XMPC2 sb sk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0
 + mult=1 m=1
-XMNC2 sk sb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0
+XMNC2 sb sk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0
 + sd=0 mult=1 m=1
 XMPC3 wb deser_clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0
 + sd=0 mult=1 m=1
