@@ -414,3 +414,77 @@ the drawn block bears on, and the findings that the layout and its bench raised.
      - Bench ``quartet`` searches each clocked threshold and places its inputs 10 mV beyond it, with the
        input network pre-distorted so that each sampled input lands on its level.
      - Row quartet_decisions (0 of 25 at tt, ss and ff) and ``input_error_mv``.
+
+6. Review of the drawn quartet and the lane on trained codes
+------------------------------------------------------------
+
+The design with QUARTET drawn and the lane on the logic's codes was reviewed again, and the plan's
+review was repeated for the changes that came of it. The table below lists the findings that this work
+covers. Figures are from the runs named, all on 2026-12-20. The front-end and DAC findings of the same
+review (Q1, Q2, Q3, Q7, Q8) and the plan findings T1 to T3 are not covered yet and stand in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 25 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q4
+     - The lane's wire estimates were low by two to four times where the extraction can check them (CTLE
+       outputs 40.5 and 42.7 fF inside one quartet against 20 fF, summer outputs 12.3 fF against 3 fF).
+     - Optimistic eye, margin and timing
+     - The quartet's own nets are its extraction. Every other estimate of AROX_LANE and RX_PHASE is a
+       route of the floorplan in ``doc/blocks/floorplan.txt`` at the capacitance per um that
+       ``make wires`` takes from the quartet's extraction (met2 0.0914, met3 pair 0.1756, met3 single
+       0.1248, met4 0.0957 fF/um), with the arithmetic beside each capacitor, and the benches read the
+       levels' values instead of copies.
+     - ``make wires`` and ``tests/test_wires.py``; lane, model and block benches on the new loads.
+   * - Q5
+     - The margin counted Gaussian noise and jitter only, while a slow slicer gives a wrong or late
+       decision inside a dead band.
+     - Margin that a slow slicer does not meet
+     - The quartet bench prints the loop margin at 10 mV of overdrive against the other phase's sel_mux
+       latch, with the closing edge as simulated and the latch setup from a run of the leaf sel_mux. The
+       model bench measures the dead band on the extracted quartet (``python3 -m arox.deadband``) and
+       subtracts it from every sample's distance to its threshold.
+     - Row loop_margin of ``signoff/quartet.toml`` (434.1, 192.6 and 613.4 ps at tt, ss and ff, bench
+       ``quartet``); ``deadband_mv`` of bench ``model`` (0.25 mV, the search's resolution, at every
+       corner).
+   * - Q6
+     - Training failed on the extracted quartet at ss with 57.9 mV of margin left: one DQ's odd S10
+       adapted to code 5, centring found no window and verify counted errors.
+     - A link with margin that does not train
+     - Adapt files each sample by the decisions. With L(0,1,0) trained first against its partner's start
+       value, S10 stood near 7 codes, a third of the zeros of that pattern were decided as ones and filed
+       under L(1,1,0), and that level settled at 30 codes instead of about 139. A level sample now votes
+       only where the PRBS check passes on its bit and both previous bits.
+     - Logic bench case ``extracted_ss`` on ``tests/cases/model_ss_extracted.txt``; seed sweep of eight
+       seeds on each of four parameter sets (row training_seeds); row training_clean.
+   * - Q9
+     - CI took 146 to 167 CPU minutes before the flow, the 2 Gb/s lane and the fourth fault.
+     - CI over its limit on two cores
+     - See ``signoff/pending`` (ci_cpu and lane_cpu) for what was cut and what is still over.
+     - CPU minutes printed by ``.ci/run`` and by each bench.
+   * - T4
+     - The failing training case would be lost once the front end and DAC change.
+     - Training failure with no test
+     - The extracted parameter files of tt, ss and ff were committed before any circuit changed
+       (``tests/cases/model_*_extracted.txt``, commit 9b26fd9).
+     - Logic bench case ``extracted_ss`` and the seed sweep.
+   * - T5
+     - A dead band against the plan's deadline of a UI less 50 ps has no finite value at ss.
+     - Margin row unmeasurable at ss
+     - The deadline is the other phase's latch closing edge as simulated, less that latch's setup.
+     - Row loop_margin; bench ``model`` (``deadband_mv``).
+   * - L3
+     - On the extracted quartet at ss the held decision settles up to 676 ps after its rising clock,
+       after the fall at which deser4 captured it, so the lane read 89 errors in 256 bits with an inner
+       eye of 110.8 mV.
+     - PRBS errors at ss
+     - deser4 captures at the rising clock and the divider runs on clk_odd (``doc/failures.rst``,
+       section 12).
+     - Lane rows prbs_corners and prbs_bits at ss; bench ``dqs`` (``divider_start``).
