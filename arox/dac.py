@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import spice
+from . import netlist, spice
 
 # ------------------------------------------------------------------------------
 # Bench settings
@@ -27,6 +27,24 @@ CLAMP       = 100      # training clamp in codes
 FULL        = 255
 SUMMERS     = 10
 BIT_RATE    = 1.6e9
+
+# The bench's summer, DAC and slicer stand for slice 00 of the even phase: its nets carry the drawn
+# quartet's extraction and RX_PHASE's estimated DAC output wire
+SLICE_WIRES = {
+    "wire_outp":  [("quartet", "sp00", 1)],
+    "wire_outn":  [("quartet", "sn00", 1)],
+    "wire_idacp": [("quartet", "idac00p", 1), ("rx_phase", "idac00p", 1)],
+    "wire_idacn": [("quartet", "idac00n", 1), ("rx_phase", "idac00n", 1)],
+}
+
+
+def slice_wires(loads=SLICE_WIRES):
+    """.param lines of the slice's wire loads, from the cell netlist's quartet and spice/rx_phase.spice."""
+    found = netlist.read_subcircuits(spice.cell_netlist() + [spice.ROOT / "spice/rx_phase.spice"])
+    try:
+        return netlist.wire_parameters(found, loads)
+    except ValueError as error:
+        raise spice.SimulationError(f"slice wire loads: {error}") from error
 
 CODES = tuple(range(-FULL, FULL + 1))
 
@@ -259,8 +277,9 @@ def sampled(table, samples):
 
 
 def setup(corner, folder):
-    """The include file of every deck: models, cells and VDDQ of the corner."""
+    """The include file of every deck: models, cells, VDDQ of the corner and the slice's wire loads."""
     lines = [f'* models and cells at {corner}', spice.includes(), f".param vddq={spice.supply_q(corner)}"]
+    lines += slice_wires()
     (Path(folder) / "setup.inc").write_text("\n".join(lines) + "\n")
 
 

@@ -473,15 +473,34 @@ def case_file(case, settings, volts):
     return "\n".join(lines)
 
 
+# Estimated wire of the levels on the strobe bench's nets: (subcircuit, net, count). Each PINS load stands
+# for one RX_PHASE, so its clock and deser clock wires come with it.
+WIRES = {
+    "clk_even":  [("arox_lane", "clk_even", 1), ("rx_phase", "clk", 1)],
+    "clk_odd":   [("arox_lane", "clk_odd", 1), ("rx_phase", "clk", 1)],
+    "deser_clk": [("arox_lane", "deser_clk", 1), ("rx_phase", "deser_clk", 2)],
+    "dqs_late":  [("arox_lane", "dqs_late", 1)],
+    "nbias_dqs": [("arox_lane", "nbias_dqs", 1)],
+}
+WIRE_LEVELS = ["spice/rx_phase.spice", "spice/arox_lane.spice"]
+
+
 def setup_file(settings):
-    """Models, cells, the delay line and channel, the pin loads and the drawn quartet's clock wire."""
+    """Models, cells, the delay line and channel, the pin loads, the levels' wires and the drawn quartet's
+    clock wire."""
     cells = spice.cell_netlist()
     quartet = netlist.read_subcircuits(cells).get("quartet")
     if quartet is None:
         raise MeasurementError("the cell netlist has no quartet, whose clock wire loads the slicer clocks")
+    levels = netlist.read_subcircuits([spice.ROOT / path for path in WIRE_LEVELS])
+    try:
+        wires = netlist.wire_lines(levels, WIRES)
+    except ValueError as error:
+        raise MeasurementError(f"wire loads of the strobe bench: {error}") from error
     lines = [f'.include "{spice.model_header(settings.corner)}"']
     lines += [f'.include "{path}"' for path in cells]
     lines += [f".param quartet_clk={netlist.net_capacitance(quartet, 'clk'):.4e}"]
+    lines += wires
     lines += [f'.include "{spice.ROOT / "spice/delay_line.spice"}"',
               f'.include "{spice.ROOT / "bench_models/channel.spice"}"',
               f'.lib "{spice.ROOT / PINS}" {settings.load}']

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import spice
+from . import netlist, spice
 from .responses import EdgeResponses, settled, superpose
 
 LEVELS = ["spice/rx_phase.spice"]
@@ -31,6 +31,18 @@ STIMULI = {"victim": "din_src", "a": "na_src", "b": "nb_src"}
 COLUMNS = ["din", "na_src", "nb_src", "outp", "outn"]
 
 
+# Estimated wire of the levels on each bench net: (subcircuit, net, count)
+LANE_WIRES = ["outp", "outn", "vref", "nbias_ctle", "nbias_sum", "clk_even", "clk_odd", "d_even", "d_odd"] + \
+             [f"iref{index}" for index in range(10)]
+WIRES = {
+    "edges": {net: [("arox_lane", net, 1)] for net in LANE_WIRES},
+    "noise": {net: [("arox_lane", net, 1)] for net in LANE_WIRES[:5]},
+    "dc":    {"outpf": [("arox_lane", "outp", 1), ("rx_phase", "inp", 2)],
+              "outnf": [("arox_lane", "outn", 1), ("rx_phase", "inn", 2)]},
+}
+WIRE_LEVELS = ["spice/rx_phase.spice", "spice/arox_lane.spice"]
+
+
 # ------------------------------------------------------------------------------
 # Included files
 # ------------------------------------------------------------------------------
@@ -41,6 +53,19 @@ def setup_file(folder, corner, levels=()):
              f".param vd={spice.supply(corner)}", f".param vq={spice.supply_q(corner)}", ""]
     path = Path(folder) / "frontend_set.spice"
     path.write_text("\n".join(lines))
+    return path
+
+
+def wire_file(folder, bench):
+    """frontend_wires.spice: the levels' estimated wire loads on the nets of one bench."""
+    levels = netlist.read_subcircuits([spice.ROOT / path for path in WIRE_LEVELS])
+    try:
+        lines = netlist.wire_lines(levels, WIRES[bench])
+    except ValueError as error:
+        raise spice.SimulationError(f"wire loads of the {bench} bench: {error}") from error
+    path = Path(folder) / "frontend_wires.spice"
+    path.write_text(f"* estimated wire of {', '.join(WIRE_LEVELS)}, written by arox/frontend.py\n"
+                    + "\n".join(lines) + "\n")
     return path
 
 
@@ -195,6 +220,7 @@ def edge_responses(corner, folder, rate=1.6e9):
     folder.mkdir(parents=True, exist_ok=True)
     setup_file(folder, corner, LEVELS)
     phase_load(folder)
+    wire_file(folder, "edges")
     (folder / "frontend_stim.spice").write_text(stimulus(corner, rate))
     data = folder / "frontend_tran.txt"
     if data.exists():
@@ -254,6 +280,7 @@ def operating_point(corner, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     setup_file(folder, corner)
+    wire_file(folder, "dc")
     if (folder / "frontend_dc_ac.txt").exists():
         (folder / "frontend_dc_ac.txt").unlink()
     log = spice.run((spice.ROOT / DECKS["dc"]).read_text(), folder, "frontend_dc", minutes=10)
@@ -277,6 +304,7 @@ def noise_mv(corner, folder):
     folder.mkdir(parents=True, exist_ok=True)
     setup_file(folder, corner, LEVELS)
     phase_load(folder)
+    wire_file(folder, "noise")
     log = spice.run((spice.ROOT / DECKS["noise"]).read_text(), folder, "frontend_noise", minutes=10)
     found = spice.measures(log)
     for name in ("onoise_total", "summer_gain"):

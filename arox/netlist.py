@@ -134,3 +134,34 @@ def net_capacitance(lines, net):
     if not found:
         raise ValueError(f"no capacitor touches {net}")
     return total
+
+
+def wire_capacitance(lines, net):
+    """Total of the wire loads (Cw lines, estimated or extracted) on one net of a subcircuit's element lines, in farads."""
+    estimated = [line for line in lines if line.split()[0].lower().startswith("cw")]
+    if not estimated:
+        raise ValueError("the subcircuit holds no wire load (Cw line)")
+    return net_capacitance(estimated, net)
+
+
+def wire_total(subcircuits, parts):
+    """Sum in farads of the wire on (subcircuit, net, count) parts: estimated (Cw lines) or extracted."""
+    farads = 0.0
+    for subcircuit, net, count in parts:
+        if subcircuit.lower() not in subcircuits:
+            raise ValueError(f"no subcircuit {subcircuit}")
+        farads += count * wire_capacitance(subcircuits[subcircuit.lower()], net)
+    return farads
+
+
+def wire_lines(subcircuits, loads, ground="0"):
+    """Cw lines for a bench, each the levels' wire on one bench net.
+
+    loads maps a bench net to the (subcircuit, net, count) parts that it stands for.
+    """
+    return [f"Cw{net} {net} {ground} {wire_total(subcircuits, parts):.4e}" for net, parts in loads.items()]
+
+
+def wire_parameters(subcircuits, loads):
+    """.param lines, one for each name of loads, each the wire on its (subcircuit, net, count) parts."""
+    return [f".param {name}={wire_total(subcircuits, parts):.4e}" for name, parts in loads.items()]

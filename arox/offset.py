@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import corners, spice
+from . import corners, dac, spice
 
 # ------------------------------------------------------------------------------
 # Bench settings
@@ -20,6 +20,9 @@ PERIOD      = 1.25e-9   # s, clk_even at 1.6 Gb/s
 CLOCK_EDGE  = 60e-12    # s, PWL edge ahead of the bench inverters
 INPUT_EDGE  = 50e-12    # s
 MAX_STEP    = 100e-12   # s, largest time step of a run with searches
+
+# The slicer under test stands for slice 00 of the even phase, its decisions included
+SLICE_WIRES = dict(dac.SLICE_WIRES, wire_q=[("quartet", "q00", 1)], wire_qb=[("quartet", "qb00", 1)])
 
 # The first clock after the operating point, or after a period without a clock, sees the summer
 # outputs several mV away from where the kickback of a running clock holds them
@@ -432,8 +435,9 @@ def run(stimulus, corner, folder, seed=None):
     else:
         models = f'.include "{spice.model_header(corner)}"'
     cells = "\n".join(f'.include "{path}"' for path in spice.cell_netlist())
+    wires = "\n".join(dac.slice_wires(SLICE_WIRES))
     (folder / "setup.inc").write_text(f"* models and cells at {corner}\n{models}\n{cells}\n"
-                                      f".param vddq={spice.supply_q(corner)}\n")
+                                      f".param vddq={spice.supply_q(corner)}\n{wires}\n")
     (folder / "stimulus.inc").write_text(stimulus.text())
     for stale in list(folder.glob("offset.txt")) + list(folder.glob("pins.txt")):
         stale.unlink()

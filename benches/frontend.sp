@@ -5,7 +5,8 @@
 * frontend_set.spice holds the corner models, the cells, the SPICE levels, the
 * channel and the supplies vd and vq; frontend_phase.spice holds RX_PHASE less
 * its deserialiser; frontend_stim.spice holds the driver, neighbour and clock
-* sources and the .tran line. All three come from arox/frontend.py.
+* sources and the .tran line. All three come from arox/frontend.py, as does
+* frontend_wires.spice below.
 .include frontend_set.spice
 .include frontend_phase.spice
 .include frontend_stim.spice
@@ -42,45 +43,9 @@ Xbias   vdd 0 0 nbias_ctle nbias_sum nbias_dqs
 + iref0 iref1 iref2 iref3 iref4 iref5 iref6 iref7 iref8 iref9 bias_gen
 Xctle   vdd 0 vddq dq vref 0 0 nbias_ctle outp outn ctle
 
-* Estimated wire loads of AROX_LANE on the nets that this bench holds
-* estimated wire
-Cwoutp      outp       0 35f
-* estimated wire
-Cwoutn      outn       0 35f
-* estimated wire
-Cwvref      vref       0 6f
-* estimated wire
-Cwnbias_ctl nbias_ctle 0 5f
-* estimated wire
-Cwnbias_sum nbias_sum  0 35f
-* estimated wire
-Cwclk_even  clk_even   0 20f
-* estimated wire
-Cwclk_odd   clk_odd    0 20f
-* estimated wire
-Cwd_even    d_even     0 12f
-* estimated wire
-Cwd_odd     d_odd      0 12f
-* estimated wire
-Cwiref0     iref0      0 20f
-* estimated wire
-Cwiref1     iref1      0 20f
-* estimated wire
-Cwiref2     iref2      0 20f
-* estimated wire
-Cwiref3     iref3      0 20f
-* estimated wire
-Cwiref4     iref4      0 20f
-* estimated wire
-Cwiref5     iref5      0 20f
-* estimated wire
-Cwiref6     iref6      0 20f
-* estimated wire
-Cwiref7     iref7      0 20f
-* estimated wire
-Cwiref8     iref8      0 20f
-* estimated wire
-Cwiref9     iref9      0 20f
+* Estimated wire loads of AROX_LANE on the nets that this bench holds, from
+* spice/arox_lane.spice (frontend_wires.spice, written by arox/frontend.py)
+.include frontend_wires.spice
 
 * ------------------------------------------------------------------------------
 * Next stage: both phases as the lane instantiates them

@@ -63,7 +63,8 @@ Vswq    vddq_sw 0 {vq}
 Vpadf   padf 0 dc {vq} ac 1
 Xctlef  vdd_sw 0 vddq_sw padf vref cal pd nbias_ctle outpf outnf ctle
 
-* Ten summer inputs and the estimated wire of AROX_LANE
+* Ten summer inputs and the estimated CTLE output wire of AROX_LANE and both
+* RX_PHASE (frontend_wires.spice, written by arox/frontend.py from the levels)
 Xsum0 vdd_sw 0 outpf outnf nbias_sum sp0 sn0 op0 on0 summer
 Xsum1 vdd_sw 0 outpf outnf nbias_sum sp1 sn1 op1 on1 summer
 Xsum2 vdd_sw 0 outpf outnf nbias_sum sp2 sn2 op2 on2 summer
@@ -74,10 +75,7 @@ Xsum6 vdd_sw 0 outpf outnf nbias_sum sp6 sn6 op6 on6 summer
 Xsum7 vdd_sw 0 outpf outnf nbias_sum sp7 sn7 op7 on7 summer
 Xsum8 vdd_sw 0 outpf outnf nbias_sum sp8 sn8 op8 on8 summer
 Xsum9 vdd_sw 0 outpf outnf nbias_sum sp9 sn9 op9 on9 summer
-* estimated wire
-Cwoutp  outpf 0 35f
-* estimated wire
-Cwoutn  outnf 0 35f
+.include frontend_wires.spice
 
 .csparam vq_now = {vq}
 .csparam vd_now = {vd}

@@ -27,17 +27,9 @@ Xvref   vddq 0 0 vref vref_gen
 Xbias   vdd 0 0 nbias_ctle nbias_sum nbias_dqs
 + iref0 iref1 iref2 iref3 iref4 iref5 iref6 iref7 iref8 iref9 bias_gen
 Xctle   vdd 0 vddq dq vref 0 0 nbias_ctle outp outn ctle
-* Estimated wire loads of AROX_LANE
-* estimated wire
-Cwoutp      outp       0 35f
-* estimated wire
-Cwoutn      outn       0 35f
-* estimated wire
-Cwvref      vref       0 6f
-* estimated wire
-Cwnbias_ctl nbias_ctle 0 5f
-* estimated wire
-Cwnbias_sum nbias_sum  0 35f
+* Estimated wire loads of AROX_LANE, from spice/arox_lane.spice
+* (frontend_wires.spice, written by arox/frontend.py)
+.include frontend_wires.spice
 
 Xeven vdd 0 0 0 outp outn nbias_sum iref0 iref1 iref2 iref3 iref4
 + 0 0 0 0 0 0 0 0 0

@@ -33,8 +33,9 @@ Vdiff inp inn dc 0
 Xsummer vdd 0 inp inn nbias_sum idacp idacn outp outn summer
 Xdac    vdd 0 iref inp inn sign mag7 mag6 mag5 mag4 mag3 mag2 mag1 mag0 idacp idacn thr_dac
 Xslicer vdd 0 clk outp outn q qb strongarm
-Cwoutp  outp 0 3f
-Cwoutn  outn 0 3f
+* summer outputs as sp00 and sn00 of build/extracted/quartet.spice
+Cwoutp  outp 0 12.3f
+Cwoutn  outn 0 12.3f
 
 * Sign and magnitude pins of the code
 .param code=0

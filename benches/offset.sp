@@ -38,12 +38,15 @@ Xslicer vdd vss clk outp outn q qb strongarm
 
 Cwinp  inp   vss 30f
 Cwinn  inn   vss 30f
-Cwoutp outp  vss 3f
-Cwoutn outn  vss 3f
-Cwdacp idacp vss 6f
-Cwdacn idacn vss 6f
-Cwq    q     vss 4f
-Cwqb   qb    vss 4f
+
+* Slice 00's own wire (wire_* in setup.inc): the drawn quartet's extraction
+* and RX_PHASE's estimated DAC output wire
+Cwoutp outp  vss {wire_outp}
+Cwoutn outn  vss {wire_outn}
+Cwdacp idacp vss {wire_idacp}
+Cwdacn idacn vss {wire_idacn}
+Cwq    q     vss {wire_q}
+Cwqb   qb    vss {wire_qb}
 Cwclk  clk   vss 15f
 
 * ------------------------------------------------------------------------------

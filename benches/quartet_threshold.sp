@@ -64,10 +64,11 @@ Xdac11 vdd vss iref3 inp inn vss vss vss vss vdd vdd vss vdd vss idac11p idac11n
 
 Xdeser vdd vss clk deser_clk d vss data3 data2 data1 data0 err3 err2 err1 err0 deser4
 
-Cwd   d   vss 20f
-Cwinp inp vss 12f
-Cwinn inn vss 12f
-Cwclk clk vss 16f
+* wires of RX_PHASE and AROX_LANE, as in quartet.sp
+Cwd   d   vss 26.0f
+Cwinp inp vss 40.7f
+Cwinn inn vss 40.7f
+Cwclk clk vss 27.8f
 
 .control
 run

@@ -56,12 +56,8 @@ Xline vline 0 dqs_clk dqs_late
 
 Xclock vbuf 0 dqs_late div_reset clk_even clk_odd deser_clk clock_buffer
 
-* estimated wire, the values of AROX_LANE
-Cwclk_even  clk_even  0 20f
-Cwclk_odd   clk_odd   0 20f
-Cwdeser_clk deser_clk 0 25f
-Cwdqs_late  dqs_late  0 10f
-Cwnbias_dqs nbias_dqs 0 15f
+* The estimated wire of AROX_LANE and of both RX_PHASE on clk_even, clk_odd,
+* deser_clk, dqs_late and nbias_dqs is in the setup, from the levels
 
 * ------------------------------------------------------------------------------
 * Clock pins of both phases

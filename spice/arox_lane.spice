@@ -101,34 +101,31 @@ Xclock vdd vss dqs_late div_reset clk_even clk_odd deser_clk clock_buffer
 * Estimated wire loads
 * ------------------------------------------------------------------------------
 
-* Floorplan estimate: ctle, vref_gen and bias_gen beside the pads, the two
-* RX_PHASE blocks side by side to their right (about 150 um by 120 um each),
-* and the strobe path along the top with clock_buffer between the phases.
-* Route lengths are taken from that plan at 0.1 fF/um, met2 at minimum width
-* with its neighbours (the kit's Magic technology file gives about 0.08 fF/um
-* to substrate). clock_buffer's own Cw_even and Cw_odd stand for its output
-* tree only.
-Cwoutp      outp       vss 35f
-Cwoutn      outn       vss 35f
-Cwclk_even  clk_even   vss 20f
-Cwclk_odd   clk_odd    vss 20f
-Cwdeser_clk deser_clk  vss 25f
-Cwdqs_late  dqs_late   vss 10f
-Cwd_even    d_even     vss 12f
-Cwd_odd     d_odd      vss 12f
-Cwvref      vref       vss 6f
-Cwnbias_ctl nbias_ctle vss 5f
-Cwnbias_sum nbias_sum  vss 35f
-Cwnbias_dqs nbias_dqs  vss 15f
-Cwiref0     iref0      vss 20f
-Cwiref1     iref1      vss 20f
-Cwiref2     iref2      vss 20f
-Cwiref3     iref3      vss 20f
-Cwiref4     iref4      vss 20f
-Cwiref5     iref5      vss 20f
-Cwiref6     iref6      vss 20f
-Cwiref7     iref7      vss 20f
-Cwiref8     iref8      vss 20f
-Cwiref9     iref9      vss 20f
+* Routes of the floorplan in doc/blocks/floorplan.txt, from the source block to
+* the edge of each RX_PHASE, at the capacitance per um of make wires (met2
+* 0.0914, met3 pair 0.1756, met3 single 0.1248, met4 0.0957 fF/um).
+* clock_buffer's own Cw_even and Cw_odd stand for its output tree only.
+Cwoutp      outp       vss 46.0f  $ 262 um met3 pair x 0.1756 = 46.0 fF
+Cwoutn      outn       vss 46.0f  $ 262 um met3 pair x 0.1756 = 46.0 fF
+Cwclk_even  clk_even   vss 12.6f  $ 105.3 + 26 um met4 x 0.0957 = 12.6 fF
+Cwclk_odd   clk_odd    vss 12.6f  $ 105.3 + 26 um met4 x 0.0957 = 12.6 fF
+Cwdeser_clk deser_clk  vss 25.1f  $ 2 x 131.3 um met4 x 0.0957 = 25.1 fF
+Cwdqs_late  dqs_late   vss 1.5f   $ 16 um met2 x 0.0914 = 1.5 fF
+Cwd_even    d_even     vss 9.8f   $ 20 um met2 x 0.0914 + 64 um met3 x 0.1248 = 9.8 fF
+Cwd_odd     d_odd      vss 9.8f   $ 20 um met2 x 0.0914 + 64 um met3 x 0.1248 = 9.8 fF
+Cwvref      vref       vss 1.4f   $ 15 um met2 x 0.0914 = 1.4 fF
+Cwnbias_ctl nbias_ctle vss 2.7f   $ 30 um met2 x 0.0914 = 2.7 fF
+Cwnbias_sum nbias_sum  vss 15.5f  $ 170 um met2 x 0.0914 = 15.5 fF
+Cwnbias_dqs nbias_dqs  vss 39.3f  $ 430 um met2 x 0.0914 = 39.3 fF
+Cwiref0     iref0      vss 11.7f  $ 128 um met2 x 0.0914 = 11.7 fF
+Cwiref1     iref1      vss 17.4f  $ 190 um met2 x 0.0914 = 17.4 fF
+Cwiref2     iref2      vss 23.0f  $ 252 um met2 x 0.0914 = 23.0 fF
+Cwiref3     iref3      vss 28.7f  $ 314 um met2 x 0.0914 = 28.7 fF
+Cwiref4     iref4      vss 6.0f   $ 66 um met2 x 0.0914 = 6.0 fF
+Cwiref5     iref5      vss 10.8f  $ 118 um met2 x 0.0914 = 10.8 fF
+Cwiref6     iref6      vss 16.5f  $ 180 um met2 x 0.0914 = 16.5 fF
+Cwiref7     iref7      vss 22.1f  $ 242 um met2 x 0.0914 = 22.1 fF
+Cwiref8     iref8      vss 27.8f  $ 304 um met2 x 0.0914 = 27.8 fF
+Cwiref9     iref9      vss 5.1f   $ 56 um met2 x 0.0914 = 5.1 fF
 
 .ends AROX_LANE

@@ -44,47 +44,57 @@ Xdeser vdd vss clk deser_clk d e data3 data2 data1 data0 err3 err2 err1 err0 des
 * Wiring
 * ------------------------------------------------------------------------------
 
-* Estimated wire at 0.2 fF/um of met2, from a floorplan of the quartet with
-* the five thr_dac beside their summers, the error slicer at the near end and
-* deser4 beyond it (about 200 by 80 um); the quartet's own nets are in spice/quartet.spice
+* Routes of the floorplan in doc/blocks/floorplan.txt, at the capacitance per
+* um of make wires (met2 0.0914, met3 pair 0.1756, met3 single 0.1248, met4
+* 0.0957 fF/um). Each length runs from the phase's edge on the lane's channel
+* or from its outer clock edge; the quartet's own nets are in its extraction.
 
-* CTLE output branches to the error summer and the five DAC followers, 60 um
-Cwinp inp vss 12f
-Cwinn inn vss 12f
+* CTLE output taps: five DAC followers (16 um each), the quartet's bus port and
+* the error summer (76 um each), met3 pair beside the other output
+Cwinp inp vss 40.7f       $ 232 um x 0.1756 = 40.7 fF
+Cwinn inn vss 40.7f       $ 232 um x 0.1756 = 40.7 fF
 
-* DAC outputs to their summers, 30 um each
-Cwdac00p idac00p vss 6f
-Cwdac00n idac00n vss 6f
-Cwdac01p idac01p vss 6f
-Cwdac01n idac01n vss 6f
-Cwdac10p idac10p vss 6f
-Cwdac10n idac10n vss 6f
-Cwdac11p idac11p vss 6f
-Cwdac11n idac11n vss 6f
-Cwdacep idacep vss 6f
-Cwdacen idacen vss 6f
+* the error summer's own input wiring, as one summer of the drawn quartet
+Cwsum_inp inp vss 4.9f    $ make wires, summer_input_ff = 4.86 fF
+Cwsum_inn inn vss 4.9f    $ make wires, summer_input_ff = 4.86 fF
 
-* error summer to its slicer, 15 um
-Cwep ep vss 3f
-Cwen en vss 3f
+* summer bias taps to the quartet's bus port and the error summer, 76 um each
+Cwnbias nbias vss 13.9f   $ 152 um met2 x 0.0914 = 13.9 fF
 
-* clock on to the error slicer and deser4, 80 um
-Cwclk clk vss 16f
+* DAC outputs up to the quartet's pins, 4 um across the row gap; idac00p and
+* idac11p also run 21 um beyond their DAC's edge
+Cwdac00p idac00p vss 3.0f $ 21.1 um met3 x 0.1248 + 4 um met2 x 0.0914 = 3.0 fF
+Cwdac00n idac00n vss 0.37f $ 4 um met2 x 0.0914 = 0.37 fF
+Cwdac01p idac01p vss 0.37f $ 4 um met2 x 0.0914 = 0.37 fF
+Cwdac01n idac01n vss 0.37f $ 4 um met2 x 0.0914 = 0.37 fF
+Cwdac10p idac10p vss 0.37f $ 4 um met2 x 0.0914 = 0.37 fF
+Cwdac10n idac10n vss 0.37f $ 4 um met2 x 0.0914 = 0.37 fF
+Cwdac11p idac11p vss 3.0f $ 21.0 um met3 x 0.1248 + 4 um met2 x 0.0914 = 3.0 fF
+Cwdac11n idac11n vss 0.37f $ 4 um met2 x 0.0914 = 0.37 fF
+Cwdacep idacep vss 0.37f  $ 4 um met2 x 0.0914 = 0.37 fF
+Cwdacen idacen vss 0.37f  $ 4 um met2 x 0.0914 = 0.37 fF
 
-* error decision to deser4, 40 um
-Cwe e vss 8f
+* error summer to its slicer: the drawn slice's sp00 and sn00, extracted
+Cwep ep vss 12.3f         $ sp00 of build/extracted/quartet.spice = 12.34 fF
+Cwen en vss 12.3f         $ sn00 of build/extracted/quartet.spice = 12.34 fF
 
-* held decision to deser4 and to the other phase's sel_mux, 100 um
-Cwd d vss 20f
+* clock along the outer edge to the quartet, deser4 and the error slicer
+Cwclk clk vss 27.8f       $ 279 + 3 x 4 um met4 x 0.0957 = 27.8 fF
 
-* deser clock across deser4, 60 um
-Cwdeser deser_clk vss 12f
+* error decision to deser4
+Cwe e vss 3.7f            $ 40 um met2 x 0.0914 = 3.7 fF
 
-* DAC references from the phase edge to the five thr_dac, 100 um
-Cwiref0 iref0 vss 20f
-Cwiref1 iref1 vss 20f
-Cwiref2 iref2 vss 20f
-Cwiref3 iref3 vss 20f
-Cwiref4 iref4 vss 20f
+* held decision to deser4, and down across the DAC row to the channel
+Cwd d vss 16.2f           $ 90 um met2 x 0.0914 + 64 um met3 x 0.1248 = 16.2 fF
+
+* deser clock along the outer edge to deser4
+Cwdeser deser_clk vss 22.2f $ 228 + 4 um met4 x 0.0957 = 22.2 fF
+
+* DAC references from the channel into each thr_dac
+Cwiref0 iref0 vss 0.55f   $ 6 um met2 x 0.0914 = 0.55 fF
+Cwiref1 iref1 vss 0.55f   $ 6 um met2 x 0.0914 = 0.55 fF
+Cwiref2 iref2 vss 0.55f   $ 6 um met2 x 0.0914 = 0.55 fF
+Cwiref3 iref3 vss 0.55f   $ 6 um met2 x 0.0914 = 0.55 fF
+Cwiref4 iref4 vss 0.55f   $ 6 um met2 x 0.0914 = 0.55 fF
 
 .ends RX_PHASE
