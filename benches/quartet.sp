@@ -92,16 +92,16 @@ Xdeser_odd  vdd vss clk_odd  deser_clk d_odd  vss odd3  odd2  odd1  odd0  odd_er
 
 * held decision to deser4 and to the other phase's sel_mux: Cwd of RX_PHASE
 * and Cwd_even or Cwd_odd of AROX_LANE
-Cwd_even d_even vss 26.0f
-Cwd_odd  d_odd  vss 26.0f
+Cwd_even d_even vss 25.1f
+Cwd_odd  d_odd  vss 25.1f
 
 * CTLE output taps of one RX_PHASE (Cwinp and Cwinn)
 Cwinp inp vss 40.7f
 Cwinn inn vss 40.7f
 
 * clock on to the error slicer and deser4 (Cwclk of RX_PHASE)
-Cwclk_even clk_even vss 27.8f
-Cwclk_odd  clk_odd  vss 27.8f
+Cwclk_even clk_even vss 18.9f
+Cwclk_odd  clk_odd  vss 18.9f
 
 .control
 set num_threads=1

@@ -65,10 +65,10 @@ Xdac11 vdd vss iref3 inp inn vss vss vss vss vdd vdd vss vdd vss idac11p idac11n
 Xdeser vdd vss clk deser_clk d vss data3 data2 data1 data0 err3 err2 err1 err0 deser4
 
 * wires of RX_PHASE and AROX_LANE, as in quartet.sp
-Cwd   d   vss 26.0f
+Cwd   d   vss 25.1f
 Cwinp inp vss 40.7f
 Cwinn inn vss 40.7f
-Cwclk clk vss 27.8f
+Cwclk clk vss 18.9f
 
 .control
 run

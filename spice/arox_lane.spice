@@ -115,17 +115,17 @@ Cwd_even    d_even     vss 9.8f   $ 20 um met2 x 0.0914 + 64 um met3 x 0.1248 = 
 Cwd_odd     d_odd      vss 9.8f   $ 20 um met2 x 0.0914 + 64 um met3 x 0.1248 = 9.8 fF
 Cwvref      vref       vss 1.4f   $ 15 um met2 x 0.0914 = 1.4 fF
 Cwnbias_ctl nbias_ctle vss 2.7f   $ 30 um met2 x 0.0914 = 2.7 fF
-Cwnbias_sum nbias_sum  vss 15.5f  $ 170 um met2 x 0.0914 = 15.5 fF
+Cwnbias_sum nbias_sum  vss 30.1f  $ 329 um met2 x 0.0914 = 30.1 fF
 Cwnbias_dqs nbias_dqs  vss 39.3f  $ 430 um met2 x 0.0914 = 39.3 fF
-Cwiref0     iref0      vss 11.7f  $ 128 um met2 x 0.0914 = 11.7 fF
-Cwiref1     iref1      vss 17.4f  $ 190 um met2 x 0.0914 = 17.4 fF
-Cwiref2     iref2      vss 23.0f  $ 252 um met2 x 0.0914 = 23.0 fF
-Cwiref3     iref3      vss 28.7f  $ 314 um met2 x 0.0914 = 28.7 fF
-Cwiref4     iref4      vss 6.0f   $ 66 um met2 x 0.0914 = 6.0 fF
-Cwiref5     iref5      vss 10.8f  $ 118 um met2 x 0.0914 = 10.8 fF
-Cwiref6     iref6      vss 16.5f  $ 180 um met2 x 0.0914 = 16.5 fF
-Cwiref7     iref7      vss 22.1f  $ 242 um met2 x 0.0914 = 22.1 fF
-Cwiref8     iref8      vss 27.8f  $ 304 um met2 x 0.0914 = 27.8 fF
-Cwiref9     iref9      vss 5.1f   $ 56 um met2 x 0.0914 = 5.1 fF
+Cwiref0     iref0      vss 6.0f   $ 66 um met2 x 0.0914 = 6.0 fF
+Cwiref1     iref1      vss 11.7f  $ 128 um met2 x 0.0914 = 11.7 fF
+Cwiref2     iref2      vss 17.4f  $ 190 um met2 x 0.0914 = 17.4 fF
+Cwiref3     iref3      vss 23.0f  $ 252 um met2 x 0.0914 = 23.0 fF
+Cwiref4     iref4      vss 28.7f  $ 314 um met2 x 0.0914 = 28.7 fF
+Cwiref5     iref5      vss 5.1f   $ 56 um met2 x 0.0914 = 5.1 fF
+Cwiref6     iref6      vss 10.8f  $ 118 um met2 x 0.0914 = 10.8 fF
+Cwiref7     iref7      vss 16.5f  $ 180 um met2 x 0.0914 = 16.5 fF
+Cwiref8     iref8      vss 22.1f  $ 242 um met2 x 0.0914 = 22.1 fF
+Cwiref9     iref9      vss 27.8f  $ 304 um met2 x 0.0914 = 27.8 fF
 
 .ends AROX_LANE

@@ -78,17 +78,17 @@ Cwdacen idacen vss 0.37f  $ 4 um met2 x 0.0914 = 0.37 fF
 Cwep ep vss 12.3f         $ sp00 of build/extracted/quartet.spice = 12.34 fF
 Cwen en vss 12.3f         $ sn00 of build/extracted/quartet.spice = 12.34 fF
 
-* clock along the outer edge to the quartet, deser4 and the error slicer
-Cwclk clk vss 27.8f       $ 279 + 3 x 4 um met4 x 0.0957 = 27.8 fF
+* clock along the outer edge to the error slicer, deser4 and the quartet
+Cwclk clk vss 18.9f       $ 186 + 3 x 4 um met4 x 0.0957 = 18.9 fF
 
 * error decision to deser4
-Cwe e vss 3.7f            $ 40 um met2 x 0.0914 = 3.7 fF
+Cwe e vss 4.1f            $ 45 um met2 x 0.0914 = 4.1 fF
 
 * held decision to deser4, and down across the DAC row to the channel
-Cwd d vss 16.2f           $ 90 um met2 x 0.0914 + 64 um met3 x 0.1248 = 16.2 fF
+Cwd d vss 15.3f           $ 80 um met2 x 0.0914 + 64 um met3 x 0.1248 = 15.3 fF
 
 * deser clock along the outer edge to deser4
-Cwdeser deser_clk vss 22.2f $ 228 + 4 um met4 x 0.0957 = 22.2 fF
+Cwdeser deser_clk vss 9.4f $ 94 + 4 um met4 x 0.0957 = 9.4 fF
 
 * DAC references from the channel into each thr_dac
 Cwiref0 iref0 vss 0.55f   $ 6 um met2 x 0.0914 = 0.55 fF
