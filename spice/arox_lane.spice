@@ -107,8 +107,8 @@ Xclock vdd vss dqs_late div_reset clk_even clk_odd deser_clk clock_buffer
 * clock_buffer's own Cw_even and Cw_odd stand for its output tree only.
 Cwoutp      outp       vss 46.0f  $ 262 um met3 pair x 0.1756 = 46.0 fF
 Cwoutn      outn       vss 46.0f  $ 262 um met3 pair x 0.1756 = 46.0 fF
-Cwclk_even  clk_even   vss 12.6f  $ 105.3 + 26 um met4 x 0.0957 = 12.6 fF
-Cwclk_odd   clk_odd    vss 12.6f  $ 105.3 + 26 um met4 x 0.0957 = 12.6 fF
+Cwclk_even  clk_even   vss 12.6f  $ (105.3 + 26) um met4 x 0.0957 = 12.6 fF
+Cwclk_odd   clk_odd    vss 12.6f  $ (105.3 + 26) um met4 x 0.0957 = 12.6 fF
 Cwdeser_clk deser_clk  vss 25.1f  $ 2 x 131.3 um met4 x 0.0957 = 25.1 fF
 Cwdqs_late  dqs_late   vss 1.5f   $ 16 um met2 x 0.0914 = 1.5 fF
 Cwd_even    d_even     vss 9.8f   $ 20 um met2 x 0.0914 + 64 um met3 x 0.1248 = 9.8 fF

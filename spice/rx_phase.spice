@@ -51,8 +51,8 @@ Xdeser vdd vss clk deser_clk d e data3 data2 data1 data0 err3 err2 err1 err0 des
 
 * CTLE output taps: five DAC followers (16 um each), the quartet's bus port and
 * the error summer (76 um each), met3 pair beside the other output
-Cwinp inp vss 40.7f       $ 232 um x 0.1756 = 40.7 fF
-Cwinn inn vss 40.7f       $ 232 um x 0.1756 = 40.7 fF
+Cwinp inp vss 40.7f       $ 232 um met3 pair x 0.1756 = 40.7 fF
+Cwinn inn vss 40.7f       $ 232 um met3 pair x 0.1756 = 40.7 fF
 
 * the error summer's own input wiring, as one summer of the drawn quartet
 Cwsum_inp inp vss 4.9f    $ make wires, summer_input_ff = 4.86 fF
@@ -79,7 +79,7 @@ Cwep ep vss 12.3f         $ sp00 of build/extracted/quartet.spice = 12.34 fF
 Cwen en vss 12.3f         $ sn00 of build/extracted/quartet.spice = 12.34 fF
 
 * clock along the outer edge to the error slicer, deser4 and the quartet
-Cwclk clk vss 18.9f       $ 186 + 3 x 4 um met4 x 0.0957 = 18.9 fF
+Cwclk clk vss 18.9f       $ (186 + 3 x 4) um met4 x 0.0957 = 18.9 fF
 
 * error decision to deser4
 Cwe e vss 4.1f            $ 45 um met2 x 0.0914 = 4.1 fF
@@ -88,7 +88,7 @@ Cwe e vss 4.1f            $ 45 um met2 x 0.0914 = 4.1 fF
 Cwd d vss 15.3f           $ 80 um met2 x 0.0914 + 64 um met3 x 0.1248 = 15.3 fF
 
 * deser clock along the outer edge to deser4
-Cwdeser deser_clk vss 9.4f $ 94 + 4 um met4 x 0.0957 = 9.4 fF
+Cwdeser deser_clk vss 9.4f $ (94 + 4) um met4 x 0.0957 = 9.4 fF
 
 * DAC references from the channel into each thr_dac
 Cwiref0 iref0 vss 0.55f   $ 6 um met2 x 0.0914 = 0.55 fF
