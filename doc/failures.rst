@@ -404,3 +404,40 @@ A note whose fix has not been made says so.
   divider starting on the second clk_odd rise and deser_clk 365.7 ps after it (python3 -m arox.dqs
   --corner ss, 2026-12-20). The deser capture was tried at the rising clock once before, without moving
   the divider, and then turned every word odd first (section 6).
+
+13. Lane on the extracted quartet
+---------------------------------
+
+- Training on the extracted quartet at ss. On tests/cases/model_ss_extracted.txt (python3 -m arox.logic
+  --train, 2026-12-20, model) DQ 5's odd S10 adapted to code 5, centring found no window and verify
+  counted errors, while the conditional midpoints at the chosen DQS code (88) lay at 17, 31, 65 and 50 codes
+  and the noiseless eye was 216 mV. Cause: adapt files each sample by the decisions. L(0,1,0) was trained
+  first against its partner's start value and settled at -17 codes, which put S10 near 7 codes, so about a
+  third of the 1,607 samples filed under L(1,1,0) were zeros decided as ones. An early down vote halved the
+  step at each reversal and that level settled at 30 codes instead of about 139. Centring then saw errors
+  at every code, and re-adapt, starting at a step of two codes, could not recover. Eight seeds of the same
+  set failed four times. Fix: a level sample votes only where the PRBS check passes on its bit and both
+  previous bits. The set then trained clean, and so did eight seeds on each of the tt, ss, ff and nominal
+  sets (python3 -m arox.logic, 2026-12-20). Two other changes to the LMS were tried in copies and not
+  taken (a majority of four votes, and that with a step that doubles after three moves the same way), because
+  both gave re-adapt time-outs on the ss set.
+
+- Case beyond_reach passed by a failed training. On model_reach the logic samples where the late part of
+  each edge is the main cursor, and at the DQS code it chose (136) every midpoint is in reach and the eye
+  is 131 mV, so the expected time-out came only from the misfiled samples above. Fix in the bench: the case
+  holds the strobe at code 96, where the midpoints are -138 and +119 codes, and expects the adapt time-out.
+  Not fixed: with the strobe free, model_reach still ends with no window and verify errors.
+
+- Lane wire loads from the floorplan. With every estimate of AROX_LANE and RX_PHASE taken from a floorplan
+  at the quartet's own capacitance per um (doc/blocks/floorplan.txt), each CTLE output carries 137 fF
+  against 70 fF before, and the CTLE's peaking at 800 MHz falls from 6.57 to 4.11 dB at ss (python3 -m
+  arox.frontend --corner ss --bench dc, 2026-12-20, schematic cells with the extracted quartet). The main
+  cursor falls from 454.5 to 415.9 mV and the first post-cursor rises from 184.8 to 193.1 mV. A first
+  floorplan put deser4 at the CTLE end of its phase, where deser_clk carried 69.5 fF and rose 420 ps after
+  clk_odd at ss; deser4 and the error slice now stand at the strobe end (43.9 fF, 390.8 ps).
+
+- Latch setup search of the quartet bench. The search first judged each trial by the sign of d against
+  VDD/2, but the latch can close on a d between the rails and hold it there through its weak keeper, so the
+  search stalled. Fix: a trial passes only when d lies within 25 % of VDD of the new rail. A first dother
+  ramp of 100 ps gave setups of 214 and 259 ps at ss, while held d edges there take up to 360 ps from 10 to
+  90 %; the ramp is now 450 ps (setups 280.3 and 311.3 ps).
