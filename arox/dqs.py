@@ -94,9 +94,9 @@ class Strobe:
     delay_even_s: np.ndarray
     delay_odd_s: np.ndarray
     duty_s: float
-    ps_per_mv: float
+    ps_per_mv: float | None
     jitter_s: float
-    drift_s: float
+    drift_s: float | None
     idle_edges: int
     deser_delay_s: float = 0.0
     figures: dict = field(default_factory=dict)
@@ -602,6 +602,11 @@ def schedule(found):
             "noise_start": noise_start, "noise_end": noise_end, "step_start": noise_end, "stepped": stepped, "stop": stop}
 
 
+def main_stop(plan, supply_step=True):
+    """End of the main run: after the supply step, or after the last judged edge of the noisy burst."""
+    return plan["stop"] if supply_step else plan["noise_end"]
+
+
 def supply_points(plan, volts):
     """Nominal VDD, the seeded noise from the idle strobe on, then a step down by SUPPLY_DROP."""
     time, noise = supply_noise(plan["noise_start"], plan["noise_end"])
@@ -610,8 +615,12 @@ def supply_points(plan, volts):
     return points
 
 
-def characterise(corner, folder, settings=None):
-    """Delay of every code to both clocks, duty, supply sensitivity, jitter, drift and idle edges."""
+def characterise(corner, folder, settings=None, supply_step=True):
+    """Delay of every code to both clocks, duty, supply sensitivity, jitter, drift and idle edges.
+
+    Without supply_step the main run stops after the noisy burst and the drift run is left out, so
+    ps_per_mv and drift_s are None; everything before the step is the same run.
+    """
     settings = settings or Settings(corner)
     volts = spice.supply(corner)
     found = pilot(settings, folder)
@@ -623,7 +632,7 @@ def characterise(corner, folder, settings=None):
     rises = np.concatenate([first, plan["second"]])
     # The divider reset is released halfway between two clk_even rises while the clocks run.
     release = first[LEAD - 2] + found["even_empty"] + PERIOD / 2
-    case = Case("main", list(rises), switching, plan["stop"], plan["idle"], plan["preamble"],
+    case = Case("main", list(rises), switching, main_stop(plan, supply_step), plan["idle"], plan["preamble"],
                 supply_points(plan, volts), release=release)
     table, edges = simulate(case, settings, folder)
     inner = [edges["line"][inner_index(node)] for node in range(NODES)]
@@ -684,9 +693,11 @@ def characterise(corner, folder, settings=None):
     spread = jitter(noisy, reference)
 
     # supply step
-    stepped = np.array(plan["stepped"])
-    lowered = paired(stepped, reference, edges["clk_even"][0])
-    ps_per_mv = float((lowered.mean() - reference) * 1e12 / (SUPPLY_DROP * 1e3))
+    ps_per_mv = drift = None
+    if supply_step:
+        stepped = np.array(plan["stepped"])
+        lowered = paired(stepped, reference, edges["clk_even"][0])
+        ps_per_mv = float((lowered.mean() - reference) * 1e12 / (SUPPLY_DROP * 1e3))
 
     # energy over the period of the mid code
     start = first[held(MID_CODE)[0]]
@@ -694,13 +705,15 @@ def characterise(corner, folder, settings=None):
               for name, column in (("rx", "irx"), ("line", "iline"), ("buffer", "ibuf"))}
 
     # drift run: lower supply and warmer, every load on
-    drift_rises = FIRST_RISE + PERIOD * np.arange(LEAD)
-    drift_case = Case("drift", list(drift_rises), [0.0] * CODE_BITS, drift_rises[-1] + found["even_full"] + PERIOD,
-                      supply=[(0.0, volts - SUPPLY_DROP), (1.0, volts - SUPPLY_DROP)],
-                      kelvin=spice_temperature(corner) + DRIFT_KELVIN)
-    _, drift_edges = simulate(drift_case, settings, folder)
-    drifted = paired(drift_rises[-2:], reference, drift_edges["clk_even"][0])
-    drift = float(drifted.mean() - reference)
+    if supply_step:
+        drift_rises = FIRST_RISE + PERIOD * np.arange(LEAD)
+        drift_case = Case("drift", list(drift_rises), [0.0] * CODE_BITS,
+                          drift_rises[-1] + found["even_full"] + PERIOD,
+                          supply=[(0.0, volts - SUPPLY_DROP), (1.0, volts - SUPPLY_DROP)],
+                          kelvin=spice_temperature(corner) + DRIFT_KELVIN)
+        _, drift_edges = simulate(drift_case, settings, folder)
+        drifted = paired(drift_rises[-2:], reference, drift_edges["clk_even"][0])
+        drift = float(drifted.mean() - reference)
 
     figures = {"even": delay_figures(delay_even), "odd": delay_figures(delay_odd)}
     figures.update(worse_figures(figures["even"], figures["odd"]))

@@ -335,3 +335,27 @@ def test_deser_lag_known_and_missing():
     assert dqs.deser_lag(clock, [1.55e-9, 4.05e-9, 6.55e-9], 1.0e-9) == pytest.approx(0.3e-9)
     with pytest.raises(dqs.MeasurementError):
         dqs.deser_lag(clock, [0.5e-9], 1.0e-9)
+
+
+# ------------------------------------------------------------------------------
+# Main run without the supply step
+# ------------------------------------------------------------------------------
+
+def pilot_found(even_full=6.9e-9, odd_full=6.92e-9):
+    return {"even_full": even_full, "odd_full": odd_full}
+
+
+def test_short_main_run_keeps_every_judged_edge():
+    for even_full, odd_full in ((6.9e-9, 6.92e-9), (8.3e-9, 8.2e-9)):
+        plan = dqs.schedule(pilot_found(even_full, odd_full))
+        last_judged = plan["second"][dqs.NOISE_SKIP + dqs.NOISE_EDGES - 1]
+        short = dqs.main_stop(plan, supply_step=False)
+        assert short == plan["noise_end"]
+        assert short >= last_judged + even_full + dqs.PERIOD / 2
+        assert short < plan["stepped"][0] < dqs.main_stop(plan) == plan["stop"]
+
+
+def test_short_main_run_is_shorter_by_the_step_section():
+    plan = dqs.schedule(pilot_found())
+    saved = dqs.main_stop(plan) - dqs.main_stop(plan, supply_step=False)
+    assert saved >= dqs.STEP_RAMP + dqs.STEP_SETTLE + dqs.STEP_PERIODS * dqs.PERIOD - dqs.PERIOD
