@@ -197,8 +197,12 @@ def simulate(setup, folder, standins=(), minutes=PRBS_MINUTES):
 
 
 def run_statistics(log):
-    """Analysis seconds, time points and Newton iterations of the transient, from rusage all."""
-    found = {}
+    """Analysis seconds, time points and Newton iterations of the transient, from rusage all, and the
+    CPU seconds of the whole ngspice process (its analysis seconds are wall-clock)."""
+    cpu = float(getattr(log, "cpu_s", float("nan")))
+    if not math.isfinite(cpu) or cpu <= 0:
+        raise spice.SimulationError("the ngspice run carries no CPU time")
+    found = {"cpu_s": cpu}
     for key, pattern in (("analysis_s", r"Transient analysis time = ([\d.eE+-]+)"),
                          ("points", r"Transient timepoints = (\d+)"),
                          ("iterations", r"Transient iterations = (\d+)")):
@@ -789,7 +793,7 @@ def main(argv=None):
     print(f"dqs_offset_ps = {-opening.best_offset * 1e12:.1f}")
     print(f"energy_pj = {energy:.4f}")
     print(f"bits_simulated = {simulated}")
-    print(f"cpu_s_per_bit = {sum(table['statistics']['analysis_s'] for table in tables) / simulated:.3f}")
+    print(f"cpu_s_per_bit = {sum(table['statistics']['cpu_s'] for table in tables) / simulated:.3f}")
     print(f"points_per_ui = {sum(table['statistics']['points'] for table in tables) / simulated:.1f}")
     print(f"cpu_minutes = {(total + sum(os.times()[:2])) / 60:.1f}")
     return 0

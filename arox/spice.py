@@ -5,6 +5,7 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -88,24 +89,48 @@ def includes(*extra):
     return "\n".join(lines)
 
 
+class Log(str):
+    """An ngspice log, carrying the CPU seconds of the process that wrote it."""
+
+    cpu_s = float("nan")
+
+
 def run(deck, folder, name="run", minutes=30):
-    """Run one deck in batch mode, one thread, and return its log. Any ngspice error raises."""
+    """Run one deck in batch mode, one thread, and return its log. Any ngspice error raises.
+
+    The CPU time is read from the process's own rusage, because ngspice's analysis times in rusage all
+    are wall-clock times in this build and grow with the load of the machine.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     (folder / ".spiceinit").write_text(SPICEINIT)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              env=environment, timeout=minutes * 60)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"ngspice ran over {minutes} minutes on {path}") from error
-    log = done.stdout + done.stderr
+    output, errors = folder / f"{name}.stdout", folder / f"{name}.stderr"
+    expired = threading.Event()
+    with open(output, "w") as out, open(errors, "w") as err:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=err,
+                                   env=environment)
+
+        # wait4 reaps the child itself, so Popen is given its exit code and never waits on it
+        timer = threading.Timer(minutes * 60, lambda: (expired.set(), process.kill()))
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+    log = Log(output.read_text(errors="replace") + errors.read_text(errors="replace"))
+    log.cpu_s = usage.ru_utime + usage.ru_stime
+    output.unlink()
+    errors.unlink()
+    if expired.is_set():
+        raise SimulationError(f"ngspice ran over {minutes} minutes on {path}")
     (folder / f"{name}.log").write_text(log)
     bad = [line for line in log.split("\n") if ERROR.search(line)]
-    if done.returncode != 0 or bad:
-        raise SimulationError(f"ngspice failed on {path}: {(bad or ['exit code %d' % done.returncode])[0]}")
+    if process.returncode != 0 or bad:
+        raise SimulationError(f"ngspice failed on {path}: {(bad or ['exit code %d' % process.returncode])[0]}")
     return log
 
 

@@ -316,3 +316,39 @@ def test_model_waves_follow_the_lane_time_axis():
     assert time_b[0] == pytest.approx(10.0)
     assert np.interp(12.0, time_b, wave_b) == pytest.approx(0.2 - 0.1 + 0.05)
     assert np.interp(13.0, time_b, wave_b) == pytest.approx(-0.2)
+
+
+# ------------------------------------------------------------------------------
+# Run statistics
+# ------------------------------------------------------------------------------
+
+RUSAGE = """Transient analysis time = 41.5
+Transient timepoints = 3513
+Transient iterations = 14862
+"""
+
+
+def logged(text, cpu):
+    log = spice.Log(text)
+    log.cpu_s = cpu
+    return log
+
+
+def test_statistics_take_the_process_cpu():
+    found = lane.run_statistics(logged(RUSAGE, 30.25))
+    assert found == {"cpu_s": 30.25, "analysis_s": 41.5, "points": 3513, "iterations": 14862}
+    assert lane.run_statistics(logged(RUSAGE, 52.0))["cpu_s"] == 52.0
+
+
+@pytest.mark.parametrize("cpu", [float("nan"), 0.0, -1.0, float("inf")])
+def test_statistics_without_a_cpu_time_fail(cpu):
+    with pytest.raises(spice.SimulationError):
+        lane.run_statistics(logged(RUSAGE, cpu))
+    with pytest.raises(spice.SimulationError):
+        lane.run_statistics(RUSAGE)
+
+
+def test_statistics_without_a_count_fail():
+    with pytest.raises(spice.SimulationError):
+        lane.run_statistics(logged(RUSAGE.replace("Transient timepoints = 3513\n", ""), 30.0))
+
