@@ -125,8 +125,19 @@ def instance_line(ports):
 
 
 def _pattern_source(name, node, pattern, ui, high):
+    """A pattern as a B source of the same piecewise-linear wave.
+
+    A PWL voltage source makes each of its corners a breakpoint, where ngspice drops to first order and
+    restarts at a tenth of its step, about ten extra time points each UI. The B source leaves the edges to
+    the step control. Its pwl() carries the last segment's slope on past the last point, so the wave ends
+    with a flat segment beyond the pattern.
+    """
     points = prbs.pwl(pattern, ui, EDGE, 0.0, high, delay=ui)
-    return f"V{name} {node} 0 PWL({prbs.pwl_text(points)})"
+    if len(points) == 1:
+        return f"V{name} {node} 0 {points[0][1]:.6g}"
+    points.append(((len(pattern) + 2) * ui, points[-1][1]))
+    pairs = ", ".join(f"{time:.6g}, {volts:.6g}" for time, volts in points)
+    return f"B{name} {node} 0 V=pwl(time, {pairs})"
 
 
 def stimulus_lines(setup):

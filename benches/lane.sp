@@ -69,8 +69,10 @@ Cload_deser    deser_clk 0 5f
 * Transient
 * ------------------------------------------------------------------------------
 
+* Trapezoidal integration, because Gear takes about 40 % more Newton
+* iterations once the pattern edges are left to the step control
 .option klu
-.option method=gear reltol=2e-3
+.option method=trap reltol=2e-3
 .save v(xlane.outp) v(xlane.outn) v(xlane.clk_even) v(xlane.clk_odd) v(deser_clk) v(div_reset) vdd#branch
 .save v(ev_data3) v(ev_data2) v(ev_data1) v(ev_data0) v(od_data3) v(od_data2) v(od_data1) v(od_data0)
 

@@ -7,7 +7,7 @@ import json
 import numpy as np
 import pytest
 
-from arox import bits, lane, spice
+from arox import bits, lane, prbs, spice
 from arox.responses import EdgeResponses
 
 UI = 625e-12
@@ -352,3 +352,44 @@ def test_statistics_without_a_count_fail():
     with pytest.raises(spice.SimulationError):
         lane.run_statistics(logged(RUSAGE.replace("Transient timepoints = 3513\n", ""), 30.0))
 
+
+# ------------------------------------------------------------------------------
+# Pattern sources
+# ------------------------------------------------------------------------------
+
+def test_pattern_source_holds_the_pattern_points():
+    pattern = np.array([0, 1, 1, 0, 1])
+    line = lane._pattern_source("dq", "dq_src", pattern, UI, 1.8)
+    assert line.startswith("Bdq dq_src 0 V=pwl(time, ")
+    values = [float(value) for value in line[line.index("time,") + 5:-1].split(",")]
+    expected = [value for point in prbs.pwl(pattern, UI, lane.EDGE, 0.0, 1.8, delay=UI) for value in point]
+    assert values[:-2] == pytest.approx(expected, rel=1e-6, abs=1e-18)
+    assert values[-2:] == pytest.approx([7 * UI, 1.8])
+    assert values[2:4] == pytest.approx([2 * UI - lane.EDGE / 2, 0.0])
+    assert values[4:6] == pytest.approx([2 * UI + lane.EDGE / 2, 1.8])
+
+
+def test_pattern_source_without_an_edge_is_constant():
+    assert lane._pattern_source("na", "na_src", np.ones(6, dtype=int), UI, 1.8) == "Vna na_src 0 1.8"
+    assert lane._pattern_source("na", "na_src", np.zeros(6, dtype=int), UI, 1.5) == "Vna na_src 0 0"
+
+
+def test_pattern_source_wave_in_ngspice(tmp_path):
+    pattern = np.array([1, 0, 0, 1, 0, 1, 1, 0])
+    line = lane._pattern_source("dq", "dq_src", pattern, UI, 1.8)
+    deck = "\n".join(["pattern source", line, "R1 dq_src 0 1k", ".tran 1p 9n",
+                      ".control", "run",
+                      "meas tran high_before find v(dq_src) at=1.2n",
+                      "meas tran mid_fall find v(dq_src) at=1.25n",
+                      "meas tran low_after find v(dq_src) at=1.3n",
+                      "meas tran mid_rise find v(dq_src) at=2.5n",
+                      "meas tran last find v(dq_src) at=5.4n",
+                      "meas tran beyond find v(dq_src) at=8.9n",
+                      ".endc", ".end"])
+    found = spice.measures(spice.run(deck, tmp_path, "pattern"))
+    assert found["high_before"] == pytest.approx(1.8, abs=1e-6)
+    assert found["mid_fall"] == pytest.approx(0.9, abs=1e-3)
+    assert found["low_after"] == pytest.approx(0.0, abs=1e-6)
+    assert found["mid_rise"] == pytest.approx(0.9, abs=1e-3)
+    assert found["last"] == pytest.approx(0.0, abs=1e-6)
+    assert found["beyond"] == pytest.approx(0.0, abs=1e-6)
