@@ -125,8 +125,19 @@ def instance_line(ports):
 
 
 def _pattern_source(name, node, pattern, ui, high):
+    """A pattern as a B source of the same piecewise-linear wave.
+
+    A PWL voltage source makes each of its corners a breakpoint, where ngspice drops to first order and
+    restarts at a tenth of its step, about ten extra time points each UI. The B source leaves the edges to
+    the step control. Its pwl() carries the last segment's slope on past the last point, so the wave ends
+    with a flat segment beyond the pattern.
+    """
     points = prbs.pwl(pattern, ui, EDGE, 0.0, high, delay=ui)
-    return f"V{name} {node} 0 PWL({prbs.pwl_text(points)})"
+    if len(points) == 1:
+        return f"V{name} {node} 0 {points[0][1]:.6g}"
+    points.append(((len(pattern) + 2) * ui, points[-1][1]))
+    pairs = ", ".join(f"{time:.6g}, {volts:.6g}" for time, volts in points)
+    return f"B{name} {node} 0 V=pwl(time, {pairs})"
 
 
 def stimulus_lines(setup):
@@ -197,8 +208,12 @@ def simulate(setup, folder, standins=(), minutes=PRBS_MINUTES):
 
 
 def run_statistics(log):
-    """Analysis seconds, time points and Newton iterations of the transient, from rusage all."""
-    found = {}
+    """Analysis seconds, time points and Newton iterations of the transient, from rusage all, and the
+    CPU seconds of the whole ngspice process (its analysis seconds are wall-clock)."""
+    cpu = float(getattr(log, "cpu_s", float("nan")))
+    if not math.isfinite(cpu) or cpu <= 0:
+        raise spice.SimulationError("the ngspice run carries no CPU time")
+    found = {"cpu_s": cpu}
     for key, pattern in (("analysis_s", r"Transient analysis time = ([\d.eE+-]+)"),
                          ("points", r"Transient timepoints = (\d+)"),
                          ("iterations", r"Transient iterations = (\d+)")):
@@ -788,7 +803,7 @@ def main(argv=None):
     print(f"dqs_offset_ps = {-opening.best_offset * 1e12:.1f}")
     print(f"energy_pj = {energy:.4f}")
     print(f"bits_simulated = {simulated}")
-    print(f"cpu_s_per_bit = {sum(table['statistics']['analysis_s'] for table in tables) / simulated:.3f}")
+    print(f"cpu_s_per_bit = {sum(table['statistics']['cpu_s'] for table in tables) / simulated:.3f}")
     print(f"points_per_ui = {sum(table['statistics']['points'] for table in tables) / simulated:.1f}")
     print(f"cpu_minutes = {(total + sum(os.times()[:2])) / 60:.1f}")
     return 0
