@@ -105,8 +105,8 @@ Xclock vdd vss dqs_late div_reset clk_even clk_odd deser_clk clock_buffer
 * the edge of each RX_PHASE, at the capacitance per um of make wires (met2
 * 0.0914, met3 pair 0.1756, met3 single 0.1248, met4 0.0957 fF/um).
 * clock_buffer's own Cw_even and Cw_odd stand for its output tree only.
-Cwoutp      outp       vss 46.0f  $ 262 um met3 pair x 0.1756 = 46.0 fF
-Cwoutn      outn       vss 46.0f  $ 262 um met3 pair x 0.1756 = 46.0 fF
+Cwoutp      outp       vss 25.1f  $ 262 um met4 x 0.0957 = 25.1 fF
+Cwoutn      outn       vss 25.1f  $ 262 um met4 x 0.0957 = 25.1 fF
 Cwclk_even  clk_even   vss 12.6f  $ (105.3 + 26) um met4 x 0.0957 = 12.6 fF
 Cwclk_odd   clk_odd    vss 12.6f  $ (105.3 + 26) um met4 x 0.0957 = 12.6 fF
 Cwdeser_clk deser_clk  vss 25.1f  $ 2 x 131.3 um met4 x 0.0957 = 25.1 fF

@@ -50,9 +50,9 @@ Xdeser vdd vss clk deser_clk d e data3 data2 data1 data0 err3 err2 err1 err0 des
 * or from its outer clock edge; the quartet's own nets are in its extraction.
 
 * CTLE output taps: five DAC followers (16 um each), the quartet's bus port and
-* the error summer (76 um each), met3 pair beside the other output
-Cwinp inp vss 40.7f       $ 232 um met3 pair x 0.1756 = 40.7 fF
-Cwinn inn vss 40.7f       $ 232 um met3 pair x 0.1756 = 40.7 fF
+* the error summer (76 um each), met4 2 um from the other output
+Cwinp inp vss 22.2f       $ 232 um met4 x 0.0957 = 22.2 fF
+Cwinn inn vss 22.2f       $ 232 um met4 x 0.0957 = 22.2 fF
 
 * the error summer's own input wiring, as one summer of the drawn quartet
 Cwsum_inp inp vss 4.9f    $ make wires, summer_input_ff = 4.86 fF
