@@ -143,11 +143,11 @@ significant bit first.
 | thr_dac | xschem | vdd vss iref inp inn sign mag7 ... mag0 ioutp ioutn | sign-magnitude cascoded current DAC, about 2.6 mV a code at the summer input, every unit steered into a dump node held by followers of inp and inn when off |
 | strongarm | xschem | vdd vss clk inp inn q qb | StrongARM with buffered NAND SR latch |
 | sel_mux | xschem | vdd vss clk q00 q01 q10 q11 dother d dself | AOI22 first stage on dself, tristate output latch on dother, self latch |
-| deser4 | xschem | vdd vss clk deser_clk d e data3 ... data0 err3 ... err0 | 1:4 for data and error, data0 the oldest bit |
+| deser4 | xschem | vdd vss clk deser_clk d e data3 ... data0 err3 ... err0 | 1:4 for data and error, captured at the rising clock, data0 the oldest bit |
 | dqs_rx | xschem | vdd vss inp inn nbias clk | differential pair with matched converters and restorers |
 | delay_cell | xschem | vdd vss in out load7 ... load0 | inverting buffer with eight switched MIM loads |
-| clock_buffer | xschem | vdd vss in div_reset clk_even clk_odd deser_clk | true and complement drivers, Johnson divide-by-4 held by div_reset |
-| QUARTET | Magic layout, SPICE schematic | vdd vss clk inp inn nbias idac00p ... idac11n dother d dself | four summer and strongarm pairs with sel_mux; drawn by `layout/quartet.tcl` and judged alone on its extraction, while the lane simulates its schematic with estimated wire loads |
+| clock_buffer | xschem | vdd vss in div_reset clk_even clk_odd deser_clk | true and complement drivers, Johnson divide-by-4 on clk_odd held by div_reset |
+| QUARTET | Magic layout, SPICE schematic | vdd vss clk inp inn nbias idac00p ... idac11n dother d dself | four summer and strongarm pairs with sel_mux; drawn by `layout/quartet.tcl`, whose extraction serves both phases of the lane and every bench |
 | RX_PHASE | SPICE | vdd vss clk deser_clk inp inn nbias iref0 ... iref4, codes, dother d, words | one half-rate phase |
 | DELAY_LINE | SPICE | vdd vss in out code0 ... code159 | 20 delay_cell, thermometer code, bit k on cell k mod 20 |
 | AROX_LANE | SPICE | vdd vss vddq dq dqs_t dqs_c pd cal div_reset, DQS code, DAC codes, words, deser_clk | the IP top |
@@ -194,7 +194,10 @@ every figure into the model's parameter file (`arox/modelparams.py`), trains aro
 takes the trained DQS code and thresholds into the quasi-analytic budget (`arox/budget.py`) with the
 measured noise and jitter. A training that ends with a failed check still gives its codes to the budget,
 and the bench prints the count of those checks (`train_failures`, judged by the project row training_clean)
-and the logic's flags (`train_flags`). It prints `train_clocks`, `margin_mv` (neighbours switching), `margin_quiet_mv`,
+and the logic's flags (`train_flags`). It also measures the slicer's dead band on the extracted quartet
+(`python3 -m arox.deadband`: the smallest overdrive whose decision is right and reaches the other phase's
+sel_mux latch before it closes), which the budget takes off every sample's distance to its threshold, and
+prints it as `deadband_mv`. It prints `train_clocks`, `margin_mv` (neighbours switching), `margin_quiet_mv`,
 `margin_ratio`, `margin_single_mv` (one trained VREF on the same responses), `noise_mv`, `jitter_ps` and the
 trained codes, and writes `training.json`. The slicers' sampling instant is measured at a DAC code of -48,
 the middle of the trained thresholds, because the instant moves with the code (about 100 ps later at 64
@@ -225,8 +228,11 @@ StrongARM's kickback the two differ by 1.5 to 12.5 mV on the extracted quartet a
 reset fits the input network's response, and the judged run's source levels are pre-distorted so that each
 input is 10 mV beyond its selected threshold when its slicer samples; the bench fails if a sampled input
 misses its level by more than 2 mV. It prints the errors over every three-bit pattern on both phases
-(row quartet_decisions), `clock_to_d_ps`, the thresholds and `input_error_mv`; signoff adds the block's
-area and wiring capacitance.
+(row quartet_decisions), `clock_to_d_ps`, the thresholds and `input_error_mv`, and the loop margin
+(`loop_margin_ps`, project row loop_margin): for every held decision, the closing edge of the other phase's
+sel_mux latch that depends on it, less the decision's last crossing of VDD/2 and less that latch's setup,
+which `benches/sel_mux_setup.sp` finds on the leaf sel_mux. signoff adds the block's area and wiring
+capacitance.
 
 The lane was first closed with every receiver block replaced by a behavioural stand-in from
 `bench_models/standins.spice` (`python3 -m arox.lane --standin odt48,vref_gen,...`), then with the
@@ -236,8 +242,8 @@ crossed corners, outside CI; `doc/crossed.rst` records those runs.
 ## 6 No ideal element in the receiver
 
 `tests/test_netlist.py` flattens AROX_LANE from the built leaf netlists and the SPICE levels, with QUARTET's
-schematic, and counts every leaf element by kind. The test fails if any element is other than a kit device (sky130_fd_pr), a kit
-standard cell or a capacitor named `Cw...`, which marks an estimated wire load. It finds no behavioural
+extraction, and counts every leaf element by kind. The test fails if any element is other than a kit device (sky130_fd_pr), a kit
+standard cell or a capacitor named `Cw...`, which marks an estimated or extracted wire load. It finds no behavioural
 source, controlled source, switch, ideal resistor or ideal delay in the receiver.
 
 ## 7 Logic
@@ -248,8 +254,12 @@ trim with cal asserted, coarse DQS, adaptation of the eight levels and four thre
 sign-sign LMS from the error slicer, DQS centring on the widest error-free window, word alignment against
 each DQ's own PRBS7 phase, re-adaptation and verification. Its registers, the time-outs of each step and
 the meaning of the latency are given in `doc/blocks/logic.txt`, and the real-number model around it in
-`doc/blocks/model.txt`. `make rtl` lints and synthesises it (22,728 sky130_fd_sc_hd cells and 4,074
-flip-flops in the run of 2026-12-20), and `make reset-test` runs the Icarus reset test.
+`doc/blocks/model.txt`. `make rtl` lints and synthesises it (22,509 sky130_fd_sc_hd cells and 4,074
+flip-flops in the run of 2026-12-20), and `make reset-test` runs the Icarus reset test. Besides its cases,
+the logic bench trains on the parameter files of tt, ss and ff on the extracted quartet
+(`tests/cases/model_*_extracted.txt`) and on the nominal set, each over eight seeds of the model's noise and
+jitter and of the slicer offsets (10 mV sigma), and prints the failed trainings as `seed_failures`
+(project row training_seeds).
 
 The rules below bind the logic, and the logic bench checks each of them.
 
@@ -260,6 +270,7 @@ The rules below bind the logic, and the logic bench checks each of them.
 | Thresholds are clamped at 100 codes, and a threshold held at the clamp never counts as settled, so a post-cursor beyond reach ends in a time-out flag. | thr_dac gives at least 200 mV at 100 codes at every corner (bench dac, `range_mv`). |
 | The DQS range covers two UI at ff and centring takes the widest error-free window that the range ends do not cut. | An eye wider than 0.6 UI can otherwise leave both copies of its window cut (row dqs_range_two_ui, cases `centre_near_0` and `skew_*`). |
 | After every code write, the samples of that slicer are discarded for the register DISCARD (6 word clocks by default). | The round trip through deser4, pairing, FIFO and read register takes four to five word clocks, plus the DAC's settling. |
+| A level sample votes in the LMS only where the PRBS check passes on its bit and both previous bits. | While a threshold is still far from its midpoint, bits decided wrongly would be filed under the wrong level and hold it there (case `extracted_ss`, `doc/failures.rst` section 13). |
 
 ## 8 Parts not built yet
 
