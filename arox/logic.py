@@ -35,6 +35,7 @@ class Case:
     name: str
     params: str
     options: dict = field(default_factory=dict)
+    listed_miss: bool = False
 
 
 # Every case of the bench; the expectation of each sits in tb/logic_tb.sv through its options
@@ -59,6 +60,8 @@ BENCH_CASES = (
     Case("divider_lag",     "model_nominal", {"lag_mask": 1 << 2}),
     Case("extra_edge",      "model_nominal", {"extra_edge": 1}),
     Case("extracted_ss",    "model_ss_extracted", {}),
+    # CTLE outputs as a met3 pair at ss; training still fails on it, so it is run and listed, not counted
+    Case("met3_ss",         "model_ss_met3",      {}, listed_miss=True),
 )
 
 # Nominal trainings of the seed sweep: noise, jitter and slicer offsets of each seed at each set
@@ -399,6 +402,22 @@ def _case_line(name, result):
             f"cpu_s {result['cpu_s']:.1f}")
 
 
+def judge_cases(cases, found):
+    """Failed cases and listed misses, and the lines that print them, from cases and their results."""
+    failures, misses, lines = 0, 0, []
+    for case, result in zip(cases, found, strict=True):
+        failed = result["failures"] > 0
+        if case.listed_miss:
+            misses += failed
+            state = "fails" if failed else "trains clean"
+            lines.append(f"listed_miss {case.name}: {state}, not counted in failures")
+        else:
+            failures += failed
+        lines.append(_case_line(case.name, result))
+        lines += [f"    {line}" for line in result["failure_lines"]]
+    return failures, misses, lines
+
+
 def bench(folder, cases=BENCH_CASES, root=ROOT, sweep=True, jobs=JOBS):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -411,13 +430,10 @@ def bench(folder, cases=BENCH_CASES, root=ROOT, sweep=True, jobs=JOBS):
     seeded = sweep_cases() if sweep else []
     found = run_all(binary, folder, list(cases) + seeded, jobs,
                     {"nominal": {"equations": folder / "equation_samples.txt"}})
-    results, failures = {}, 0
-    for case, result in zip(cases, found):
-        results[case.name] = result
-        failures += result["failures"] > 0
-        print(_case_line(case.name, result))
-        for line in result["failure_lines"]:
-            print(f"    {line}")
+    results = {case.name: result for case, result in zip(cases, found)}
+    failures, misses, lines = judge_cases(cases, found[:len(cases)])
+    for line in lines:
+        print(line)
 
     # Seed sweep
     runs = list(zip(seeded, found[len(cases):]))
@@ -452,6 +468,8 @@ def bench(folder, cases=BENCH_CASES, root=ROOT, sweep=True, jobs=JOBS):
     unknown = reset_test(folder, root)
     # A summary figure is printed only by the case that makes it, so a subset run cannot pass its row
     print(f"failures = {failures}")
+    if any(case.listed_miss for case in cases):
+        print(f"listed_misses = {misses}")
     print(f"unknown_outputs = {unknown}")
     if "beyond_reach" in results:
         print(f"timeout_flags = {results['beyond_reach']['timeout_flags']}")

@@ -264,6 +264,59 @@ def test_bench_prints_the_sweep(monkeypatch, tmp_path, capsys):
     assert "seed_failures" not in capsys.readouterr().out
 
 
+# ------------------------------------------------------------------------------
+# Listed misses
+# ------------------------------------------------------------------------------
+
+def _results(failed):
+    return [logic.parse(_log(name, failures=["flags 0x00004a34 after training"] if name in failed else ()), name)
+            for name in ("nominal", "met3_ss")]
+
+
+def test_listed_miss_is_printed_but_not_counted():
+    cases = [logic.Case("nominal", "model_nominal"), logic.Case("met3_ss", "model_ss_met3", listed_miss=True)]
+    failures, misses, lines = logic.judge_cases(cases, [dict(r, cpu_s=1.0) for r in _results({"met3_ss"})])
+    assert (failures, misses) == (0, 1)
+    assert "listed_miss met3_ss: fails, not counted in failures" in lines
+    assert any("flags 0x00004a34 after training" in line for line in lines)
+    # An ordinary case that fails still counts, in either order of the cases
+    found = [dict(r, cpu_s=1.0) for r in _results({"nominal", "met3_ss"})]
+    assert logic.judge_cases(cases, found)[:2] == (1, 1)
+    assert logic.judge_cases(cases[::-1], found[::-1])[:2] == (1, 1)
+    found = [dict(r, cpu_s=1.0) for r in _results({"nominal"})]
+    assert logic.judge_cases(cases, found)[:2] == (1, 0)
+    with pytest.raises(ValueError):
+        logic.judge_cases(cases, found[:1])
+
+
+def test_met3_case_is_listed():
+    case = {case.name: case for case in logic.BENCH_CASES}["met3_ss"]
+    assert case.listed_miss and case.params == "model_ss_met3"
+    assert sum(case.listed_miss for case in logic.BENCH_CASES) == 1
+
+
+def test_bench_prints_listed_misses(monkeypatch, tmp_path, capsys):
+    def fake_run(binary, folder, name, params_path, options=None, margin_path=None):
+        failed = Path(params_path).stem == "model_ss_met3"
+        result = logic.parse(_log(name, failures=["flags 0x00004a34 after training"] if failed else ()), name)
+        result["cpu_s"] = 1.0
+        return result
+
+    monkeypatch.setattr(logic, "build", lambda folder, root=None: tmp_path / "logic_tb")
+    monkeypatch.setattr(logic, "run_case", fake_run)
+    monkeypatch.setattr(logic, "_garbled_case", lambda binary, folder: True)
+    monkeypatch.setattr(logic, "reset_test", lambda folder, root=None: 0)
+    cases = [case for case in logic.BENCH_CASES if case.name in ("nominal", "met3_ss")]
+    monkeypatch.setattr(logic, "equation_error", lambda params, samples: 0.0)
+    assert logic.bench(tmp_path, cases, sweep=False) == 0
+    text = capsys.readouterr().out
+    assert "failures = 0\n" in text and "listed_misses = 1\n" in text
+    assert "listed_miss met3_ss: fails" in text
+    # Without a listed case no count is printed
+    logic.bench(tmp_path, cases[:1], sweep=False)
+    assert "listed_misses" not in capsys.readouterr().out
+
+
 def test_main_takes_the_sweep_as_a_case(monkeypatch, tmp_path):
     seen = {}
     monkeypatch.setattr(logic, "bench", lambda folder, cases, sweep, jobs: seen.update(cases=cases, sweep=sweep))
