@@ -60,8 +60,7 @@ BENCH_CASES = (
     Case("divider_lag",     "model_nominal", {"lag_mask": 1 << 2}),
     Case("extra_edge",      "model_nominal", {"extra_edge": 1}),
     Case("extracted_ss",    "model_ss_extracted", {}),
-    # CTLE outputs as a met3 pair at ss; training still fails on it, so it is run and listed, not counted
-    Case("met3_ss",         "model_ss_met3",      {}, listed_miss=True),
+    Case("met3_ss",         "model_ss_met3",      {}),
 )
 
 # Nominal trainings of the seed sweep: noise, jitter and slicer offsets of each seed at each set

@@ -39,10 +39,13 @@ module arox_byte
   localparam int OFFSET_VOTES  = 8;     // one per word
   localparam int LEVEL_START   = 32;
   localparam int GEAR_ADAPT    = 4;     // first step 16 codes
-  localparam int GEAR_READAPT  = 1;     // first step 2 codes
+  localparam int GEAR_READAPT  = 2;     // first step 4 codes
   localparam int MIN_UPDATES   = 6;     // updates at one code
   localparam int MIN_DITHERS   = 3;     // reversals at one code
   localparam int CLEAN_WORDS   = 4;
+
+  localparam logic [2:0]  LEVEL_FIRST   = 3'd5;
+  localparam logic [2:0]  LEVEL_LAST    = 3'd2;
 
   localparam logic [6:0]  CLAMP_RESET   = 7'd100;
   localparam logic [3:0]  DISCARD_RESET = 4'd6;
@@ -89,6 +92,11 @@ module arox_byte
     logic signed [9:0] sum;
     sum = 10'(high) + 10'(low);
     return 9'(sum >>> 1);
+  endfunction
+
+  // Level order: the d = 1 level of each pair first, pairs (a, b) = 10, 11, 00, 01
+  function automatic logic [2:0] next_level(input logic [2:0] n);
+    return n[0] ? {n[2:1], 1'b0} : {n[2:1] + 2'd1, 1'b1};
   endfunction
 
   function automatic logic signed [8:0] clamp(input logic signed [8:0] value, input logic [6:0] limit);
@@ -430,8 +438,8 @@ module arox_byte
           else if (discard == 0 && !walking && level_ready) begin
             if (level_all_done) begin
               accumulate_clear = 1'b1;
-              level_begin      = level_index != 3'd7;
-              sequencer_write  = level_index != 3'd7;
+              level_begin      = level_index != LEVEL_LAST;
+              sequencer_write  = level_index != LEVEL_LAST;
             end else
               level_update = 1'b1;
           end
@@ -678,6 +686,11 @@ module arox_byte
           // Adapt and re-adapt: one level of each phase at a time
           // A sweep visits every engine, one per word clock: after a level
           // change it loads the error slicer codes, after a vote it steps LMS.
+          // Levels are visited in the order 5, 4, 7, 6, 1, 0, 3, 2. While S10 and
+          // S11 sit at trim, a zero after a one is decided wrong wherever the
+          // first post-cursor exceeds the half eye. The check window of a 111
+          // or 101 pattern always holds such a zero in PRBS7, so L(1,1,1) and
+          // L(1,0,1) get no checked vote until S10 has settled.
           ADAPT, READAPT:
             if (updating) begin
               update_engine <= update_engine + ENGINE_BITS'(1);
@@ -686,8 +699,8 @@ module arox_byte
               updating      <= 1'b1;
               refreshing    <= level_begin;
               update_engine <= '0;
-              if (entry)            level_index <= '0;
-              else if (level_begin) level_index <= level_index + 3'd1;
+              if (entry)            level_index <= LEVEL_FIRST;
+              else if (level_begin) level_index <= next_level(level_index);
             end else if (discard == 0 && !walking && level_ready && level_all_done) begin
               state      <= state_t'(state == ADAPT ? CENTRE : VERIFY);
               entry      <= 1'b1;
@@ -1136,9 +1149,9 @@ module arox_byte
     threshold_old = clamp(midpoint(active, partner), clamp_active);
     threshold_new = clamp(midpoint(level_next, partner), clamp_active);
     code_next     = 11'(signed_code(pair_code)) + 11'(threshold_new) - 11'(threshold_old);
-    // In the first pass a d = 0 level is trained before its partner, so its
-    // threshold is judged only once the d = 1 level has settled too.
-    in_reach      = midpoint(level_next, partner) == threshold_new || (state == ADAPT && !level_d);
+    // In the first pass a d = 1 level is trained before its partner, so its
+    // threshold is judged only once the d = 0 level has settled too.
+    in_reach      = midpoint(level_next, partner) == threshold_new || (state == ADAPT && level_d);
     shared_error_code = sign_magnitude(11'(trim_value(trim[update_engine]))
                                        + 11'(refreshing ? active : level_next));
   end

@@ -289,10 +289,9 @@ def test_listed_miss_is_printed_but_not_counted():
         logic.judge_cases(cases, found[:1])
 
 
-def test_met3_case_is_listed():
+def test_met3_case_must_train_clean():
     case = {case.name: case for case in logic.BENCH_CASES}["met3_ss"]
-    assert case.listed_miss and case.params == "model_ss_met3"
-    assert sum(case.listed_miss for case in logic.BENCH_CASES) == 1
+    assert not case.listed_miss and case.params == "model_ss_met3" and case.options == {}
 
 
 def test_bench_prints_listed_misses(monkeypatch, tmp_path, capsys):
@@ -306,7 +305,7 @@ def test_bench_prints_listed_misses(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(logic, "run_case", fake_run)
     monkeypatch.setattr(logic, "_garbled_case", lambda binary, folder: True)
     monkeypatch.setattr(logic, "reset_test", lambda folder, root=None: 0)
-    cases = [case for case in logic.BENCH_CASES if case.name in ("nominal", "met3_ss")]
+    cases = [logic.Case("nominal", "model_nominal"), logic.Case("met3_ss", "model_ss_met3", listed_miss=True)]
     monkeypatch.setattr(logic, "equation_error", lambda params, samples: 0.0)
     assert logic.bench(tmp_path, cases, sweep=False) == 0
     text = capsys.readouterr().out
