@@ -311,32 +311,53 @@ def sweep_pass(corner, folder, codes, centres, span):
     return log, sampled(spice.read_table(folder / "sweep.txt", ["difference", "common", "supply", "input"]), samples)
 
 
-def sweep_table(corner, folder, codes=CODES):
-    """Sweeps of the codes, centred on thresholds interpolated from a first pass over a few codes."""
+def first_pass(corner, folder):
+    """Thresholds of a few codes COARSE apart, as (codes, thresholds), from a sweep in folder/coarse."""
+    _environment(corner)
+    coarse = list(range(-FULL, FULL + 1, COARSE))
+    _, first = sweep_pass(corner, Path(folder) / "coarse", coarse, {code: code * EXPECTED for code in coarse},
+                          COARSE_SPAN)
+    found = thresholds(first["swept"], first["difference"], first["code"])
+    return check_first_pass((coarse, [found[code] for code in coarse]))
+
+
+def check_first_pass(found):
+    """The first pass as given, if its codes and thresholds both rise and are finite."""
+    codes, levels_found = (np.asarray(values, dtype=float) for values in found)
+    if codes.ndim != 1 or codes.shape != levels_found.shape or codes.size < 2:
+        raise MeasurementError("the first pass needs a threshold for each of two codes or more")
+    if not (np.all(np.isfinite(codes)) and np.all(np.isfinite(levels_found))):
+        raise MeasurementError("the first pass holds a value that is not finite")
+    if np.any(np.diff(codes) <= 0) or np.any(np.diff(levels_found) <= 0):
+        raise MeasurementError("the first pass over the DAC codes is not monotonic")
+    return found
+
+
+def sweep_table(corner, folder, codes=CODES, found=None):
+    """Sweeps of the codes, centred on thresholds interpolated from a first pass over a few codes.
+
+    A first pass already run at the same corner can be given as found, because it is the same run
+    whatever codes follow it.
+    """
     _environment(corner)
     folder = Path(folder)
-    coarse = list(range(-FULL, FULL + 1, COARSE))
-    _, first = sweep_pass(corner, folder / "coarse", coarse, {code: code * EXPECTED for code in coarse}, COARSE_SPAN)
-    found = thresholds(first["swept"], first["difference"], first["code"])
-    levels_found = [found[code] for code in coarse]
-    if np.any(np.diff(levels_found) <= 0):
-        raise MeasurementError("the first pass over the DAC codes is not monotonic")
+    coarse, levels_found = check_first_pass(found) if found is not None else first_pass(corner, folder)
     centres = dict(zip(codes, np.interp(codes, coarse, levels_found)))
     return sweep_pass(corner, folder, codes, centres, FINE_SPAN)
 
 
-def transfer(corner, folder):
+def transfer(corner, folder, found=None):
     """Threshold at the slicer input in volts of every code from -255 to 255, indexed by code + 255."""
-    _, table = sweep_table(corner, folder)
-    found = thresholds(table["swept"], table["difference"], table["code"])
-    figures(found)
-    return np.array([found[code] for code in CODES])
+    _, table = sweep_table(corner, folder, found=found)
+    threshold = thresholds(table["swept"], table["difference"], table["code"])
+    figures(threshold)
+    return np.array([threshold[code] for code in CODES])
 
 
-def settling(corner, folder):
+def settling(corner, folder, found=None):
     """Longest settling in seconds of the bench's one-code steps, to within one step."""
     stepped = sorted({code for step in STEPS for code in step})
-    _, table = sweep_table(corner, Path(folder) / "transfer", stepped)
+    _, table = sweep_table(corner, Path(folder) / "transfer", stepped, found)
     threshold = thresholds(table["swept"], table["difference"], table["code"])
     gain = slopes(table["swept"], table["difference"], table["code"], threshold)
     return step_figures(corner, folder, threshold, gain)["settle"]

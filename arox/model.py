@@ -53,17 +53,20 @@ class Blocks:
 def characterise(corner, folder, rate=RATE, workers=4):
     """Every block bench the model needs, side by side, each in its own folder."""
     folder = Path(folder)
-    jobs = {
-        "responses": lambda: frontend.edge_responses(corner, _sub(folder, "frontend"), rate),
-        "noise":     lambda: frontend.noise_mv(corner, _sub(folder, "noise")),
-        "operating": lambda: frontend.operating_point(corner, _sub(folder, "operating")),
-        "strobe":    lambda: dqs.characterise(corner, _sub(folder, "strobe"), supply_step=False),
-        "transfer":  lambda: dac.transfer(corner, _sub(folder, "dac")),
-        "settle":    lambda: dac.settling(corner, _sub(folder, "settle")),
-        "offsets":   lambda: offset.lane_offsets(corner, _sub(folder, "offsets")),
-        "deadband":  lambda: deadband.measure(corner, _sub(folder, "deadband"))[0],
-    }
     with ThreadPoolExecutor(max_workers=workers) as pool:
+        # The transfer and settle jobs start from the same first pass over a few DAC codes, which runs
+        # once and ahead of every job, so that no worker waits on a job that has not started
+        first = pool.submit(lambda: dac.first_pass(corner, _sub(folder, "dac")))
+        jobs = {
+            "responses": lambda: frontend.edge_responses(corner, _sub(folder, "frontend"), rate),
+            "noise":     lambda: frontend.noise_mv(corner, _sub(folder, "noise")),
+            "operating": lambda: frontend.operating_point(corner, _sub(folder, "operating")),
+            "strobe":    lambda: dqs.characterise(corner, _sub(folder, "strobe"), supply_step=False),
+            "transfer":  lambda: dac.transfer(corner, _sub(folder, "dac"), first.result()),
+            "settle":    lambda: dac.settling(corner, _sub(folder, "settle"), first.result()),
+            "offsets":   lambda: offset.lane_offsets(corner, _sub(folder, "offsets")),
+            "deadband":  lambda: deadband.measure(corner, _sub(folder, "deadband"))[0],
+        }
         futures = {name: pool.submit(job) for name, job in jobs.items()}
 
         # The aperture run centres its step on the transfer's threshold, so it starts after the

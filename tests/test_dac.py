@@ -240,3 +240,55 @@ def test_garbled_step_response_fails():
 def test_code_beyond_full_scale_fails():
     with pytest.raises(dac.MeasurementError):
         dac.levels(256, 1.8)
+
+
+# ------------------------------------------------------------------------------
+# First pass shared by the transfer and settle sweeps
+# ------------------------------------------------------------------------------
+
+def test_given_first_pass_centres_the_sweep_and_runs_no_other(monkeypatch, tmp_path):
+    passes = []
+
+    def sweep_pass(corner, folder, codes, centres, span):
+        passes.append((folder, list(codes), centres, span))
+        return None, None
+
+    monkeypatch.setattr(dac, "sweep_pass", sweep_pass)
+    found = ([-255, 0, 255], [-0.60, 0.01, 0.62])
+    dac.sweep_table("tt", tmp_path, [-100, 0, 100], found)
+    assert len(passes) == 1
+    folder, codes, centres, span = passes[0]
+    assert folder == tmp_path and codes == [-100, 0, 100] and span == dac.FINE_SPAN
+    assert centres[0] == pytest.approx(0.01)
+    assert centres[100] == pytest.approx(0.01 + 0.61 * 100 / 255)
+    assert centres[-100] == pytest.approx(0.01 - 0.61 * 100 / 255)
+
+
+def test_first_pass_runs_the_coarse_codes_in_its_own_folder(monkeypatch, tmp_path):
+    passes = []
+
+    def sweep_pass(corner, folder, codes, centres, span):
+        passes.append((folder, list(codes), span))
+        swept, output, code = [], [], []
+        for value in codes:
+            levels = dac.input_levels(centres[value], span)
+            swept.append(levels)
+            output.append(0.4 * np.tanh((levels - value * 2.5e-3) / 0.4))
+            code.append(np.full(levels.size, value))
+        return None, {"swept": np.concatenate(swept), "difference": np.concatenate(output),
+                      "code": np.concatenate(code)}
+
+    monkeypatch.setattr(dac, "sweep_pass", sweep_pass)
+    codes, levels_found = dac.first_pass("tt", tmp_path)
+    assert passes[0][0] == tmp_path / "coarse" and passes[0][2] == dac.COARSE_SPAN
+    assert codes == list(range(-dac.FULL, dac.FULL + 1, dac.COARSE))
+    assert levels_found == pytest.approx([code * 2.5e-3 for code in codes], abs=1e-5)
+
+
+def test_garbled_first_pass_fails():
+    good = ([-255, 0, 255], [-0.60, 0.01, 0.62])
+    assert dac.check_first_pass(good) is good
+    for bad in (([-255, 0, 255], [-0.60, 0.62, 0.01]), ([-255, 0, 255], [-0.60, np.nan, 0.62]),
+                ([255, 0, -255], [-0.60, 0.01, 0.62]), ([0, 255], [0.01, 0.62, 0.7]), ([0], [0.01])):
+        with pytest.raises(dac.MeasurementError):
+            dac.check_first_pass(bad)
