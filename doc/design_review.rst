@@ -488,3 +488,11 @@ review (Q1, Q2, Q3, Q7, Q8) and the plan findings T1 to T3 are not covered yet a
      - deser4 captures at the rising clock and the divider runs on clk_odd (``doc/failures.rst``,
        section 12).
      - Lane rows prbs_corners and prbs_bits at ss; bench ``dqs`` (``divider_start``).
+   * - L4
+     - The model's sampling instant comes from an aperture run clocked by a bench inverter much sharper
+       than the lane's clock_buffer, so at ss the slicers decide about 120 ps later than the model
+       places them and the trained DQS code loses 2 to 7 bits in 256 on the extracted quartet.
+     - PRBS errors at ss
+     - Not fixed. The aperture run must take the lane's clock edge (three attempts in
+       ``doc/attempts/prbs_ss_extracted_*.md``).
+     - ``signoff/pending`` (prbs_corners).

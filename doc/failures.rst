@@ -441,3 +441,16 @@ A note whose fix has not been made says so.
   search stalled. Fix: a trial passes only when d lies within 25 % of VDD of the new rail. A first dother
   ramp of 100 ps gave setups of 214 and 259 ps at ss, while held d edges there take up to 360 ps from 10 to
   90 %; the ramp is now 450 ps (setups 280.3 and 311.3 ps).
+
+- Lane at ss on the logic's codes, sampling instant. With the capture fixed and the CTLE pair on met4,
+  the ss lane on the codes that the logic trained on the model read 2 errors in 256 bits, and 6 after the
+  logic's new level order (python3 -m arox.lane --corner ss --jobs 4 --segments 1, 2026-12-20, extracted
+  layout), with an inner eye of 110 mV at the model's sampling instants. Every wrong bit is a 1 before a 0
+  decided against S10 or S11 (or the 0 that follows such a bit). A probe of the summer and slicer outputs
+  over the first 132 ns showed the StrongARMs following the sign of their summer output 124 ps after the
+  clock's crossing, about 60 ps after it referred to the CTLE output, while the model samples 59 ps before
+  it. Cause: the model's instant comes from the offset bench's aperture run, whose slicer clock is a kit
+  inverter of 8 um driving one StrongARM and 15 fF, far sharper than clock_buffer driving a phase with the
+  extracted quartet's 62 fF of clock wire (20 to 80 % in about 140 ps at ss). Widening clock_buffer's last
+  two stages by 1.6 times did not help (7 errors). Not fixed: the aperture run needs the lane's clock edge,
+  and prbs_corners stands in ``signoff/pending`` with three attempts in doc/attempts/.

@@ -236,6 +236,14 @@ def test_sweep_run_without_its_figures_fails(changes):
         logic.sweep_failures(_sweep_runs(**changes))
 
 
+def _stub_tools(monkeypatch, tmp_path, fake_run):
+    """The bench's build, runs, truncated-file case and reset test replaced by stand-ins."""
+    monkeypatch.setattr(logic, "build", lambda folder, root=None: tmp_path / "logic_tb")
+    monkeypatch.setattr(logic, "run_case", fake_run)
+    monkeypatch.setattr(logic, "_garbled_case", lambda binary, folder: True)
+    monkeypatch.setattr(logic, "reset_test", lambda folder, root=None: 0)
+
+
 def test_bench_prints_the_sweep(monkeypatch, tmp_path, capsys):
     lost = {("model_ff_extracted", 3)}
 
@@ -247,10 +255,7 @@ def test_bench_prints_the_sweep(monkeypatch, tmp_path, capsys):
         result["cpu_s"] = 1.0
         return result
 
-    monkeypatch.setattr(logic, "build", lambda folder, root=None: tmp_path / "logic_tb")
-    monkeypatch.setattr(logic, "run_case", fake_run)
-    monkeypatch.setattr(logic, "_garbled_case", lambda binary, folder: True)
-    monkeypatch.setattr(logic, "reset_test", lambda folder, root=None: 0)
+    _stub_tools(monkeypatch, tmp_path, fake_run)
     cases = [case for case in logic.BENCH_CASES if case.name in ("beyond_reach", "extracted_ss")]
     failures = logic.bench(tmp_path, cases)
     text = capsys.readouterr().out
@@ -301,10 +306,7 @@ def test_bench_prints_listed_misses(monkeypatch, tmp_path, capsys):
         result["cpu_s"] = 1.0
         return result
 
-    monkeypatch.setattr(logic, "build", lambda folder, root=None: tmp_path / "logic_tb")
-    monkeypatch.setattr(logic, "run_case", fake_run)
-    monkeypatch.setattr(logic, "_garbled_case", lambda binary, folder: True)
-    monkeypatch.setattr(logic, "reset_test", lambda folder, root=None: 0)
+    _stub_tools(monkeypatch, tmp_path, fake_run)
     cases = [logic.Case("nominal", "model_nominal"), logic.Case("met3_ss", "model_ss_met3", listed_miss=True)]
     monkeypatch.setattr(logic, "equation_error", lambda params, samples: 0.0)
     assert logic.bench(tmp_path, cases, sweep=False) == 0
