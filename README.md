@@ -29,78 +29,75 @@ xschem leaf cells. The driver and channels are bench blocks.
 
 ## 2 Results
 
-The figures below come from the clean-clone `.ci/run` of commit 35d7c9a on 2026-12-20, each the bench
-named in its row as signoff ran it at the corner of its column. Transistor figures of the lane and the
-block benches are from the schematic view, with estimated wire loads; the quartet rows come from QUARTET's
-extracted layout (capacitance only) in `signoff/quartet.toml`; the model's figures are marked as such, and
-the channel is the project's own model. A short run proves no low error rate: each lane figure rests on the
-bits counted in its row, and the model's margin is an estimate at 1e-12 with the noise and jitter that it
-states. The lane runs on the codes that arox_byte found on the model of the same corner.
+The figures below come from the clean-clone `.ci/run` of commit 7d64909 on 2026-12-20, each the bench
+named in its row as signoff ran it at the corner of its column. QUARTET's extraction (capacitance only)
+serves both phases of the lane and of every block bench, so the lane, decision, DAC, offset, dead-band and
+quartet figures rest on extracted slicers; the rest of the lane is the schematic view with the wire loads
+of `doc/blocks/floorplan.txt`. The model's figures are marked as such, and the channel is the project's own
+model. A short run proves no low error rate: each lane figure rests on the bits counted in its row, and the
+model's margin is an estimate at 1e-12 with the noise, jitter and dead band that it states. The lane runs
+on the codes that arox_byte found on the model of the same corner.
 
 | Figure | View | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|---|
-| PRBS7 errors at 1.6 Gb/s, both neighbours switching | schematic | 0 | 0 | 0 | 0 | lane |
-| PRBS7 bits compared (bits simulated) | schematic | 256 (294) | 256 (294) | 256 (294) | at least 254 | lane |
-| DQS code trained on the model | model | 135 | 131 | 101 | | lane, model |
-| inner eye height at the CTLE output, at the sampling instants | schematic | 173.0 mV | 125.5 mV | 231.0 mV | at least 60 mV | lane |
-| eye width at the selected thresholds | schematic | 0.83 UI | 0.66 UI | 0.88 UI | at least 0.4 UI | lane |
-| DQS code's distance from the transistor eye centre | schematic | 83.0 ps | 39.1 ps | 58.6 ps | | lane |
-| model eye at the lane's sampling instants and thresholds | model | 238.3 mV | 212.3 mV | 232.9 mV | | lane |
-| model eye against the transistor eye | model | 37.8% | 69.1% | 0.8% | at most 20% (a) | lane |
-| receiver energy per bit from VDD, driver and termination excluded | schematic | 8.79 pJ | 7.53 pJ | 10.23 pJ | at most 18 pJ | lane |
-| lane bench CPU time, block benches and training included | | 23.3 min | 22.9 min | 27.4 min | plan: 16 and 30 min (b) | lane |
-| training time in word clocks | model | 17,176 | 17,947 | 16,556 | at most 50,000 | model |
+| PRBS7 errors at 1.6 Gb/s, both neighbours switching | extracted quartet | 0 | 6 (a) | @FF_ERR@ | 0 | lane |
+| PRBS7 bits compared (bits simulated) | extracted quartet | 256 (295) | 256 (295) | @FF_BITS@ | at least 254 | lane |
+| DQS code trained on the model | model | 141 | 92 | @FF_DQS@ | | lane, model |
+| inner eye height at the CTLE output, at the sampling instants | extracted quartet | 148.7 mV | 109.8 mV | @FF_EYE@ | at least 60 mV | lane |
+| eye width at the selected thresholds | extracted quartet | 0.82 UI | 0.67 UI | @FF_WIDTH@ | at least 0.4 UI | lane |
+| DQS code's distance from the transistor eye centre | extracted quartet | 63.5 ps | 39.1 ps | @FF_OFF@ | | lane |
+| model eye at the lane's sampling instants and thresholds | model | 194.0 mV | 172.2 mV | @FF_MEYE@ | | lane |
+| model eye against the transistor eye | model | 30.5% | 56.8% | @FF_MERR@ | at most 20% (b) | lane |
+| receiver energy per bit from VDD, driver and termination excluded | extracted quartet | 9.56 pJ | 8.02 pJ | @FF_PJ@ | at most 18 pJ | lane |
+| lane bench CPU time, block benches and training included | | 31.7 min | 29.0 min | @FF_CPU@ | (c) | lane |
+| training time in word clocks | model | 17,586 | 18,371 | 17,572 | at most 50,000 | model |
 | failed checks at the end of training (time-out flags, verify errors) | model | 0 | 0 | 0 | project row: 0 | model |
-| vertical margin at 1e-12, neighbours switching | model | 97.4 mV | 96.1 mV | 91.5 mV | at least 20 mV | model |
-| margin switching over margin quiet | model | 0.86 | 0.87 | 0.91 | stretch: at least 0.8 | model |
-| margin of one trained VREF on the same responses | model | 64.1 mV | 35.8 mV | 85.5 mV | | model |
-| input-referred noise sigma assumed (ctle and summer, .noise) | schematic | 2.07 mV | 2.16 mV | 2.00 mV | plan: 2 mV | model |
-| sampling jitter sigma assumed (6 ps and the supply-noise jitter) | schematic | 14.5 ps | 16.6 ps | 12.5 ps | | model |
-| worst slicer offset after trim, 16 seeds | schematic | 2.25 mV | 1.75 mV | 3.25 mV | at most 15 mV | offset |
-| wrong decisions over every three-bit pattern, both phases | schematic | 0 of 25 | 0 of 25 | 0 of 25 | 0 | decision |
-| decision loop, clock to held decision, samples between the thresholds | schematic | 402 ps | 542 ps | 299 ps | | decision |
-| wrong decisions of the drawn quartet, every pattern and select state, inputs 10 mV beyond the clocked thresholds | extracted layout | 0 of 25 | 0 of 25 | 0 of 25 | 0 | quartet |
-| clock to held decision, 10 mV beyond the threshold | extracted layout | 551.8 ps | 625.2 ps | 412.1 ps | | quartet |
-| clocked thresholds less DC thresholds (S00, S01, S10, S11) | extracted layout | 12.5, 10.5, 4.5, 1.5 mV | 10.5, 10.5, 5.5, 2.5 mV | 15.5, 12.5, 5.5, 1.5 mV | | quartet |
+| vertical margin at 1e-12, neighbours switching, dead band subtracted | model | 77.1 mV | 75.7 mV | 81.0 mV | at least 20 mV | model |
+| slicer dead band on the extracted quartet | extracted quartet | 0.25 mV | 0.25 mV | 0.25 mV | | model |
+| margin switching over margin quiet | model | 0.85 | 0.86 | 0.90 | stretch: at least 0.8 | model |
+| margin of one trained VREF on the same responses | model | 35.1 mV | 11.9 mV | 64.7 mV | | model |
+| input-referred noise sigma assumed (ctle and summer, .noise) | schematic | 1.67 mV | 1.76 mV | 1.63 mV | plan: 2 mV | model |
+| sampling jitter sigma assumed (6 ps and the supply-noise jitter) | schematic | 14.5 ps | 16.4 ps | 12.5 ps | | model |
+| worst slicer offset after trim, 16 seeds | extracted slice wiring | 3.00 mV | 2.25 mV | 3.25 mV | at most 15 mV | offset |
+| wrong decisions over every three-bit pattern, both phases | extracted quartet | 0 of 25 | 0 of 25 | 0 of 25 | 0 | decision |
+| decision loop, clock to held decision, samples between the thresholds | extracted quartet | 531 ps | 616 ps | 397 ps | | decision |
+| wrong decisions of the drawn quartet, every pattern and select state, inputs 10 mV beyond the clocked thresholds | extracted layout | @Q_ERR@ | 0 | 0 | quartet |
+| loop margin to the other phase's sel_mux latch, 10 mV beyond the threshold | extracted layout | @Q_LOOP@ | project row: 0 ps | quartet |
 | QUARTET DRC errors (Magic full rules, KLayout deck), LVS | extracted layout | 0, 0, match (198 devices, 17 ports) | | | 0, 0, match | signoff |
 | QUARTET area and wiring capacitance | extracted layout | 5790.4 um2, 795.7 fF | | | | signoff |
-| largest threshold DAC step at the slicer input | schematic | 2.60 mV | 2.54 mV | 2.93 mV | at most 4 mV | dac |
-| DAC reach at the clamp of 100 codes (smaller side) | schematic | 242 mV | 216 mV | 266 mV | at least 200 mV | dac |
-| largest DQS delay step | schematic | 12.5 ps | 15.1 ps | 11.0 ps | at most 30 ps | dqs |
+| largest threshold DAC step at the slicer input | extracted slice wiring | 2.70 mV | 2.75 mV | 2.95 mV | at most 4 mV | dac |
+| DAC reach at the clamp of 100 codes (smaller side) | extracted slice wiring | 241 mV | 215 mV | 265 mV | at least 200 mV | dac |
+| largest DQS delay step | schematic | 12.5 ps | 15.1 ps | 10.5 ps | at most 30 ps | dqs |
 | DQS delay range, from the DQS driver to clk_even | schematic | 1772 ps | 2130 ps | 1510 ps | at least 625 ps; project row 1250 ps | dqs |
 | DQS delay reversals | schematic | 0 | 0 | 0 | 0 | dqs |
-| clk_even jitter under 5 mV rms of VDD noise, and ps per mV | schematic | 13.2 ps, 5.90 | 15.4 ps, 7.72 | 11.0 ps, 4.28 | | dqs |
+| clk_even jitter under 5 mV rms of VDD noise, and ps per mV | schematic | 13.2 ps, 5.89 | 15.3 ps, 7.71 | 11.0 ps, 4.27 | | dqs |
 | clock drift for 20 mV and 10 C after training | schematic | 124 ps | 156 ps | 95 ps | open (strobe_supply) | dqs |
-| duty-cycle error at clk_even | schematic | 12.4 ps | 32.2 ps | 7.5 ps | plan: 20 ps | dqs |
+| duty-cycle error at clk_even | schematic | 3.3 ps | 16.0 ps | 11.8 ps | plan: 20 ps | dqs |
 | spurious clock edges with both DQS pads at VDDQ | schematic | 0 | 0 | 0 | 0 | dqs |
 | DQ channel insertion loss at 800 MHz, pads included, 40 ohm | model | 9.48 dB | | | at least 9.0 dB | channel |
-| logic bench failures, unknown outputs after reset, time-out flags beyond reach | model | 0, 0, 2 | | | 0, 0, at least 1 | logic |
+| logic bench failures, unknown outputs after reset, time-out flags beyond reach | model | 0, 0, 3 | | | 0, 0, at least 1 | logic |
+| failed trainings over 8 seeds on each of 4 parameter sets | model | 0 of 32 | | | project row: 0 | logic |
 
-(a) The model's eye stands above the transistor eye at tt and ss because the transistor CTLE output under
-PRBS carries a slow, pattern-dependent baseline that edge responses of 16 UI do not hold. Row
-model_agreement stands in `signoff/pending`, with three attempts in `doc/attempts/`. The quartet bench
-also shows each slicer deciding 1.5 to 15.5 mV above the DC threshold of its code, while the model takes
-the DAC's DC transfer.
+(a) At ss every wrong bit is a 1 before a 0 decided against S10 or S11, or the 0 after such a bit. The
+model samples 59 ps before the clock's crossing, from an aperture run whose slicer clock is much sharper
+than the lane's, while under the lane's clock the slicers follow their input about 60 ps after it, so the
+trained DQS code sits about 120 ps early. Row prbs_corners stands in `signoff/pending` with three attempts
+in `doc/attempts/prbs_ss_extracted_*.md`; on the lane's own codes the same design read 0 errors in 256 bits
+at ss.
 
-(b) The lane bench runs its own block benches and training (about 7.5 CPU minutes a corner in CI) before
-its PRBS transient of one segment: 3.2, 3.1 and 3.8 CPU seconds a bit at tt, ss and ff.
+(b) The model's eye stands above the transistor eye at tt and ss because the transistor CTLE output under
+PRBS carries a slow, pattern-dependent baseline that edge responses of 16 UI do not hold, and because of the
+sampling instant of (a). Row model_agreement stands in `signoff/pending`, with three attempts in
+`doc/attempts/`.
 
-That `.ci/run` took 37.8 wall minutes and 166.8 CPU minutes on 8 cores, as `.ci/run` prints them, against
-the aim of 30 wall minutes and the limit of 150 CPU minutes, which it misses (`signoff/pending`, ci_cpu).
-It exited 0. A second clean-clone `.ci/run`, of commit 8660b31 (the same benches, documents changed and the
-summer's layout script merged into one branch with an unchanged extraction), took 34.2 wall minutes and
-145.8 CPU minutes, exited 0 and ended in the same verdicts. `signoff/arox.toml` ended in SIGNOFF OPEN: every row was met except model_agreement and the
-three flow rows, all open in `signoff/pending`, and both planted faults were caught. `signoff/quartet.toml`
-ended in SIGNOFF PASS: zero DRC errors, an LVS match, quartet_decisions met at tt, ss and ff, and the
-planted layout fault caught by LVS. The benches' CPU minutes there were lane 73.6, model 23.0, quartet 12.2,
-offset 5.8 and dac 3.0 over the three corners, and the two faults 22.3.
+(c) The lane bench runs its own block benches and training (bench model's work, 12.7 to 15.5 CPU minutes a
+corner) before its PRBS transient of one segment: 3.41 and 3.10 CPU seconds a bit at tt and ss, from each
+ngspice run's own rusage.
 
-A run of the same design with the extracted quartet in both phases of the lane (clean-clone `.ci/run` of
-commit 91a2223, 2026-12-20, extracted layout) was error-free at tt and ff over 256 bits each (eye 163.1 and
-197.9 mV, width 0.83 and 0.80 UI, model error 14.3 and 11.3%), but at ss the logic's training on the model
-ended with two failed checks, so `signoff/arox.toml` keeps the schematic quartet (`doc/failures.rst`,
-section 12). The channel's loss and crosstalk are in `doc/plots/channel_loss.png`. The eye plot below is
-from the first lane (2026-12-19, schematic) and has not been redrawn for this design.
+@CI_PARAGRAPH@
+
+The channel's loss and crosstalk are in `doc/plots/channel_loss.png`. The eye plot below is from the first
+lane (2026-12-19, schematic) and has not been redrawn for this design.
 
 ![CTLE eye at tt](doc/plots/ctle_eye_tt.png)
 
