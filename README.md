@@ -40,16 +40,16 @@ on the codes that arox_byte found on the model of the same corner.
 
 | Figure | View | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|---|
-| PRBS7 errors at 1.6 Gb/s, both neighbours switching | extracted quartet | 0 | 6 (a) | @FF_ERR@ | 0 | lane |
-| PRBS7 bits compared (bits simulated) | extracted quartet | 256 (295) | 256 (295) | @FF_BITS@ | at least 254 | lane |
-| DQS code trained on the model | model | 141 | 92 | @FF_DQS@ | | lane, model |
-| inner eye height at the CTLE output, at the sampling instants | extracted quartet | 148.7 mV | 109.8 mV | @FF_EYE@ | at least 60 mV | lane |
-| eye width at the selected thresholds | extracted quartet | 0.82 UI | 0.67 UI | @FF_WIDTH@ | at least 0.4 UI | lane |
-| DQS code's distance from the transistor eye centre | extracted quartet | 63.5 ps | 39.1 ps | @FF_OFF@ | | lane |
-| model eye at the lane's sampling instants and thresholds | model | 194.0 mV | 172.2 mV | @FF_MEYE@ | | lane |
-| model eye against the transistor eye | model | 30.5% | 56.8% | @FF_MERR@ | at most 20% (b) | lane |
-| receiver energy per bit from VDD, driver and termination excluded | extracted quartet | 9.56 pJ | 8.02 pJ | @FF_PJ@ | at most 18 pJ | lane |
-| lane bench CPU time, block benches and training included | | 31.7 min | 29.0 min | @FF_CPU@ | (c) | lane |
+| PRBS7 errors at 1.6 Gb/s, both neighbours switching | extracted quartet | 0 | 6 (a) | 0 | 0 | lane |
+| PRBS7 bits compared (bits simulated) | extracted quartet | 256 (295) | 256 (295) | 256 (295) | at least 254 | lane |
+| DQS code trained on the model | model | 141 | 92 | 109 | | lane, model |
+| inner eye height at the CTLE output, at the sampling instants | extracted quartet | 148.7 mV | 109.8 mV | 185.1 mV | at least 60 mV | lane |
+| eye width at the selected thresholds | extracted quartet | 0.82 UI | 0.67 UI | 0.79 UI | at least 0.4 UI | lane |
+| DQS code's distance from the transistor eye centre | extracted quartet | 63.5 ps | 39.1 ps | 39.1 ps | | lane |
+| model eye at the lane's sampling instants and thresholds | model | 194.0 mV | 172.2 mV | 172.3 mV | | lane |
+| model eye against the transistor eye | model | 30.5% | 56.8% | 6.9% | at most 20% (b) | lane |
+| receiver energy per bit from VDD, driver and termination excluded | extracted quartet | 9.56 pJ | 8.02 pJ | 11.08 pJ | at most 18 pJ | lane |
+| lane bench CPU time, block benches and training included | | 31.7 min | 29.0 min | 44.7 min | (c) | lane |
 | training time in word clocks | model | 17,586 | 18,371 | 17,572 | at most 50,000 | model |
 | failed checks at the end of training (time-out flags, verify errors) | model | 0 | 0 | 0 | project row: 0 | model |
 | vertical margin at 1e-12, neighbours switching, dead band subtracted | model | 77.1 mV | 75.7 mV | 81.0 mV | at least 20 mV | model |
@@ -92,7 +92,7 @@ sampling instant of (a). Row model_agreement stands in `signoff/pending`, with t
 
 (c) The lane bench runs its own block benches and training (bench model's work, 12.7 to 15.5 CPU minutes a
 corner) before its PRBS transient of one segment: 3.41 and 3.10 CPU seconds a bit at tt and ss, from each
-ngspice run's own rusage.
+ngspice run's own rusage, and 5.85 at ff.
 
 @CI_PARAGRAPH@
 
