@@ -61,8 +61,9 @@ on the codes that arox_byte found on the model of the same corner.
 | worst slicer offset after trim, 16 seeds | extracted slice wiring | 3.00 mV | 2.25 mV | 3.25 mV | at most 15 mV | offset |
 | wrong decisions over every three-bit pattern, both phases | extracted quartet | 0 of 25 | 0 of 25 | 0 of 25 | 0 | decision |
 | decision loop, clock to held decision, samples between the thresholds | extracted quartet | 531 ps | 616 ps | 397 ps | | decision |
-| wrong decisions of the drawn quartet, every pattern and select state, inputs 10 mV beyond the clocked thresholds | extracted layout | @Q_ERR@ | 0 | 0 | quartet |
-| loop margin to the other phase's sel_mux latch, 10 mV beyond the threshold | extracted layout | @Q_LOOP@ | project row: 0 ps | quartet |
+| wrong decisions of the drawn quartet, every pattern and select state, inputs 10 mV beyond the clocked thresholds | extracted layout | 0 of 25 | 0 of 25 | 0 of 25 | 0 | quartet |
+| loop margin to the other phase's sel_mux latch, 10 mV beyond the threshold | extracted layout | 425.7 ps | 184.0 ps | 609.9 ps | project row: 0 ps | quartet |
+| clock to held decision, 10 mV beyond the threshold | extracted layout | 555.9 ps | 627.5 ps | 415.3 ps | | quartet |
 | QUARTET DRC errors (Magic full rules, KLayout deck), LVS | extracted layout | 0, 0, match (198 devices, 17 ports) | | | 0, 0, match | signoff |
 | QUARTET area and wiring capacitance | extracted layout | 5790.4 um2, 795.7 fF | | | | signoff |
 | largest threshold DAC step at the slicer input | extracted slice wiring | 2.70 mV | 2.75 mV | 2.95 mV | at most 4 mV | dac |
@@ -94,7 +95,13 @@ sampling instant of (a). Row model_agreement stands in `signoff/pending`, with t
 corner) before its PRBS transient of one segment: 3.41 and 3.10 CPU seconds a bit at tt and ss, from each
 ngspice run's own rusage, and 5.85 at ff.
 
-@CI_PARAGRAPH@
+That `.ci/run` took 59.5 wall minutes and 285.0 CPU minutes on 8 cores, as `.ci/run` prints them, against
+the aim of 30 wall minutes and the limit of 150 CPU minutes, which it misses by far (`signoff/pending`,
+ci_cpu and lane_cpu). It exited 0. `signoff/arox.toml` ended in SIGNOFF OPEN: 21 of 26 rows were met, and
+model_agreement, prbs_corners (ss) and the three flow rows stand in `signoff/pending`; both planted faults
+were caught. `signoff/quartet.toml` ended in SIGNOFF PASS: zero DRC errors, an LVS match, quartet_decisions
+and loop_margin met at tt, ss and ff, and the planted layout fault caught by LVS. The commits after 7d64909
+change documents, `signoff/pending` and one test file's helper only.
 
 The channel's loss and crosstalk are in `doc/plots/channel_loss.png`. The eye plot below is from the first
 lane (2026-12-19, schematic) and has not been redrawn for this design.
