@@ -232,7 +232,7 @@ def latch_stimulus(vdd):
     falling edges, taking turns clock by clock.
 
     d is the complement of dother. A trial passes when d holds the new complement after its latch
-    closes; the lead then shrinks by the next step, and grows after a fail.
+    closes; dother's lead on the clock then shrinks by the next step, and grows after a fail.
     """
     trials = latch_trials()
     terms, sources = [], []
