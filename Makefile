@@ -11,7 +11,7 @@ SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS   := $(patsubst cells/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 HEADERS    := build/corners/tt.spice build/corners/ss.spice build/corners/ff.spice
 
-.PHONY: all netlists headers layout extract wires quartet lane channel decision crossed test plots clean
+.PHONY: all netlists headers layout extract wires quartet aperture lane channel decision crossed test plots clean
 
 all: netlists headers build/lvs/quartet.spice extract logic-build
 
@@ -81,6 +81,9 @@ decision: netlists headers
 
 quartet: netlists headers extract
 	$(PYTHON) -m arox.quartet --corner $(CORNER)
+
+aperture: netlists headers extract
+	$(PYTHON) -m arox.aperture --corner $(CORNER)
 
 # Crossed corners, outside CI: each block's shortest benches, one log a bench
 # and corner in build/crossed; every failure is listed at the end
