@@ -448,9 +448,13 @@ A note whose fix has not been made says so.
   layout), with an inner eye of 110 mV at the model's sampling instants. Every wrong bit is a 1 before a 0
   decided against S10 or S11 (or the 0 that follows such a bit). A probe of the summer and slicer outputs
   over the first 132 ns showed the StrongARMs following the sign of their summer output 124 ps after the
-  clock's crossing, about 60 ps after it referred to the CTLE output, while the model samples 59 ps before
-  it. Cause: the model's instant comes from the offset bench's aperture run, whose slicer clock is a kit
-  inverter of 8 um driving one StrongARM and 15 fF, far sharper than clock_buffer driving a phase with the
-  extracted quartet's 62 fF of clock wire (20 to 80 % in about 140 ps at ss). Widening clock_buffer's last
-  two stages by 1.6 times did not help (7 errors). Not fixed: the aperture run needs the lane's clock edge,
-  and prbs_corners stands in ``signoff/pending`` with three attempts in doc/attempts/.
+  clock's crossing, while the model samples 59 ps before it. The slower clock edge of clock_buffer was
+  suspected first, but widening its last two stages by 1.6 times did not help (7 errors), and an aperture
+  run under the lane's own clock (make aperture, python3 -m arox.aperture --corner ss, 2026-12-21,
+  extracted layout) gives -89.5 ps at code 48, earlier than the offset bench's -59 ps. Cause: the slicers
+  of S10 and S11 add memory of their own. Read against the CTLE output, the decisions of S00 and S01
+  (codes 12 and 34) are split by one instant and threshold with 165 mV to spare, those of S11 (code 59) by
+  1.9 mV, and those of S10 (code 76) by no instant at all. The summer output that carries the DAC current
+  sits lower as the code rises, which is the code-dependent common mode of thr_dac. Not fixed: thr_dac
+  must steer its units between the summer's sides, and prbs_corners stands in ``signoff/pending`` with
+  four attempts in doc/attempts/.
