@@ -489,10 +489,11 @@ review (Q1, Q2, Q3, Q7, Q8) and the plan findings T1 to T3 are not covered yet a
        section 12).
      - Lane rows prbs_corners and prbs_bits at ss; bench ``dqs`` (``divider_start``).
    * - L4
-     - The model's sampling instant comes from an aperture run clocked by a bench inverter much sharper
-       than the lane's clock_buffer, so at ss the slicers decide about 120 ps later than the model
-       places them and the trained DQS code loses 2 to 7 bits in 256 on the extracted quartet.
+     - At ss the slicers of S10 and S11 (codes 59 and 76) add a memory of their own, so that no instant
+       and threshold at the CTLE output explain their decisions, and the lane on the logic's codes loses
+       2 to 7 bits in 256 on the extracted quartet. The slicer clock is not the cause: under the lane's
+       own clock the aperture is -89.5 ps at code 48 against the offset bench's -59 ps.
      - PRBS errors at ss
-     - Not fixed. The aperture run must take the lane's clock edge (three attempts in
-       ``doc/attempts/prbs_ss_extracted_*.md``).
-     - ``signoff/pending`` (prbs_corners).
+     - Not fixed. thr_dac must steer its units between the summer's sides, so that the summer's common
+       mode does not follow the code (four attempts in ``doc/attempts/prbs_ss_extracted_*.md``).
+     - ``make aperture`` (``tests/test_aperture.py``); ``signoff/pending`` (prbs_corners).
