@@ -30,6 +30,7 @@ READ_AT    = 0.9       # of a period after the trial's clock, where its slicer i
 OTHER_READ = 1.25      # periods after the trial's clock, inside the closed window of the other latch
 MOVE_AT    = 1.30      # periods after the trial's clock, where the search moves
 SETTLED    = 0.3e-3    # V, spread of the sampled input against the plan over every trial
+MAX_STEP   = 50e-12    # s, largest time step of the run
 COLUMNS    = ["clk", "clkb", "test", "input", "d", "other", "q", "qb"]
 
 
@@ -108,7 +109,7 @@ def stimulus(vdd, slicer=SLICER):
              f"Cseek seek 0 {SEEK_CAP:.3e}",
              "Rseek seek 0 1e12",
              "Btest test 0 V = v(plan) + v(gate) * v(seek)",
-             f".tran 5p {stop:.4e} 0 25p", ""]
+             f".tran 5p {stop:.4e} 0 {MAX_STEP:.3g}", ""]
     return "\n".join(lines)
 
 

@@ -140,6 +140,14 @@ def test_stimulus_selects_the_slicer_and_its_side():
     assert "(v(dnext) - 0.45)" in text
 
 
+def test_run_reaches_the_last_read_within_its_largest_step():
+    line = next(row for row in deadband.stimulus(1.8).split("\n") if row.startswith(".tran"))
+    _, _, stop, start, largest = line.split()
+    assert float(stop) == pytest.approx(deadband.stop_time(), rel=1e-3)
+    assert float(start) == 0 and float(largest) == pytest.approx(deadband.MAX_STEP)
+    assert deadband.MAX_STEP <= deadband.INPUT_EDGE
+
+
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
