@@ -80,7 +80,10 @@ The figures of bench model before and after are given below.
 The trained codes of every slicer, noise_mv and jitter_ps are unchanged. In the parameter file the edge
 and crosstalk responses moved by at most 0.085 mV at tt and 0.010 mV at ss, and every other line is equal.
 The clocked threshold of S11 found by the dead-band search moved from 65.72 mV to 65.46 mV at tt (one
-decision of its last 0.25 mV step) and from 62.92 mV to 62.91 mV at ss.
+decision of its last 0.25 mV step) and from 62.92 mV to 62.91 mV at ss. At ff the dead band stays at
+0.25 mV, its clocked threshold moves from 71.50 mV to 71.99 mV, and the run costs 86.5 CPU s against 91.4
+(5,405 transient iterations against 5,708). Its operating point there takes 2,001 iterations of gmin
+stepping, which was not tried by source stepping at ff.
 
 ## 4 Outcome
 
