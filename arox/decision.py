@@ -31,6 +31,8 @@ READABLE     = 0.25      # fraction of VDD from either rail that still reads
 BUDGET_SKEW  = 50e-12    # s, edge-spacing error allowed in the loop budget
 SWEEP        = 0.2       # V, threshold sweep on each side of zero
 SWEEP_STEP   = 2e-3      # V, the summers' transfer is smooth across a step
+PATTERN_STEP = 15e-12    # s, maximum step of the pattern run
+SLICER_STEP  = 5e-12     # s, maximum step of the slicer runs
 SLICER_INPUT = 0.02      # V, differential
 SLICER_SMALL = 0.002     # V, differential, alternating inputs that hysteresis would swallow
 SLICER_CM    = (1.0, 1.35)
@@ -125,6 +127,18 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.6e} {value:.6f}" for time, value in points) + ")"
 
 
+def pwl_source(name, node, points):
+    """A B source of the same piecewise-linear wave as pwl(points), whose corners are no breakpoints.
+
+    ngspice restarts at first order and a tenth of its step at every breakpoint. The wave must end on a
+    flat segment, because pwl(time) carries the last slope on past the last point.
+    """
+    if len(points) < 2 or points[-1][1] != points[-2][1]:
+        raise BenchError(f"source {name} does not end on a flat segment")
+    pairs = ", ".join(f"{time:.6e}, {value:.6f}" for time, value in points)
+    return f"B{name} {node} vss V=pwl(time, {pairs})"
+
+
 def clock_points(stop, phase, vdd):
     """Source of one phase clock. The even clock rises at START and the odd clock is its complement."""
     points, time, high = [(0.0, 0.0 if phase == "even" else vdd)], START - EDGE / 2, phase == "even"
@@ -193,7 +207,10 @@ def threshold_deck():
         lines += [f"Xsum{name} vdd vss inp inn nbias idac{name}p idac{name}n out{name}p out{name}n summer",
                   f"Xdac{name} vdd vss iref{name} inp inn {' '.join(code_nodes(TARGETS[name]))} idac{name}p idac{name}n thr_dac"]
     columns = " ".join(f"v(out{name}p)-v(out{name}n)" for name in SLICERS)
-    lines += [".option klu", ".control", "set num_threads=1", f"dc vdiff {-SWEEP} {SWEEP + SWEEP_STEP / 2} {SWEEP_STEP}",
+
+    # At tt the warm-started Newton fails on about half the sweep points, and each failure costs a
+    # fallback of some 200 iterations. Gmin stepping at every point reaches the same solution in about 50.
+    lines += [".option klu noopiter", ".control", "set num_threads=1", f"dc vdiff {-SWEEP} {SWEEP + SWEEP_STEP / 2} {SWEEP_STEP}",
               f"wrdata thresholds.txt v(inp)-v(inn) {columns}", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -214,8 +231,10 @@ def pattern_deck(values, stop, vdd):
         time += 4 * UI
         high = not high
     lines += clock_driver("deser_clk", "deser_clk", deser)
-    lines += [f"Vinp inp_src vss {pwl(input_points(values, 'p'))}",
-              f"Vinn inn_src vss {pwl(input_points(values, 'n'))}",
+
+    # data corners fall inside the timed decisions, so they are left to the step control
+    lines += [pwl_source("inp", "inp_src", input_points(values, "p")),
+              pwl_source("inn", "inn_src", input_points(values, "n")),
               f"Rinp inp_src inp {INPUT_OHMS}",
               f"Rinn inn_src inn {INPUT_OHMS}", ""]
     error_code = " ".join(code_nodes(0.0))
@@ -227,7 +246,11 @@ def pattern_deck(values, stop, vdd):
         lines += [f"X{phase} vdd vss clk_{phase} deser_clk inp inn nbias {iref}",
                   f"+ {codes}", f"+ {error_code}",
                   f"+ d_{other} d_{phase} {words} {errors} RX_PHASE"]
-    lines += ["", ".option klu", ".control", "set num_threads=1", f"tran 2p {stop:.4e} 0 5p",
+
+    # The held decisions need only correct bits, and the loop delay stays within 2 ps of a 5 ps step
+    # (doc/attempts/ci_cpu_decision.md), so the step is left to the truncation error up to PATTERN_STEP.
+    step = f"{PATTERN_STEP * 1e12:.0f}p"
+    lines += ["", ".option klu", ".control", "set num_threads=1", f"tran {step} {stop:.4e} 0 {step}",
               "wrdata pattern.txt v(clk_even) v(clk_odd) v(d_even) v(d_odd)", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -251,7 +274,7 @@ def slicer_deck(vdd, cm, amplitude, name):
               f"Rinp inp_src inp {INPUT_OHMS}", f"Rinn inn_src inn {INPUT_OHMS}",
               "Xslicer vdd vss clk inp inn q qb strongarm",
               "Xload vdd vss clk q vss vss vss vss d dself sel_mux",
-              ".option klu", ".control", "set num_threads=1", f"tran 2p {stop:.4e} 0 5p",
+              ".option klu", ".control", "set num_threads=1", f"tran 2p {stop:.4e} 0 {SLICER_STEP * 1e12:.0f}p",
               f"wrdata {name}.txt v(clk) v(q)", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -285,6 +308,17 @@ def threshold_values(table):
         raise BenchError("thresholds are not in the order S00 < S01 < S10 < S11: "
                          + ", ".join(f"{value * 1e3:.1f}" for value in order))
     return found
+
+
+def finite(table, name):
+    """The table as read, or BenchError where it has no rows or holds NaN or inf."""
+    for column, values in table.items():
+        values = np.asarray(values, dtype=float)
+        if not values.size:
+            raise BenchError(f"{name} has no rows")
+        if not np.all(np.isfinite(values)):
+            raise BenchError(f"{name} holds NaN or inf in {column}")
+    return table
 
 
 def read_bit(voltage, vdd):
@@ -384,7 +418,7 @@ def main(argv=None):
 
     # thresholds of the four codes
     spice.run(threshold_deck(), folder, "thresholds")
-    sweep = spice.read_table(folder / "thresholds.txt", ["input"] + list(SLICERS))
+    sweep = finite(spice.read_table(folder / "thresholds.txt", ["input"] + list(SLICERS)), "thresholds.txt")
     threshold = threshold_values(sweep)
 
     # both phases over every pattern
@@ -397,7 +431,7 @@ def main(argv=None):
     values = levels(bits, threshold, strong)
     stop = START + (len(bits) + 2) * UI
     spice.run(pattern_deck(values, stop, vdd), folder, "pattern")
-    table = spice.read_table(folder / "pattern.txt", ["clk_even", "clk_odd", "d_even", "d_odd"])
+    table = finite(spice.read_table(folder / "pattern.txt", ["clk_even", "clk_odd", "d_even", "d_odd"]), "pattern.txt")
     read = {}
     for phase in PHASES:
         read.update(read_decisions(table["time"], table[f"d_{phase}"], vdd, len(bits), phase))
@@ -410,10 +444,10 @@ def main(argv=None):
     for cm in SLICER_CM:
         name = f"slicer_{cm:.2f}"
         spice.run(slicer_deck(vdd, cm, SLICER_INPUT, name), folder, name)
-        timing = spice.read_table(folder / f"{name}.txt", ["clk", "q"])
+        timing = finite(spice.read_table(folder / f"{name}.txt", ["clk", "q"]), f"{name}.txt")
         slicer = max(slicer, clock_to_output(timing["time"], timing["clk"], timing["q"], vdd))
     spice.run(slicer_deck(vdd, INPUT_CM, SLICER_SMALL, "slicer_small"), folder, "slicer_small")
-    timing = spice.read_table(folder / "slicer_small.txt", ["clk", "q"])
+    timing = finite(spice.read_table(folder / "slicer_small.txt", ["clk", "q"]), "slicer_small.txt")
     small = clock_to_output(timing["time"], timing["clk"], timing["q"], vdd)
 
     print(f"corner = {corner}")

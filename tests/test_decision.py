@@ -2,10 +2,13 @@
 # test_decision.py : decision bench measurement and comparison
 # ==============================================================================
 
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from arox import decision
+from arox import decision, spice
 
 VDD = 1.8
 UI = decision.UI
@@ -146,6 +149,34 @@ def test_r1_case_is_sent_on_both_phases():
     assert decision.r1_cases(bits, THRESHOLD) >= 2
 
 
+def test_pwl_source_carries_the_points_of_the_wave():
+    points = decision.input_points([0.1, -0.1, 0.1], "p")
+    line = decision.pwl_source("inp", "inp_src", points)
+    assert line.startswith("Binp inp_src vss V=pwl(time, ")
+    numbers = [float(value) for value in line[line.index("time,") + 5:-1].split(",")]
+    assert numbers[0::2] == pytest.approx([time for time, _ in points], abs=1e-15)
+    assert numbers[1::2] == pytest.approx([value for _, value in points], abs=1e-6)
+    assert max(numbers[1::2]) == pytest.approx(decision.INPUT_CM + 0.05, abs=1e-6)
+
+
+def test_pwl_source_fails_on_a_wave_that_does_not_end_flat():
+    with pytest.raises(decision.BenchError):
+        decision.pwl_source("inp", "inp_src", [(0.0, 1.2), (1e-9, 1.3)])
+    with pytest.raises(decision.BenchError):
+        decision.pwl_source("inp", "inp_src", [(0.0, 1.2)])
+
+
+def test_pattern_deck_steps_and_sources():
+    bits = decision.sequence()
+    values = decision.levels(bits, THRESHOLD, 0.15)
+    deck = decision.pattern_deck(values, decision.START + (len(bits) + 2) * UI, VDD)
+    step = f"{decision.PATTERN_STEP * 1e12:.0f}p"
+    assert re.search(rf"(?m)^tran {step} \S+ 0 {step}$", deck)
+    assert re.search(r"(?m)^Binp inp_src vss V=pwl\(time, ", deck)
+    assert not re.search(r"(?m)^Vin[pn] ", deck)
+    assert re.search(r"(?m)^Vclk_even clk_even_src vss pwl\(", deck)
+
+
 # ------------------------------------------------------------------------------
 # Measurement
 # ------------------------------------------------------------------------------
@@ -214,3 +245,140 @@ def test_clock_to_output_known_answer_and_faults():
     stuck = np.zeros_like(time)
     with pytest.raises(decision.BenchError):
         decision.clock_to_output(time, clock, stuck, VDD)
+
+
+def test_finite_passes_a_clean_table_and_fails_on_nan_inf_or_no_rows():
+    table = {"time": np.arange(4.0), "q": np.array([0.0, 1.8, 1.8, 0.0])}
+    assert decision.finite(table, "run.txt") is table
+    for bad in (np.nan, np.inf):
+        garbled = {**table, "q": np.array([0.0, bad, 1.8, 0.0])}
+        with pytest.raises(decision.BenchError, match="NaN or inf in q"):
+            decision.finite(garbled, "run.txt")
+    with pytest.raises(decision.BenchError, match="no rows"):
+        decision.finite({"time": np.array([]), "q": np.array([])}, "run.txt")
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+KNOWN = {"00": -0.050, "01": -0.018, "10": 0.021, "11": 0.055}
+
+
+def ramp(time, edges, low, high, width):
+    """A level that steps from low to high and back at each listed edge, with linear edges of width."""
+    value = np.full_like(time, low)
+    level = low
+    for edge in edges:
+        start = level
+        level = high if level == low else low
+        fraction = np.clip((time - edge) / width + 0.5, 0.0, 1.0)
+        value = np.where(time >= edge - width / 2, start + (level - start) * fraction, value)
+    return value
+
+
+def held_output(time, bits, phase, delay):
+    """Held decisions of one phase, each crossing VDD/2 at delay after its clock's rising crossing."""
+    parity = decision.PHASES.index(phase)
+    value = np.zeros_like(time)
+    for k in range(parity, len(bits), 2):
+        centre = decision.START + k * UI + delay
+        fraction = np.clip((time - centre) / 40e-12 + 0.5, 0.0, 1.0)
+        previous = bits[k - 2] if k >= 2 else 0
+        value = np.where(time >= centre - 20e-12, VDD * (previous + (bits[k] - previous) * fraction), value)
+    return value
+
+
+def write(path, table, columns):
+    np.savetxt(path, np.column_stack([value for column in columns for value in (table["time"], table[column])]))
+
+
+def recorded_runs(loops, slicers, flipped=None, garble=None):
+    """A fake simulator writing, for each deck, a table with known thresholds, loop and slicer delays,
+    sampled at the deck's own maximum step."""
+
+    def run(deck, folder, name="run", minutes=30):
+        folder = Path(folder)
+        if name == "thresholds":
+            sweep = np.arange(-decision.SWEEP, decision.SWEEP + 1e-6, decision.SWEEP_STEP)
+            table = {"time": sweep, "input": sweep}
+            table.update({slicer: 2.0 * (sweep - KNOWN[slicer]) for slicer in decision.SLICERS})
+            columns = ["input"] + list(decision.SLICERS)
+        elif name == "pattern":
+            step, stop = re.search(r"tran \S+ (\S+) 0 (\d+)p", deck).group(2, 1)
+            time = np.arange(0.0, float(stop), float(step) * 1e-12)
+            bits = decision.sequence()
+            if flipped is not None:
+                bits = list(bits)
+                bits[flipped] = 1 - bits[flipped]
+            edges = [decision.START + k * UI for k in range(len(bits) + 2)]
+            table = {"time": time, "clk_even": ramp(time, edges, 0.0, VDD, 60e-12)}
+            table["clk_odd"] = VDD - table["clk_even"]
+            for phase in decision.PHASES:
+                table[f"d_{phase}"] = held_output(time, bits, phase, loops[phase])
+            columns = ["clk_even", "clk_odd", "d_even", "d_odd"]
+        else:
+            time = np.arange(0.0, decision.START + 12 * UI, 5e-12)
+            edges = [decision.START + k * UI for k in range(12)]
+            table = {"time": time, "clk": ramp(time, edges, 0.0, VDD, 60e-12)}
+            table["q"] = ramp(time, [edge + slicers[name] for edge in edges[::2]], 0.0, VDD, 30e-12)
+            columns = ["clk", "q"]
+        if garble == name:
+            table[columns[-1]][len(table["time"]) // 2] = np.nan
+        if garble != f"no {name}":
+            write(folder / f"{name}.txt", table, columns)
+        return ""
+
+    return run
+
+
+def bench_figures(tmp_path, monkeypatch, capsys, run):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setattr(spice, "run", run)
+    assert decision.main(["--corner", "tt"]) == 0
+    return dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+
+
+SLICERS_KNOWN = {"slicer_1.00": 160e-12, "slicer_1.35": 185e-12, "slicer_small": 210e-12}
+
+
+@pytest.mark.parametrize("loops", [{"even": 500e-12, "odd": 440e-12}, {"even": 440e-12, "odd": 500e-12}])
+def test_main_prints_known_figures_of_a_recorded_run(tmp_path, monkeypatch, capsys, loops):
+    printed = bench_figures(tmp_path, monkeypatch, capsys, recorded_runs(loops, SLICERS_KNOWN))
+    assert printed["corner"] == "tt"
+    for name, value in KNOWN.items():
+        assert float(printed[f"threshold_{name}_mv"]) == pytest.approx(value * 1e3, abs=0.01)
+    assert printed["errors"] == "0"
+    assert printed["decisions"] == str(len(decision.sequence()))
+    assert float(printed["loop_ps"]) == pytest.approx(500.0, abs=1.0)
+    assert float(printed["loop_margin_ps"]) == pytest.approx((UI - decision.BUDGET_SKEW) * 1e12 - 500.0, abs=1.0)
+    assert float(printed["slicer_ps"]) == pytest.approx(185.0, abs=1.0)
+    assert float(printed["slicer_2mv_ps"]) == pytest.approx(210.0, abs=1.0)
+
+
+def test_main_takes_the_slower_slicer_in_either_order(tmp_path, monkeypatch, capsys):
+    swapped = {**SLICERS_KNOWN, "slicer_1.00": 185e-12, "slicer_1.35": 160e-12}
+    printed = bench_figures(tmp_path, monkeypatch, capsys, recorded_runs({"even": 500e-12, "odd": 440e-12}, swapped))
+    assert float(printed["slicer_ps"]) == pytest.approx(185.0, abs=1.0)
+
+
+def test_main_counts_a_wrong_decision(tmp_path, monkeypatch, capsys):
+    run = recorded_runs({"even": 500e-12, "odd": 440e-12}, SLICERS_KNOWN, flipped=11)
+    printed = bench_figures(tmp_path, monkeypatch, capsys, run)
+    assert printed["errors"] == "1"
+
+
+@pytest.mark.parametrize("garble", ["thresholds", "pattern", "slicer_1.35", "slicer_small"])
+def test_main_fails_on_nan(tmp_path, monkeypatch, capsys, garble):
+    run = recorded_runs({"even": 500e-12, "odd": 440e-12}, SLICERS_KNOWN, garble=garble)
+    with pytest.raises(decision.BenchError, match="NaN"):
+        bench_figures(tmp_path, monkeypatch, capsys, run)
+
+
+@pytest.mark.parametrize("garble", ["no pattern", "no slicer_small"])
+def test_main_fails_on_a_missing_table(tmp_path, monkeypatch, capsys, garble):
+    run = recorded_runs({"even": 500e-12, "odd": 440e-12}, SLICERS_KNOWN, garble=garble)
+    with pytest.raises(spice.SimulationError, match="no data file"):
+        bench_figures(tmp_path, monkeypatch, capsys, run)
