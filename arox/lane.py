@@ -209,19 +209,44 @@ def simulate(setup, folder, standins=(), minutes=PRBS_MINUTES):
 
 def run_statistics(log):
     """Analysis seconds, time points and Newton iterations of the transient, from rusage all, and the
-    CPU seconds of the whole ngspice process (its analysis seconds are wall-clock)."""
+    CPU seconds of the whole ngspice process (its analysis seconds are wall-clock).
+
+    The rejected points are counted among the time points. The operating point's iterations are the
+    total less the transient's.
+    """
     cpu = float(getattr(log, "cpu_s", float("nan")))
     if not math.isfinite(cpu) or cpu <= 0:
         raise spice.SimulationError("the ngspice run carries no CPU time")
     found = {"cpu_s": cpu}
     for key, pattern in (("analysis_s", r"Transient analysis time = ([\d.eE+-]+)"),
                          ("points", r"Transient timepoints = (\d+)"),
-                         ("iterations", r"Transient iterations = (\d+)")):
+                         ("rejected", r"Rejected timepoints = (\d+)"),
+                         ("iterations", r"Transient iterations = (\d+)"),
+                         ("total_iterations", r"Total iterations = (\d+)")):
         match = re.search(pattern, log)
         if not match:
             raise spice.SimulationError(f"no '{pattern.split(' =')[0]}' in the ngspice log")
         found[key] = float(match[1])
+    if not 0 < found["points"] or found["rejected"] > found["points"] or found["iterations"] < found["points"]:
+        raise spice.SimulationError(f"the transient counts do not agree: {found}")
+    if found["total_iterations"] < found["iterations"]:
+        raise spice.SimulationError(f"fewer iterations in all than in the transient: {found}")
+    found["op_iterations"] = found.pop("total_iterations") - found["iterations"]
     return found
+
+
+def transient_profile(statistics, bits):
+    """CPU a bit, points a UI, Newton iterations a point, rejected share and operating-point iterations,
+    summed over the runs of one bench."""
+    if bits <= 0 or not statistics:
+        raise ValueError("a profile needs at least one run and one bit")
+    total = {key: sum(run[key] for run in statistics)
+             for key in ("cpu_s", "points", "rejected", "iterations", "op_iterations")}
+    if not all(math.isfinite(value) for value in total.values()) or total["points"] <= 0:
+        raise ValueError(f"the run statistics are garbled: {total}")
+    return {"cpu_s_per_bit": total["cpu_s"] / bits, "points_per_ui": total["points"] / bits,
+            "newton_per_point": total["iterations"] / total["points"],
+            "rejected_pct": 100 * total["rejected"] / total["points"], "op_iterations": total["op_iterations"]}
 
 
 def run_all(setups, folder, standins, jobs, minutes, extra=()):
@@ -803,8 +828,12 @@ def main(argv=None):
     print(f"dqs_offset_ps = {-opening.best_offset * 1e12:.1f}")
     print(f"energy_pj = {energy:.4f}")
     print(f"bits_simulated = {simulated}")
-    print(f"cpu_s_per_bit = {sum(table['statistics']['cpu_s'] for table in tables) / simulated:.3f}")
-    print(f"points_per_ui = {sum(table['statistics']['points'] for table in tables) / simulated:.1f}")
+    profile = transient_profile([table["statistics"] for table in tables], simulated)
+    print(f"cpu_s_per_bit = {profile['cpu_s_per_bit']:.3f}")
+    print(f"points_per_ui = {profile['points_per_ui']:.1f}")
+    print(f"newton_per_point = {profile['newton_per_point']:.2f}")
+    print(f"rejected_pct = {profile['rejected_pct']:.1f}")
+    print(f"op_iterations = {profile['op_iterations']:.0f}")
     print(f"cpu_minutes = {(total + sum(os.times()[:2])) / 60:.1f}")
     return 0
 

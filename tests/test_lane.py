@@ -322,9 +322,12 @@ def test_model_waves_follow_the_lane_time_axis():
 # Run statistics
 # ------------------------------------------------------------------------------
 
-RUSAGE = """Transient analysis time = 41.5
-Transient timepoints = 3513
+RUSAGE = """Total iterations = 15866
 Transient iterations = 14862
+Transient timepoints = 3513
+Accepted timepoints = 2581
+Rejected timepoints = 932
+Transient analysis time = 41.5
 """
 
 
@@ -336,7 +339,8 @@ def logged(text, cpu):
 
 def test_statistics_take_the_process_cpu():
     found = lane.run_statistics(logged(RUSAGE, 30.25))
-    assert found == {"cpu_s": 30.25, "analysis_s": 41.5, "points": 3513, "iterations": 14862}
+    assert found == {"cpu_s": 30.25, "analysis_s": 41.5, "points": 3513, "rejected": 932, "iterations": 14862,
+                     "op_iterations": 1004}
     assert lane.run_statistics(logged(RUSAGE, 52.0))["cpu_s"] == 52.0
 
 
@@ -348,9 +352,58 @@ def test_statistics_without_a_cpu_time_fail(cpu):
         lane.run_statistics(RUSAGE)
 
 
-def test_statistics_without_a_count_fail():
+@pytest.mark.parametrize("line", ["Transient timepoints = 3513", "Rejected timepoints = 932",
+                                  "Transient iterations = 14862", "Total iterations = 15866",
+                                  "Transient analysis time = 41.5"])
+def test_statistics_without_a_count_fail(line):
     with pytest.raises(spice.SimulationError):
-        lane.run_statistics(logged(RUSAGE.replace("Transient timepoints = 3513\n", ""), 30.0))
+        lane.run_statistics(logged(RUSAGE.replace(line + "\n", ""), 30.0))
+    with pytest.raises(spice.SimulationError):
+        lane.run_statistics(logged(RUSAGE.replace(line, line.split("=")[0] + "= nan"), 30.0))
+
+
+@pytest.mark.parametrize("old, new", [("Rejected timepoints = 932", "Rejected timepoints = 3514"),
+                                      ("Total iterations = 15866", "Total iterations = 14861"),
+                                      ("Transient iterations = 14862", "Transient iterations = 3512")])
+def test_statistics_that_disagree_fail(old, new):
+    with pytest.raises(spice.SimulationError):
+        lane.run_statistics(logged(RUSAGE.replace(old, new), 30.0))
+
+
+def test_profile_of_one_run():
+    statistics = lane.run_statistics(logged(RUSAGE, 300.0))
+    found = lane.transient_profile([statistics], 100)
+    assert found["cpu_s_per_bit"] == pytest.approx(3.0)
+    assert found["points_per_ui"] == pytest.approx(35.13)
+    assert found["newton_per_point"] == pytest.approx(14862 / 3513)
+    assert found["rejected_pct"] == pytest.approx(100 * 932 / 3513)
+    assert found["op_iterations"] == 1004
+
+    # Twice the bits halve the figures a bit and leave those a point alone
+    twice = lane.transient_profile([statistics], 200)
+    assert twice["cpu_s_per_bit"] == pytest.approx(1.5)
+    assert twice["newton_per_point"] == pytest.approx(found["newton_per_point"])
+
+
+def test_profile_sums_runs_before_dividing():
+    slow = {"cpu_s": 90.0, "points": 100, "rejected": 10, "iterations": 800, "op_iterations": 50}
+    fast = {"cpu_s": 10.0, "points": 300, "rejected": 90, "iterations": 600, "op_iterations": 20}
+    for runs in ([slow, fast], [fast, slow]):
+        found = lane.transient_profile(runs, 50)
+        assert found["cpu_s_per_bit"] == pytest.approx(2.0)
+        assert found["newton_per_point"] == pytest.approx(3.5)
+        assert found["rejected_pct"] == pytest.approx(25.0)
+        assert found["op_iterations"] == 70
+
+
+@pytest.mark.parametrize("runs, bits", [([], 10), ([{"cpu_s": 1.0, "points": 10, "rejected": 0, "iterations": 30,
+                                                     "op_iterations": 5}], 0),
+                                        ([{"cpu_s": float("nan"), "points": 10, "rejected": 0, "iterations": 30,
+                                           "op_iterations": 5}], 10),
+                                        ([{"cpu_s": 1.0, "points": 10, "iterations": 30, "op_iterations": 5}], 10)])
+def test_profile_of_missing_or_garbled_runs_fails(runs, bits):
+    with pytest.raises((ValueError, KeyError)):
+        lane.transient_profile(runs, bits)
 
 
 # ------------------------------------------------------------------------------
