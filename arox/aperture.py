@@ -168,7 +168,7 @@ def lead_from_pilot(crossings, dqs_rises):
 # ------------------------------------------------------------------------------
 
 def setup_text(corner):
-    cells = spice.cell_netlist()
+    cells = spice.simulated_cells()
     quartet = netlist.read_subcircuits(cells).get("quartet")
     if quartet is None:
         raise MeasurementError("the cell netlist has no quartet")

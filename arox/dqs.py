@@ -488,7 +488,7 @@ WIRE_LEVELS = ["spice/rx_phase.spice", "spice/arox_lane.spice"]
 def setup_file(settings):
     """Models, cells, the delay line and channel, the pin loads, the levels' wires and the drawn quartet's
     clock wire."""
-    cells = spice.cell_netlist()
+    cells = spice.simulated_cells()
     quartet = netlist.read_subcircuits(cells).get("quartet")
     if quartet is None:
         raise MeasurementError("the cell netlist has no quartet, whose clock wire loads the slicer clocks")

@@ -165,3 +165,90 @@ def wire_lines(subcircuits, loads, ground="0"):
 def wire_parameters(subcircuits, loads):
     """.param lines, one for each name of loads, each the wire on its (subcircuit, net, count) parts."""
     return [f".param {name}={wire_total(subcircuits, parts):.4e}" for name, parts in loads.items()]
+
+
+# ------------------------------------------------------------------------------
+# Parallel fingers of an extraction
+# ------------------------------------------------------------------------------
+
+KIT_MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+", re.I)
+JUNCTION = ("ad", "as", "pd", "ps")
+
+
+def _mos(line):
+    """(name, drain, gate, source, body, model, {parameter: text}) of a kit MOS line, else None."""
+    words = line.split()
+    if len(words) < 6 or words[0][0].upper() != "X" or not KIT_MOS.fullmatch(words[5]):
+        return None
+    parameters = {}
+    for word in words[6:]:
+        if "=" not in word:
+            return None
+        key, text = word.split("=", 1)
+        parameters[key.lower()] = text
+    return words[0], *words[1:6], parameters
+
+
+def merge_parallel(lines):
+    """Element lines with the kit MOS devices that share every net, model, width and length merged into one
+    instance with m equal to their count.
+
+    Each finger's drain and source areas and perimeters are attributed to the net they sit on, so the merged
+    device carries the mean per finger on each net and m times that is the fingers' sum. A device that
+    already has m or mult other than 1 is left alone.
+    """
+    groups, order = {}, []
+    for line in lines:
+        found = _mos(line)
+        if found is None or any(float(value(found[6].get(key, "1"))) != 1 for key in ("m", "mult")):
+            order.append(line)
+            continue
+        name, drain, gate, source, body, model, parameters = found
+        if not all(key in parameters for key in JUNCTION):
+            order.append(line)
+            continue
+        shape = tuple(sorted((key, text) for key, text in parameters.items() if key not in JUNCTION + ("m", "mult")))
+        key = (frozenset((drain, source)), gate, body, model.lower(), shape)
+        if key not in groups:
+            groups[key] = []
+            order.append(key)
+        groups[key].append((drain, source, parameters))
+
+    merged = []
+    for item in order:
+        if isinstance(item, str):
+            merged.append(item)
+            continue
+        fingers = groups[item]
+        drain, source, first = fingers[0]
+        sums = dict.fromkeys(JUNCTION, 0.0)
+        for finger_drain, _, parameters in fingers:
+            swapped = finger_drain != drain
+            for key, other in (("ad", "as"), ("pd", "ps"), ("as", "ad"), ("ps", "pd")):
+                sums[key] += value(parameters[other if swapped else key])
+        _, gate, body, model, shape = item
+        count = len(fingers)
+        junction = " ".join(f"{key}={sums[key] / count:.6g}" for key in JUNCTION)
+        rest = " ".join(f"{key}={text}" for key, text in shape)
+        merged.append(f"Xmerged{len(merged)} {drain} {gate} {source} {body} {model} {junction} {rest} m={count}")
+    return merged
+
+
+def merged_text(text, names):
+    """A netlist file's text with merge_parallel applied inside each subcircuit named in names."""
+    out, body, current = [], [], None
+    for line in text.replace("\n+", " ").split("\n"):
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() in names:
+            current = words[1].lower()
+            out.append(line)
+        elif current is not None and words and words[0].lower() == ".ends":
+            out += merge_parallel(body) + [line]
+            body, current = [], None
+        elif current is not None:
+            body.append(line)
+        else:
+            out.append(line)
+    if current is not None:
+        raise ValueError(f"subcircuit {current} has no .ends")
+    return "\n".join(out) + "\n"

@@ -434,7 +434,7 @@ def run(stimulus, corner, folder, seed=None):
         models = f'.include "{header}"'
     else:
         models = f'.include "{spice.model_header(corner)}"'
-    cells = "\n".join(f'.include "{path}"' for path in spice.cell_netlist())
+    cells = "\n".join(f'.include "{path}"' for path in spice.simulated_cells())
     wires = "\n".join(dac.slice_wires(SLICE_WIRES))
     (folder / "setup.inc").write_text(f"* models and cells at {corner}\n{models}\n{cells}\n"
                                       f".param vddq={spice.supply_q(corner)}\n{wires}\n")

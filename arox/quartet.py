@@ -355,7 +355,7 @@ def loop_margin(table, vdd, setup, count, delay, first=2):
 
 def setup(folder, corner):
     """setup.inc: the corner's models, the cell netlist with the drawn quartet, and any load cell it lacks."""
-    given = spice.cell_netlist()
+    given = spice.simulated_cells()
     defined = netlist.read_subcircuits(given)
     if "quartet" not in defined:
         raise BenchError("the cell netlist has no quartet")

@@ -10,12 +10,17 @@ from pathlib import Path
 
 import numpy as np
 
-from . import corners
+from . import corners, netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|Timestep too small|"
                    r"no such command|Unable to open input file|^Too (few|many) parameters for subcircuit|"
                    r"could not find a valid modelname|unknown subckt", re.M)
+
+
+# Drawn cells whose extraction the benches simulate with parallel fingers merged
+MERGED = ("quartet",)
+EXTRACTED = re.compile(r"(?im)^\.subckt\s+(" + "|".join(MERGED) + r")\b")
 
 
 class SimulationError(RuntimeError):
@@ -53,6 +58,32 @@ def cell_netlist():
     return found + [quartet]
 
 
+def simulated_cells():
+    """cell_netlist() as the benches simulate it: the extraction's parallel fingers of one device merged
+    into one instance (netlist.merge_parallel), written to the run's own folder. Every net and every
+    capacitor stays as extracted."""
+    paths = []
+    for path in cell_netlist():
+        text = Path(path).read_text()
+        if not EXTRACTED.search(text):
+            paths.append(Path(path))
+            continue
+        folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/work") / "cells"
+        folder.mkdir(parents=True, exist_ok=True)
+        target = folder / f"{Path(path).stem}.merged.spice"
+        try:
+            merged = netlist.merged_text(text, MERGED)
+        except ValueError as error:
+            raise SimulationError(f"{path}: {error}") from error
+
+        # Threads of one bench write the same file, each through its own temporary name
+        temporary = folder / f"{target.name}.{os.getpid()}.{threading.get_ident()}"
+        temporary.write_text(f"* {path}, parallel fingers merged by arox/spice.py\n" + merged)
+        os.replace(temporary, target)
+        paths.append(target)
+    return paths
+
+
 def supply(corner=None):
     if os.environ.get("SIGNOFF_VDD"):
         return float(os.environ["SIGNOFF_VDD"])
@@ -84,7 +115,7 @@ def work_folder(name):
 def includes(*extra):
     """Include lines for the models, the leaf cells and the project's SPICE levels or bench models."""
     lines = [f'.include "{model_header()}"']
-    lines += [f'.include "{path}"' for path in cell_netlist()]
+    lines += [f'.include "{path}"' for path in simulated_cells()]
     lines += [f'.include "{ROOT / path}"' for path in extra]
     return "\n".join(lines)
 
