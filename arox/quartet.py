@@ -28,11 +28,15 @@ READ_AT     = 0.9       # of a period after the rising clock
 SEEK_CAP    = 1e-12     # F, search integrator
 SEEK_EDGE   = 5e-12     # s
 WARMUP      = 2         # clocks at the first start level
-STEPS       = (0.016, 0.008, 0.004, 0.002, 0.001, 0.001, 0.001, 0.001, 0.001, 0.001)
+# Four 1 mV steps after the halving give the dither a flip each way wherever the threshold lies,
+# as long as the slicer's hysteresis stays below 1 mV.
+STEPS       = (0.016, 0.008, 0.004, 0.002, 0.001, 0.001, 0.001, 0.001, 0.001)
 STRONG      = 0.100     # V, beyond the outer thresholds, for the bits before the first pattern
 DATA_LEAD   = 0.0       # s, levels centred on the clock source edge, so the slicer samples in their second half
 TAPS        = 4         # UI of the input network's memory in the pre-distortion fit
 INPUT_ERROR = 0.002     # V, largest miss of a sampled input against its level
+MAX_STEP    = 15e-12    # s, clocked run
+NETWORK_MAX = 50e-12    # s, run of the input network alone
 LOADS       = ("bias_gen", "thr_dac", "deser4", "sel_mux")
 
 # dother setup of the other phase's latch
@@ -90,7 +94,7 @@ def stimulus(values, stop, vdd, clocked=True):
              f"Vinp inp_src 0 {decision.pwl(decision.input_points(values, 'p', DATA_LEAD))}",
              f"Vinn inn_src 0 {decision.pwl(decision.input_points(values, 'n', DATA_LEAD))}",
              # the input network alone is smooth, so its run takes longer steps
-             f".tran 2p {stop:.4e} 0 {5e-12 if clocked else 20e-12:.0e}", ""]
+             f".tran 2p {stop:.4e} 0 {MAX_STEP if clocked else NETWORK_MAX:.3g}", ""]
     return "\n".join(lines)
 
 
@@ -144,6 +148,9 @@ def clocked_thresholds(table, reads, vdd):
     A decision is read where q and qb are apart by half of VDD; the level is the test input at the
     rising clock before it.
     """
+    for column in ["time", "test"] + [f"{kind}{name}" for name in decision.SLICERS for kind in ("q", "qb")]:
+        if column not in table or not np.all(np.isfinite(table[column])):
+            raise BenchError(f"the threshold run's {column} is missing or not finite")
     time = table["time"]
     found = {}
     for name in decision.SLICERS:

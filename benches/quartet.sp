@@ -9,7 +9,9 @@ AROX drawn slicer quartet, both phases over every three-bit pattern
 * clock, deserialiser clock and input sources, and the run
 .include "stimulus.inc"
 
-.option klu
+* The direct Newton solve of the operating point does not converge on this circuit, so it is
+* skipped and gmin stepping starts at once.
+.option klu noopiter
 
 * ------------------------------------------------------------------------------
 * Supplies and bias

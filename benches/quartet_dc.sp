@@ -6,7 +6,9 @@ AROX drawn slicer quartet, summer thresholds at DC
 * models, the quartet netlist and the load cells
 .include "setup.inc"
 
-.option klu
+* The direct Newton solve of the operating point does not converge on this circuit, so it is
+* skipped and gmin stepping starts at once.
+.option klu noopiter
 
 * ------------------------------------------------------------------------------
 * Supplies and bias

@@ -9,7 +9,9 @@ AROX drawn slicer quartet, clocked thresholds at the DAC codes
 * clock, the searches of the four thresholds and the run
 .include "search.inc"
 
-.option klu
+* The direct Newton solve of the operating point does not converge on this circuit, so it is
+* skipped and gmin stepping starts at once.
+.option klu noopiter
 
 * ------------------------------------------------------------------------------
 * Supplies and bias

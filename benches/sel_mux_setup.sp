@@ -9,7 +9,8 @@ AROX sel_mux, setup of the output latch against dother
 * clock, the dother edges of both searches and the run
 .include "latch.inc"
 
-.option klu
+* Newton and both gmin steppings fail on this operating point, so source stepping runs at once.
+.option klu noopiter gminsteps=0
 
 * ------------------------------------------------------------------------------
 * Supply

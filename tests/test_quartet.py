@@ -112,7 +112,7 @@ def test_sampled_inputs_are_read_at_each_phase_clock():
 # Clocked thresholds from the closed-loop searches
 # ------------------------------------------------------------------------------
 
-def search_table(starts, truth, vdd=1.8):
+def search_table(starts, truth, vdd=1.8, hysteresis=0.0):
     """The waveforms that the searches of search_stimulus give on slicers whose thresholds are truth."""
     _, reads = quartet.search_stimulus(starts, vdd)
     time = np.arange(0.0, reads[-1][0] + 1e-9, 5e-12)
@@ -121,13 +121,13 @@ def search_table(starts, truth, vdd=1.8):
         table[f"q{name}"] = np.zeros_like(time)
         table[f"qb{name}"] = np.full_like(time, vdd)
     for name in decision.SLICERS:
-        level = starts[name]
+        level, high = starts[name], False
         mine = [at for at, tag in reads if tag == name]
         for index, at in enumerate(mine):
             edge = at - quartet.READ_AT * quartet.PERIOD
             window = (time >= edge - quartet.PERIOD / 2) & (time < edge + quartet.PERIOD / 2)
             table["test"][window] = level
-            high = level > truth[name]
+            high = level > truth[name] + (-hysteresis if high else hysteresis) / 2
             table[f"q{name}"][(time >= edge) & (time < edge + quartet.PERIOD)] = vdd if high else 0.0
             table[f"qb{name}"][(time >= edge) & (time < edge + quartet.PERIOD)] = 0.0 if high else vdd
             if index < len(quartet.STEPS):
@@ -142,6 +142,52 @@ def test_clocked_thresholds_find_each_slicer():
     found = quartet.clocked_thresholds(table, reads, 1.8)
     for name in decision.SLICERS:
         assert found[name] == pytest.approx(truth[name], abs=0.6e-3)
+
+
+def test_search_brackets_a_threshold_anywhere_in_its_reach():
+    starts = {"00": -0.064, "01": -0.022, "10": 0.022, "11": 0.064}
+    for shift in (-0.0307, -0.0123, -0.0004, 0.0, 0.00049, 0.0078, 0.0306):
+        truth = {name: start + shift for name, start in starts.items()}
+        found = quartet.clocked_thresholds(*search_table(starts, truth), 1.8)
+        for name in decision.SLICERS:
+            assert found[name] == pytest.approx(truth[name], abs=0.51e-3)
+
+
+def test_search_averages_a_small_hysteresis_and_fails_on_a_large_one():
+    starts = {"00": -0.064, "01": -0.022, "10": 0.022, "11": 0.064}
+    truth = {"00": -0.0487, "01": -0.0093, "10": 0.0311, "11": 0.0702}
+    found = quartet.clocked_thresholds(*search_table(starts, truth, hysteresis=0.0009), 1.8)
+    for name in decision.SLICERS:
+        assert found[name] == pytest.approx(truth[name], abs=0.6e-3)
+    with pytest.raises(Exception, match="flip"):
+        quartet.clocked_thresholds(*search_table(starts, truth, hysteresis=0.004), 1.8)
+
+
+def test_clocked_thresholds_fail_on_nan_or_a_missing_column():
+    starts = {"00": -0.064, "01": -0.022, "10": 0.022, "11": 0.064}
+    truth = {"00": -0.0487, "01": -0.0093, "10": 0.0311, "11": 0.0702}
+    table, reads = search_table(starts, truth)
+    table["test"][len(table["test"]) // 2] = np.nan
+    with pytest.raises(quartet.BenchError, match="test"):
+        quartet.clocked_thresholds(table, reads, 1.8)
+    table, reads = search_table(starts, truth)
+    table["q01"][len(table["q01"]) // 3] = np.inf
+    with pytest.raises(quartet.BenchError, match="q01"):
+        quartet.clocked_thresholds(table, reads, 1.8)
+    table, reads = search_table(starts, truth)
+    del table["qb11"]
+    with pytest.raises(quartet.BenchError, match="qb11"):
+        quartet.clocked_thresholds(table, reads, 1.8)
+
+
+def test_clocked_run_keeps_its_short_step_and_the_network_run_a_longer_one():
+    values = [0.05, -0.05, 0.05]
+    clocked = quartet.stimulus(values, 4e-9, 1.8).strip().split("\n")[-1].split()
+    alone = quartet.stimulus(values, 4e-9, 1.8, clocked=False).strip().split("\n")[-1].split()
+    assert clocked[0] == alone[0] == ".tran"
+    assert float(clocked[-1]) == pytest.approx(15e-12)
+    assert float(alone[-1]) == pytest.approx(50e-12)
+    assert float(clocked[2]) == float(alone[2]) == pytest.approx(4e-9)
 
 
 def test_clocked_thresholds_fail_beyond_the_reach_or_out_of_order():
