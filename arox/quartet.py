@@ -35,7 +35,7 @@ STRONG      = 0.100     # V, beyond the outer thresholds, for the bits before th
 DATA_LEAD   = 0.0       # s, levels centred on the clock source edge, so the slicer samples in their second half
 TAPS        = 4         # UI of the input network's memory in the pre-distortion fit
 INPUT_ERROR = 0.002     # V, largest miss of a sampled input against its level
-MAX_STEP    = 15e-12    # s, clocked run
+MAX_STEP    = 20e-12    # s, clocked run
 NETWORK_MAX = 50e-12    # s, run of the input network alone
 LOADS       = ("bias_gen", "thr_dac", "deser4", "sel_mux")
 

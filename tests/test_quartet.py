@@ -185,7 +185,7 @@ def test_clocked_run_keeps_its_short_step_and_the_network_run_a_longer_one():
     clocked = quartet.stimulus(values, 4e-9, 1.8).strip().split("\n")[-1].split()
     alone = quartet.stimulus(values, 4e-9, 1.8, clocked=False).strip().split("\n")[-1].split()
     assert clocked[0] == alone[0] == ".tran"
-    assert float(clocked[-1]) == pytest.approx(15e-12)
+    assert float(clocked[-1]) == pytest.approx(20e-12)
     assert float(alone[-1]) == pytest.approx(50e-12)
     assert float(clocked[2]) == float(alone[2]) == pytest.approx(4e-9)
 
