@@ -57,6 +57,10 @@ SAMPLING_DELAY = 0.0
 # Wall-clock limits of one ngspice run. The ff PRBS transient of 294 bits in one segment took
 # 31 minutes (python3 -m arox.lane --corner ff --jobs 1 --segments 1, 2026-12-20).
 PRBS_MINUTES = 75
+
+# The strobe's edges gather a timing error through the delay line and clock_buffer that follows the
+# largest step: 54 ps late at tt with 40 ps, 25 ps with 20 ps and 5 ps with 10 ps, against a 5 ps run
+MAX_STEP = 10e-12
 CHARACTERISATION_MINUTES = 20
 
 # Fixed seeds of the three lines
@@ -198,7 +202,7 @@ def simulate(setup, folder, standins=(), minutes=PRBS_MINUTES):
              "lane_codes.spice": code_lines(setup),
              "lane_stimulus.spice": stimulus_lines(setup),
              "lane_instance.spice": [instance_line(lane_ports())],
-             "lane_tran.spice": [f".tran 5p {setup.stop:.6g} 0 40p"]}
+             "lane_tran.spice": [f".tran 5p {setup.stop:.6g} 0 {MAX_STEP:.3g}"]}
     for name, lines in files.items():
         (folder / name).write_text("* written by arox/lane.py\n" + "\n".join(lines) + "\n")
     log = spice.run((spice.ROOT / DECK).read_text(), folder, "lane", minutes=minutes)
