@@ -451,10 +451,20 @@ A note whose fix has not been made says so.
   clock's crossing, while the model samples 59 ps before it. The slower clock edge of clock_buffer was
   suspected first, but widening its last two stages by 1.6 times did not help (7 errors), and an aperture
   run under the lane's own clock (make aperture, python3 -m arox.aperture --corner ss, 2026-12-21,
-  extracted layout) gives -89.5 ps at code 48, earlier than the offset bench's -59 ps. Cause: the slicers
-  of S10 and S11 add memory of their own. Read against the CTLE output, the decisions of S00 and S01
-  (codes 12 and 34) are split by one instant and threshold with 165 mV to spare, those of S11 (code 59) by
-  1.9 mV, and those of S10 (code 76) by no instant at all. The summer output that carries the DAC current
-  sits lower as the code rises, which is the code-dependent common mode of thr_dac. Not fixed: thr_dac
-  must steer its units between the summer's sides, and prbs_corners stands in ``signoff/pending`` with
-  four attempts in doc/attempts/.
+  extracted layout) gives -89.5 ps at code 48, earlier than the offset bench's -59 ps. Read against the
+  CTLE output, the decisions of S00 and S01 (codes 12 and 34) are split by one instant and threshold
+  with 165 mV to spare, those of S11 (code 59) by 1.9 mV, and those of S10 (code 76) by no instant at
+  all. Two causes fit: the summer output that carries the DAC current sits lower as the code rises (the
+  code-dependent common mode of thr_dac), and the lane transient's own clock timing error described in
+  the next note. Not fixed yet: prbs_corners stands in ``signoff/pending`` with four attempts in
+  doc/attempts/.
+
+- Lane transient, strobe timing against the time step. A profile of the lane's transient (60 bits at tt
+  on the codes of the clean-clone CI run of 7d64909, 2026-12-21, extracted layout) compared the deck at
+  its 40 ps largest step with runs at 20, 10 and 5 ps. The CTLE output agreed within 2 mV at the
+  sampling instants, but clk_even and clk_odd rose 54 and 52 ps late at 40 ps, 25 ps late at 20 ps and
+  5 ps late at 10 ps, against the 5 ps run. Cause: the strobe's edges gather the truncation error of
+  every delay cell and of clock_buffer, and the step control of the trapezoidal rule at reltol 2e-3 does
+  not hold it (Gear gave 50 to 56 ps at 20 and 40 ps, trtol of 1 gave 8.4 ps at 1.5 times the CPU).
+  Fix: the lane runs at a 10 ps largest step, as the strobe bench does, at about 1.5 times the CPU of
+  its transient.

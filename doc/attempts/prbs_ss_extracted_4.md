@@ -37,11 +37,17 @@ positive separation means that one instant and one threshold at the CTLE output 
 
 ## 4 Outcome
 
-Not met, and the bench is kept for the record and as `make aperture` (outside CI). At the low codes the
-slicers act on the CTLE output as the model assumes. At the high codes of S10 and S11 no instant and no
-threshold at the CTLE output explains the decisions, so the slicer path adds memory of its own that grows
-with the code. The summer output carrying the DAC current sits lower as the code rises (sp reaches down to
-0.69 V at code 76 against 0.81 V at code 12 in the probe run), which is the code-dependent common mode and
-sampling instant of the threshold DAC. The fix belongs in thr_dac, which must steer its units between the
-summer's sides so that the summer's current and common mode do not depend on the code. The best figure
-stays attempt 1's: 2 errors in 256 bits at ss on the logic's codes.
+Not met, and the bench is kept as `make aperture` (outside CI). The clock edge is not the cause. At the low
+codes the slicers act on the CTLE output as the model assumes, and at the codes of S10 and S11 they do not.
+Two causes remain open, and the probe run cannot tell them apart.
+
+- The summer output that carries the DAC current sits lower as the code rises (sp reaches down to 0.69 V
+  at code 76 against 0.81 V at code 12 in the probe run). This is the code-dependent common mode of
+  thr_dac, which adds a memory of its own to the slicers of high thresholds.
+- The lane transient itself placed the slicer clocks late. Its largest step of 40 ps let the strobe's
+  edges gather a timing error through the delay line and clock_buffer, 54 ps late at tt against a run at
+  5 ps (60 bits on the codes of the clean-clone CI run of 7d64909, 2026-12-21, extracted layout). A late
+  clock with a spread of about 10 ps from edge to edge matches the lost bits (a 1 before a 0), and S10
+  and S11 have the least margin to lose. The lane now runs at a 10 ps largest step (5 ps late).
+
+The best figure stays attempt 1's: 2 errors in 256 bits at ss on the logic's codes.
