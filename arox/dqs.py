@@ -4,7 +4,7 @@
 
 import argparse
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
@@ -64,6 +64,12 @@ PILOT_FULL    = 9         # period chased with every load on
 LONGEST       = 9e-9      # no corner's strobe path is slower than this
 
 MISFIT      = 2e-12       # largest gap between a check code and its delay from the levels
+
+# Bench model's run
+MODEL_LEAD    = 4         # periods at code 0 before the first level
+MODEL_LEVELS  = [0, 40, 80, 120, 160]
+PILOT_STEP    = "40p"     # its pilot only places the switching and the noise, and the switching is checked
+
 MAX_STEP    = "10p"
 RELTOL      = 1e-3
 LOAD        = "pins"
@@ -93,11 +99,11 @@ class Strobe:
     corner: str
     delay_even_s: np.ndarray
     delay_odd_s: np.ndarray
-    duty_s: float
+    duty_s: float | None
     ps_per_mv: float | None
     jitter_s: float
     drift_s: float | None
-    idle_edges: int
+    idle_edges: int | None
     deser_delay_s: float = 0.0
     figures: dict = field(default_factory=dict)
 
@@ -301,6 +307,28 @@ def every_code(level_delays, level_segments):
     return np.array(delays)
 
 
+def fill_levels(codes, delays, segments):
+    """The nine level delays and segments from the levels that were run, linear in the code between them.
+
+    codes must rise from 0 to 160 in whole levels; delays holds one delay and segments one row of twenty
+    cell delays for each code.
+    """
+    codes = np.asarray(codes)
+    delays = np.asarray(delays, dtype=float)
+    segments = np.asarray(segments, dtype=float)
+    if codes.ndim != 1 or codes.size < 2 or codes[0] != 0 or codes[-1] != CODE_BITS:
+        raise MeasurementError("the levels must run from code 0 to code 160")
+    if np.any(np.diff(codes) <= 0) or np.any(codes % CELLS):
+        raise MeasurementError("the levels must rise in whole levels of 20 codes")
+    if delays.shape != codes.shape or segments.shape != (codes.size, CELLS):
+        raise MeasurementError("every level needs one delay and twenty segments")
+    if not (np.all(np.isfinite(delays)) and np.all(np.isfinite(segments))):
+        raise MeasurementError("a level delay is not finite")
+    full = np.asarray(LEVELS, dtype=float)
+    filled = np.column_stack([np.interp(full, codes, segments[:, cell]) for cell in range(CELLS)])
+    return np.interp(full, codes, delays), filled
+
+
 def delay_figures(delays, codes=CODES):
     """Largest step, range and count of steps that are not positive, in ps, from one delay per code."""
     delays = np.asarray(delays, dtype=float)
@@ -352,14 +380,20 @@ def energy_per_bit(time, current, start, stop, volts):
 # Stimulus
 # ------------------------------------------------------------------------------
 
-def supply_noise(start, stop, seed=NOISE_SEED):
-    """Seeded VDD noise: equal tones across the band, NOISE_RMS in all, faded in and out over NOISE_RAMP."""
+def supply_noise(start, stop, seed=NOISE_SEED, origin=None):
+    """Seeded VDD noise: equal tones across the band, NOISE_RMS in all, faded in and out over NOISE_RAMP.
+
+    The tones' phases and the sample grid count from origin (start unless given), so two runs with their
+    own start and stop see the same noise at equal times after their origins.
+    """
+    origin = start if origin is None else origin
     generator = np.random.default_rng(seed)
     tones = np.linspace(NOISE_BAND[0], NOISE_BAND[1], NOISE_TONES)
     phases = generator.uniform(0, 2 * np.pi, NOISE_TONES)
     amplitude = NOISE_RMS * np.sqrt(2 / NOISE_TONES)
-    time = np.arange(start, stop + NOISE_SAMPLE / 2, NOISE_SAMPLE)
-    value = amplitude * np.sin(2 * np.pi * tones[None, :] * (time[:, None] - start) + phases[None, :]).sum(axis=1)
+    first = np.ceil((start - origin) / NOISE_SAMPLE - 1e-6)
+    time = np.arange(origin + first * NOISE_SAMPLE, stop + NOISE_SAMPLE / 2, NOISE_SAMPLE)
+    value = amplitude * np.sin(2 * np.pi * tones[None, :] * (time[:, None] - origin) + phases[None, :]).sum(axis=1)
     fade = np.clip(np.minimum(time - start, stop - time) / NOISE_RAMP, 0, 1)
     return time, value * (0.5 - 0.5 * np.cos(np.pi * fade))
 
@@ -621,11 +655,6 @@ def schedule(found):
             "noise_start": noise_start, "noise_end": noise_end, "step_start": noise_end, "stepped": stepped, "stop": stop}
 
 
-def main_stop(plan, supply_step=True):
-    """End of the main run: after the supply step, or after the last judged edge of the noisy burst."""
-    return plan["stop"] if supply_step else plan["noise_end"]
-
-
 def supply_points(plan, volts):
     """Nominal VDD, the seeded noise from the idle strobe on, then a step down by SUPPLY_DROP."""
     time, noise = supply_noise(plan["noise_start"], plan["noise_end"])
@@ -634,12 +663,8 @@ def supply_points(plan, volts):
     return points
 
 
-def characterise(corner, folder, settings=None, supply_step=True):
-    """Delay of every code to both clocks, duty, supply sensitivity, jitter, drift and idle edges.
-
-    Without supply_step the main run stops after the noisy burst and the drift run is left out, so
-    ps_per_mv and drift_s are None; everything before the step is the same run.
-    """
+def characterise(corner, folder, settings=None):
+    """Delay of every code to both clocks, duty, supply sensitivity, jitter, drift and idle edges."""
     settings = settings or Settings(corner)
     volts = spice.supply(corner)
     found = pilot(settings, folder)
@@ -651,7 +676,7 @@ def characterise(corner, folder, settings=None, supply_step=True):
     rises = np.concatenate([first, plan["second"]])
     # The divider reset is released halfway between two clk_odd rises, which clock the divider.
     release = first[LEAD - 2] + found["odd_empty"] + PERIOD
-    case = Case("main", list(rises), switching, main_stop(plan, supply_step), plan["idle"], plan["preamble"],
+    case = Case("main", list(rises), switching, plan["stop"], plan["idle"], plan["preamble"],
                 supply_points(plan, volts), release=release)
     table, edges = simulate(case, settings, folder)
     inner = [edges["line"][inner_index(node)] for node in range(NODES)]
@@ -667,17 +692,7 @@ def characterise(corner, folder, settings=None, supply_step=True):
     odd = paired(first + PERIOD / 2, odd_guess, edges["clk_odd"][0])
     even_fall = paired(first + PERIOD / 2, odd_guess, edges["clk_even"][1])
 
-    # segments of each cell on the level periods
-    taps = [tap_index(cell) for cell in range(CELLS + 1)]
-    segments = {"even": [], "odd": []}
-    level_delays = {"even": [], "odd": []}
-    for level in LEVELS:
-        rise_index, fall_index = held(level)
-        for name, start in (("even", rx_rise[rise_index]), ("odd", rx_fall[fall_index])):
-            arrival = along_line(start, edges["line"])[taps]
-            segments[name].append(np.diff(arrival))
-        level_delays["even"].append(even[rise_index])
-        level_delays["odd"].append(odd[fall_index])
+    level_delays, segments = level_readings(LEVELS, held, rx_rise, rx_fall, even, odd, edges["line"])
     delay_even = every_code(level_delays["even"], segments["even"])
     delay_odd = every_code(level_delays["odd"], segments["odd"])
 
@@ -712,11 +727,9 @@ def characterise(corner, folder, settings=None, supply_step=True):
     spread = jitter(noisy, reference)
 
     # supply step
-    ps_per_mv = drift = None
-    if supply_step:
-        stepped = np.array(plan["stepped"])
-        lowered = paired(stepped, reference, edges["clk_even"][0])
-        ps_per_mv = float((lowered.mean() - reference) * 1e12 / (SUPPLY_DROP * 1e3))
+    stepped = np.array(plan["stepped"])
+    lowered = paired(stepped, reference, edges["clk_even"][0])
+    ps_per_mv = float((lowered.mean() - reference) * 1e12 / (SUPPLY_DROP * 1e3))
 
     # energy over the period of the mid code
     start = first[held(MID_CODE)[0]]
@@ -724,15 +737,14 @@ def characterise(corner, folder, settings=None, supply_step=True):
               for name, column in (("rx", "irx"), ("line", "iline"), ("buffer", "ibuf"))}
 
     # drift run: lower supply and warmer, every load on
-    if supply_step:
-        drift_rises = FIRST_RISE + PERIOD * np.arange(LEAD)
-        drift_case = Case("drift", list(drift_rises), [0.0] * CODE_BITS,
-                          drift_rises[-1] + found["even_full"] + PERIOD,
-                          supply=[(0.0, volts - SUPPLY_DROP), (1.0, volts - SUPPLY_DROP)],
-                          kelvin=spice_temperature(corner) + DRIFT_KELVIN)
-        _, drift_edges = simulate(drift_case, settings, folder)
-        drifted = paired(drift_rises[-2:], reference, drift_edges["clk_even"][0])
-        drift = float(drifted.mean() - reference)
+    drift_rises = FIRST_RISE + PERIOD * np.arange(LEAD)
+    drift_case = Case("drift", list(drift_rises), [0.0] * CODE_BITS,
+                      drift_rises[-1] + found["even_full"] + PERIOD,
+                      supply=[(0.0, volts - SUPPLY_DROP), (1.0, volts - SUPPLY_DROP)],
+                      kelvin=spice_temperature(corner) + DRIFT_KELVIN)
+    _, drift_edges = simulate(drift_case, settings, folder)
+    drifted = paired(drift_rises[-2:], reference, drift_edges["clk_even"][0])
+    drift = float(drifted.mean() - reference)
 
     figures = {"even": delay_figures(delay_even), "odd": delay_figures(delay_odd)}
     figures.update(worse_figures(figures["even"], figures["odd"]))
@@ -740,6 +752,110 @@ def characterise(corner, folder, settings=None, supply_step=True):
                     "noise_offset_ps": float((noisy.mean() - reference) * 1e12)})
     return Strobe(corner, delay_even, delay_odd, worst_duty(duty) * 1e-12, ps_per_mv, spread, drift,
                   idle_edges, deser_delay, figures)
+
+
+# ------------------------------------------------------------------------------
+# Bench model's run
+# ------------------------------------------------------------------------------
+
+def model_schedule(found, levels=MODEL_LEVELS, lead=MODEL_LEAD):
+    """DQS rises, code sequence and noise of the run that bench model reads.
+
+    The levels run first, and the noisy burst follows at code 160 once the last level's clk_even edge has
+    left the path. The judged edges see the same noise at the same time after their first edge as in the
+    dqs bench's own run, so both benches give one jitter figure.
+    """
+    first = list(FIRST_RISE + PERIOD * np.arange(lead + HOLD * len(levels)))
+    codes = [0] * lead + [code for code in levels for _ in range(HOLD)]
+    noise_start = first[-1] + found["even_full"] + PERIOD / 4
+
+    # The first judged rise follows a fall that entered dqs_rx under the full noise.
+    earliest = noise_start + NOISE_RAMP + PERIOD / 2 - found["latency"]
+    skip = max(1, int(np.ceil((earliest - first[-1]) / PERIOD - 1e-9)))
+    second = list(first[-1] + PERIOD * np.arange(1, skip + NOISE_EDGES))
+    judged = second[skip - 1:]
+
+    bench = schedule(found)
+    origin = judged[0] - (bench["second"][NOISE_SKIP] - bench["noise_start"])
+    return {"first": first, "codes": codes, "second": second, "judged": judged, "noise_start": noise_start,
+            "noise_origin": origin, "noise_end": judged[-1] + found["even_full"] + PERIOD,
+            "stop": judged[-1] + found["even_full"] + PERIOD / 4}
+
+
+def model_supply(plan, volts):
+    """Nominal VDD, then the seeded noise of the burst."""
+    time, noise = supply_noise(plan["noise_start"], plan["noise_end"], origin=plan["noise_origin"])
+    return [(0.0, volts)] + [(moment, volts + value) for moment, value in zip(time, noise)]
+
+
+def model_strobe(corner, folder, settings=None):
+    """Delay of every code to both clocks, the deser clock's lag and the jitter under supply noise.
+
+    This is the part of characterise() that bench model reads, from fewer levels and without the check
+    codes, idle strobe, supply step and drift run. Duty, energy, drift and idle edges are left as None.
+    """
+    settings = settings or Settings(corner)
+    volts = spice.supply(corner)
+    found = pilot(replace(settings, max_step=PILOT_STEP), folder)
+    plan = model_schedule(found)
+    first = np.array(plan["first"])
+    switching = switch_times(found["empty"], found["full"], first, plan["codes"])
+    release = first[MODEL_LEAD - 2] + found["odd_empty"] + PERIOD
+    case = Case("model", list(first) + plan["second"], switching, plan["stop"], supply=model_supply(plan, volts),
+                release=release)
+    _, edges = simulate(case, settings, folder)
+    return model_figures(corner, found, plan, switching, release, edges)
+
+
+def model_figures(corner, found, plan, switching, release, edges):
+    """The figures of model_strobe() from the edges of its run."""
+    inner = [edges["line"][inner_index(node)] for node in range(NODES)]
+    check_switching(switching, inner)
+
+    # receiver and clock edges of the levels
+    first, codes = np.array(plan["first"]), plan["codes"]
+    latency = found["latency"]
+    rx_rise = paired(first, latency, edges["rx_rise"]) + first
+    rx_fall = paired(first + PERIOD / 2, latency, edges["rx_fall"]) + first + PERIOD / 2
+    even = paired(first, expected(codes, found), edges["clk_even"][0])
+    odd = paired(first + PERIOD / 2, expected(codes, found, "odd"), edges["clk_odd"][0])
+
+    def periods(code):
+        return held(code, MODEL_LEVELS, MODEL_LEAD)
+
+    # every code from the levels
+    level_delays, segments = level_readings(MODEL_LEVELS, periods, rx_rise, rx_fall, even, odd, edges["line"])
+    delay_even = every_code(*fill_levels(MODEL_LEVELS, level_delays["even"], segments["even"]))
+    delay_odd = every_code(*fill_levels(MODEL_LEVELS, level_delays["odd"], segments["odd"]))
+
+    # divider start and deser clock
+    divider = divider_start(release + CODE_EDGE / 2, edges["clk_odd"][0], edges["deser_clk"][0])
+    if divider != 2:
+        raise MeasurementError(f"deser_clk first rose after clk_odd rise {divider} of the divider release")
+    deser_delay = deser_lag(edges["clk_odd"][0], edges["deser_clk"][0], release)
+
+    # noisy burst against the quiet delay of code 160
+    reference = even[periods(CODE_BITS)[0]]
+    noisy = paired(np.array(plan["judged"]), reference, edges["clk_even"][0])
+    figures = {"divider_start": divider, "noise_offset_ps": float((noisy.mean() - reference) * 1e12)}
+    return Strobe(corner, delay_even, delay_odd, None, None, jitter(noisy, reference), None, None, deser_delay,
+                  figures)
+
+
+def level_readings(levels, periods, rx_rise, rx_fall, even, odd, line_edges):
+    """Delay to each clock and the twenty cell segments of each level, read on the periods that
+    periods(code) names: clk_even on a rise, clk_odd on a fall."""
+    taps = [tap_index(cell) for cell in range(CELLS + 1)]
+    segments = {"even": [], "odd": []}
+    level_delays = {"even": [], "odd": []}
+    for level in levels:
+        rise_index, fall_index = periods(level)
+        for name, start in (("even", rx_rise[rise_index]), ("odd", rx_fall[fall_index])):
+            arrival = along_line(start, line_edges)[taps]
+            segments[name].append(np.diff(arrival))
+        level_delays["even"].append(even[rise_index])
+        level_delays["odd"].append(odd[fall_index])
+    return level_delays, segments
 
 
 def deser_lag(clock_rises, deser_rises, release):
@@ -757,9 +873,9 @@ def deser_lag(clock_rises, deser_rises, release):
     return float(np.median(lags))
 
 
-def held(code):
-    """Periods of the main run whose rise and whose fall give the delays of a sequence code."""
-    first = LEAD + HOLD * SEQUENCE.index(code)
+def held(code, sequence=SEQUENCE, lead=LEAD):
+    """Periods of a run whose rise and whose fall give the delays of a sequence code."""
+    first = lead + HOLD * list(sequence).index(code)
     return first + HOLD - 1, first
 
 

@@ -61,7 +61,7 @@ def characterise(corner, folder, rate=RATE, workers=4):
             "responses": lambda: frontend.edge_responses(corner, _sub(folder, "frontend"), rate),
             "noise":     lambda: frontend.noise_mv(corner, _sub(folder, "noise")),
             "operating": lambda: frontend.operating_point(corner, _sub(folder, "operating")),
-            "strobe":    lambda: dqs.characterise(corner, _sub(folder, "strobe"), supply_step=False),
+            "strobe":    lambda: dqs.model_strobe(corner, _sub(folder, "strobe")),
             "transfer":  lambda: dac.transfer(corner, _sub(folder, "dac"), first.result()),
             "settle":    lambda: dac.settling(corner, _sub(folder, "settle"), first.result()),
             "offsets":   lambda: offset.lane_offsets(corner, _sub(folder, "offsets")),

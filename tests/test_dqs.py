@@ -338,24 +338,241 @@ def test_deser_lag_known_and_missing():
 
 
 # ------------------------------------------------------------------------------
-# Main run without the supply step
+# Levels between the ones that were run
 # ------------------------------------------------------------------------------
 
-def pilot_found(even_full=6.9e-9, odd_full=6.92e-9):
-    return {"even_full": even_full, "odd_full": odd_full}
+def run_levels(codes, cell_step_ps, bend_ps=0.0):
+    """Delays and segments at the given codes of a line whose cell k adds cell_step_ps[k] for each load
+    and bend_ps for each load beyond the fourth."""
+    base = np.full(dqs.CELLS, 100.0)
+    rows = []
+    for code in codes:
+        loads = code // dqs.CELLS
+        rows.append(base + loads * np.asarray(cell_step_ps) + max(loads - 4, 0) * bend_ps)
+    segments = np.array(rows) * PS
+    return 500 * PS + segments.sum(axis=1), segments
 
 
-def test_short_main_run_keeps_every_judged_edge():
-    for even_full, odd_full in ((6.9e-9, 6.92e-9), (8.3e-9, 8.2e-9)):
-        plan = dqs.schedule(pilot_found(even_full, odd_full))
-        last_judged = plan["second"][dqs.NOISE_SKIP + dqs.NOISE_EDGES - 1]
-        short = dqs.main_stop(plan, supply_step=False)
-        assert short == plan["noise_end"]
-        assert short >= last_judged + even_full + dqs.PERIOD / 2
-        assert short < plan["stepped"][0] < dqs.main_stop(plan) == plan["stop"]
+def test_fill_levels_known_answer():
+    steps = np.arange(1, dqs.CELLS + 1, dtype=float)
+    delay, segments = dqs.fill_levels(dqs.MODEL_LEVELS, *run_levels(dqs.MODEL_LEVELS, steps))
+    expected_delay, expected_segments = levels(steps)
+    assert np.allclose(delay, expected_delay, rtol=0, atol=1e-18)
+    assert np.allclose(segments, expected_segments, rtol=0, atol=1e-18)
+    delays = dqs.every_code(delay, segments)
+    assert delays[21] - delays[20] == pytest.approx(1 * PS)
+    assert delays[160] - delays[0] == pytest.approx(8 * steps.sum() * PS)
 
 
-def test_short_main_run_is_shorter_by_the_step_section():
-    plan = dqs.schedule(pilot_found())
-    saved = dqs.main_stop(plan) - dqs.main_stop(plan, supply_step=False)
-    assert saved >= dqs.STEP_RAMP + dqs.STEP_SETTLE + dqs.STEP_PERIODS * dqs.PERIOD - dqs.PERIOD
+def test_fill_levels_sees_a_doubled_step():
+    steps = np.full(dqs.CELLS, 10.0)
+    single = dqs.every_code(*dqs.fill_levels(dqs.MODEL_LEVELS, *run_levels(dqs.MODEL_LEVELS, steps)))
+    double = dqs.every_code(*dqs.fill_levels(dqs.MODEL_LEVELS, *run_levels(dqs.MODEL_LEVELS, 2 * steps)))
+    assert (double[160] - double[0]) == pytest.approx(2 * (single[160] - single[0]))
+    assert dqs.delay_figures(double)["step_ps"] == pytest.approx(20.0)
+
+
+def test_fill_levels_is_linear_between_the_levels_run():
+    # a line that bends at level 4 is read exactly at the levels run and linearly between them
+    steps = np.full(dqs.CELLS, 10.0)
+    delay, _ = dqs.fill_levels([0, 80, 160], *run_levels([0, 80, 160], steps, bend_ps=5.0))
+    assert delay[4] - delay[0] == pytest.approx(4 * 200 * PS)
+    assert delay[6] - delay[4] == pytest.approx((delay[8] - delay[4]) / 2)
+    assert delay[8] - delay[4] == pytest.approx(4 * 300 * PS)
+
+
+@pytest.mark.parametrize("codes", [[20, 80, 160], [0, 80, 140], [0, 100, 60, 160], [0, 60, 60, 160],
+                                   [0, 70, 160], [160]])
+def test_fill_levels_needs_whole_rising_levels_from_0_to_160(codes):
+    delay, segments = run_levels([code - code % dqs.CELLS for code in codes], np.ones(dqs.CELLS))
+    with pytest.raises(dqs.MeasurementError):
+        dqs.fill_levels(codes, delay, segments)
+
+
+def test_fill_levels_missing_or_garbled_input_fails():
+    delay, segments = run_levels(dqs.MODEL_LEVELS, np.ones(dqs.CELLS))
+    with pytest.raises(dqs.MeasurementError):
+        dqs.fill_levels(dqs.MODEL_LEVELS, delay[:-1], segments)
+    with pytest.raises(dqs.MeasurementError):
+        dqs.fill_levels(dqs.MODEL_LEVELS, delay, segments[:, :-1])
+    for garbled in (0, 1):
+        delay, segments = run_levels(dqs.MODEL_LEVELS, np.ones(dqs.CELLS))
+        (delay, segments)[garbled].flat[1] = np.nan
+        with pytest.raises(dqs.MeasurementError):
+            dqs.fill_levels(dqs.MODEL_LEVELS, delay, segments)
+
+
+def test_held_on_a_sequence_of_its_own():
+    assert dqs.held(0, dqs.MODEL_LEVELS, dqs.MODEL_LEAD) == (dqs.MODEL_LEAD + 1, dqs.MODEL_LEAD)
+    assert dqs.held(120, [0, 40, 120, 160], 3) == (8, 7)
+    assert dqs.held(100) == (dqs.LEAD + 2 * dqs.SEQUENCE.index(100) + 1, dqs.LEAD + 2 * dqs.SEQUENCE.index(100))
+
+
+# ------------------------------------------------------------------------------
+# Noise of a run with its own timing
+# ------------------------------------------------------------------------------
+
+def test_supply_noise_follows_its_origin():
+    early_time, early = dqs.supply_noise(10e-9, 200e-9)
+    late_time, late = dqs.supply_noise(50e-9, 200e-9, origin=30e-9)
+    assert late_time[0] == pytest.approx(50e-9)
+    inside = (late_time > 60e-9) & (late_time < 180e-9)
+    shifted = np.interp(late_time[inside] - 20e-9, early_time, early)
+    assert np.allclose(late[inside], shifted, rtol=0, atol=1e-12)
+    assert not np.allclose(late[inside], np.interp(late_time[inside] + 20e-9, early_time, early), atol=1e-4)
+
+
+def test_supply_noise_origin_defaults_to_start():
+    time, value = dqs.supply_noise(12.3e-9, 80e-9)
+    same_time, same = dqs.supply_noise(12.3e-9, 80e-9, origin=12.3e-9)
+    assert np.array_equal(time, same_time) and np.allclose(value, same, rtol=0, atol=1e-15)
+    assert time[0] == 12.3e-9 and value[0] == 0
+
+
+# ------------------------------------------------------------------------------
+# Bench model's run
+# ------------------------------------------------------------------------------
+
+def pilot_found(even_full=6.9e-9, odd_full=6.92e-9, latency=2.07e-9):
+    return {"even_full": even_full, "odd_full": odd_full, "latency": latency}
+
+
+@pytest.mark.parametrize("even_full, odd_full, latency", [(6.86e-9, 6.87e-9, 2.07e-9), (8.6e-9, 8.5e-9, 2.3e-9),
+                                                          (5.8e-9, 5.9e-9, 1.9e-9)])
+def test_model_schedule_keeps_the_noise_off_the_levels(even_full, odd_full, latency):
+    plan = dqs.model_schedule(pilot_found(even_full, odd_full, latency))
+    assert plan["codes"] == [0] * dqs.MODEL_LEAD + [code for code in dqs.MODEL_LEVELS for _ in range(dqs.HOLD)]
+    assert len(plan["first"]) == len(plan["codes"])
+    assert plan["noise_start"] >= plan["first"][-1] + even_full
+    judged = np.array(plan["judged"])
+    assert judged.size == dqs.NOISE_EDGES
+    assert np.allclose(np.diff(np.concatenate([plan["first"], plan["second"]])), dqs.PERIOD)
+    assert judged[0] - dqs.PERIOD / 2 + latency >= plan["noise_start"] + dqs.NOISE_RAMP
+    assert judged[0] - 3 * dqs.PERIOD / 2 + latency < plan["noise_start"] + dqs.NOISE_RAMP
+    assert plan["stop"] >= judged[-1] + even_full + dqs.PERIOD / 5
+    assert plan["noise_end"] > plan["stop"]
+
+
+@pytest.mark.parametrize("even_full, odd_full", [(6.86e-9, 6.87e-9), (8.6e-9, 8.5e-9)])
+def test_model_noise_matches_the_dqs_bench_at_the_judged_edges(even_full, odd_full):
+    found = pilot_found(even_full, odd_full)
+    bench = dqs.schedule(found)
+    plan = dqs.model_schedule(found)
+    bench_time, bench_noise = dqs.supply_noise(bench["noise_start"], bench["noise_end"])
+    points = np.array(dqs.model_supply(plan, 1.8))
+    judged = np.array(plan["judged"])
+    bench_judged = np.array(bench["second"][dqs.NOISE_SKIP:dqs.NOISE_SKIP + dqs.NOISE_EDGES])
+    for offset in np.arange(1.0e-9, even_full, 0.2e-9):
+        model = np.interp(judged[:-1] + offset, points[:, 0], points[:, 1]) - 1.8
+        bench_value = np.interp(bench_judged[:-1] + offset, bench_time, bench_noise)
+        assert np.allclose(model, bench_value, rtol=0, atol=1e-9)
+    assert points[0].tolist() == [0.0, 1.8] and points[1, 0] >= plan["noise_start"]
+
+
+class Line:
+    """Edges of a synthetic strobe path: a cell adds 180 ps and step_ps for each load, clk_odd lags clk_even
+    by 12 ps, deser_clk follows every fourth clk_odd rise by 300 ps."""
+
+    latency = 2.0e-9
+    buffer = 0.3e-9
+
+    def __init__(self, step_ps=10.0):
+        self.step = step_ps * PS
+
+    def segments(self, code):
+        return np.array([180 * PS + self.step * dqs.loads_on(code, 2 * cell) for cell in range(dqs.CELLS)])
+
+    def nodes(self, code):
+        """Arrival at every node of line_nodes() after dqs_clk, a third of a segment apart."""
+        steps = np.repeat(self.segments(code) / 3, 3)
+        return np.concatenate([[0.0], np.cumsum(steps)])
+
+    def delay(self, code, clock="even"):
+        return self.latency + self.segments(code).sum() + self.buffer + (12 * PS if clock == "odd" else 0.0)
+
+    def found(self):
+        inner = [dqs.inner_index(node) for node in range(dqs.NODES)]
+        found = {"latency": self.latency}
+        for name, code in (("empty", 0), ("full", dqs.CODE_BITS)):
+            arrival = self.latency + self.nodes(code)[inner]
+            found[name] = np.column_stack([arrival, arrival])
+            found[f"even_{name}"] = self.delay(code)
+            found[f"odd_{name}"] = self.delay(code, "odd")
+        return found
+
+    def edges(self, plan, release, noise):
+        rises = np.concatenate([plan["first"], plan["second"]])
+        codes = plan["codes"] + [dqs.CODE_BITS] * len(plan["second"])
+        line = [[] for _ in dqs.line_nodes()]
+        even, odd = [], []
+        for rise, code in zip(rises, codes):
+            for source in (rise, rise + dqs.PERIOD / 2):
+                for index, moment in enumerate(self.nodes(code)):
+                    line[index].append(source + self.latency + moment)
+            even.append(rise + self.delay(code) + noise.get(round(rise * 1e12), 0.0))
+            odd.append(rise + dqs.PERIOD / 2 + self.delay(code, "odd"))
+        even, odd = np.array(even), np.array(odd)
+        after = odd[odd > release]
+        deser = after[1::4] + 300 * PS
+        return {"clk_even": (even, even + dqs.PERIOD / 2), "clk_odd": (odd, odd + dqs.PERIOD / 2),
+                "deser_clk": (deser, deser + 2 * dqs.PERIOD), "line": [np.sort(node) for node in line],
+                "rx_rise": rises + self.latency, "rx_fall": rises + dqs.PERIOD / 2 + self.latency}
+
+
+def model_case(line, noise_ps=(), edit=None):
+    found = line.found()
+    plan = dqs.model_schedule(found)
+    first = np.array(plan["first"])
+    switching = dqs.switch_times(found["empty"], found["full"], first, plan["codes"])
+    release = first[dqs.MODEL_LEAD - 2] + found["odd_empty"] + dqs.PERIOD
+    noise = {round(rise * 1e12): value * PS for rise, value in zip(plan["judged"], noise_ps)}
+    edges = line.edges(plan, release, noise)
+    if edit:
+        edit(edges, plan)
+    return dqs.model_figures("tt", found, plan, switching, release, edges)
+
+
+def test_model_figures_known_answer():
+    line = Line()
+    strobe = model_case(line, noise_ps=[3, -3] * (dqs.NOISE_EDGES // 2))
+    for code in (0, 7, 59, 93, 153, 160):
+        assert strobe.delay_even_s[code] == pytest.approx(line.delay(code), abs=1e-16)
+        assert strobe.delay_odd_s[code] == pytest.approx(line.delay(code, "odd"), abs=1e-16)
+    assert strobe.jitter_s / PS == pytest.approx(3.0)
+    assert strobe.figures["noise_offset_ps"] == pytest.approx(0.0, abs=1e-6)
+    assert strobe.deser_delay_s / PS == pytest.approx(300.0, abs=1e-6)
+    assert strobe.figures["divider_start"] == 2
+    assert strobe.duty_s is None and strobe.idle_edges is None
+
+
+def test_model_figures_see_a_doubled_step_and_an_offset():
+    single = model_case(Line(10.0))
+    double = model_case(Line(20.0), noise_ps=[-6] * dqs.NOISE_EDGES)
+    assert dqs.delay_figures(double.delay_even_s)["range_ps"] == pytest.approx(
+        2 * dqs.delay_figures(single.delay_even_s)["range_ps"])
+    assert double.jitter_s / PS == pytest.approx(6.0)
+    assert double.figures["noise_offset_ps"] == pytest.approx(-6.0)
+
+
+def test_model_figures_fail_on_a_lost_or_swapped_edge():
+    def lose_judged(edges, plan):
+        rises, falls = edges["clk_even"]
+        edges["clk_even"] = (rises[np.abs(rises - plan["judged"][5] - 7.5e-9) > dqs.PERIOD / 2], falls)
+
+    def judged_nan(edges, plan):
+        rises, falls = edges["clk_even"]
+        edges["clk_even"] = (np.where(np.abs(rises - plan["judged"][5] - 7.5e-9) < 1e-12, np.nan, rises), falls)
+
+    def swap_clocks(edges, plan):
+        edges["clk_even"], edges["clk_odd"] = edges["clk_odd"], edges["clk_even"]
+
+    def empty_node(edges, plan):
+        edges["line"][30] = np.array([])
+
+    def early_deser(edges, plan):
+        rises, falls = edges["deser_clk"]
+        edges["deser_clk"] = (np.concatenate([[1e-9], rises]), falls)
+
+    for edit in (lose_judged, judged_nan, swap_clocks, empty_node, early_deser):
+        with pytest.raises(dqs.MeasurementError):
+            model_case(Line(), edit=edit)

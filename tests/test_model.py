@@ -50,7 +50,7 @@ def test_transfer_and_settle_share_one_first_pass(monkeypatch, tmp_path):
     monkeypatch.setattr(model.frontend, "edge_responses", lambda corner, folder, rate: responses)
     monkeypatch.setattr(model.frontend, "noise_mv", lambda corner, folder: 1.7)
     monkeypatch.setattr(model.frontend, "operating_point", lambda corner, folder: {"cal_vod_mv": 0.06})
-    monkeypatch.setattr(model.dqs, "characterise", lambda corner, folder, **options: options)
+    monkeypatch.setattr(model.dqs, "model_strobe", lambda corner, folder: ("strobe", corner))
     monkeypatch.setattr(model.offset, "lane_offsets", lambda corner, folder: [0.0] * 10)
     monkeypatch.setattr(model.deadband, "measure", lambda corner, folder: (3e-3, 1e-3, 0.07))
     monkeypatch.setattr(model, "lane_aperture", lambda corner, folder, transfer: -20e-12)
@@ -60,7 +60,7 @@ def test_transfer_and_settle_share_one_first_pass(monkeypatch, tmp_path):
         assert sorted(name for name, _ in calls) == ["first", "settle", "transfer"]
         assert all(given is found for name, given in calls if name != "first")
         assert blocks.settle == 2.4e-9 and blocks.dead_band == 3e-3
-        assert blocks.strobe == {"supply_step": False}
+        assert blocks.strobe == ("strobe", "tt")
 
 
 def test_failed_first_pass_fails_the_bench(monkeypatch, tmp_path):
@@ -70,7 +70,7 @@ def test_failed_first_pass_fails_the_bench(monkeypatch, tmp_path):
     monkeypatch.setattr(model.dac, "first_pass", first_pass)
     for name in ("edge_responses", "noise_mv", "operating_point"):
         monkeypatch.setattr(model.frontend, name, lambda *arguments: None)
-    monkeypatch.setattr(model.dqs, "characterise", lambda corner, folder, **options: None)
+    monkeypatch.setattr(model.dqs, "model_strobe", lambda corner, folder: None)
     monkeypatch.setattr(model.offset, "lane_offsets", lambda corner, folder: None)
     monkeypatch.setattr(model.deadband, "measure", lambda corner, folder: (None,))
     monkeypatch.setattr(model.offset, "aperture", lambda *arguments: None)
