@@ -67,7 +67,7 @@ MISFIT      = 2e-12       # largest gap between a check code and its delay from 
 
 # Bench model's run
 MODEL_LEAD    = 4         # periods at code 0 before the first level
-MODEL_LEVELS  = [0, 40, 80, 120, 160]
+MODEL_LEVELS  = [0, 20, 40, 80, 120, 160]
 PILOT_STEP    = "40p"     # its pilot only places the switching and the noise, and the switching is checked
 
 MAX_STEP    = "10p"
