@@ -107,3 +107,5 @@ training included, and it adds to the strobe's step error. At ff no cut of the p
 clocked receiver needs about 280 Newton iterations a UI. The extracted quartet costs 11 % more CPU than
 the schematic one at tt. At ff the lane on the schematic quartet does not start: its operating point
 fails under gmin and source stepping.
+
+The lane was then moved to a 10 ps largest step, with full runs at every corner (doc/attempts/ci_cpu_3.md).
