@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import dac, netlist, offset, spice
+from . import dac, dqs, offset, spice
 
 # ------------------------------------------------------------------------------
 # Bench settings
@@ -18,7 +18,6 @@ from . import dac, netlist, offset, spice
 DECK       = spice.ROOT / "benches/aperture.sp"
 PINS       = spice.ROOT / "benches/strobe_pins.sp"
 LEVELS     = ["spice/rx_phase.spice"]
-WIRE_LEVELS = ["spice/rx_phase.spice", "spice/arox_lane.spice"]
 PERIOD     = offset.PERIOD
 DQS_EDGE   = 60e-12     # s, 20 to 80 % of the delay line's output, as a PWL edge
 RELEASE    = 2          # clocks of dqs_late before div_reset falls
@@ -168,21 +167,10 @@ def lead_from_pilot(crossings, dqs_rises):
 # ------------------------------------------------------------------------------
 
 def setup_text(corner):
-    cells = spice.simulated_cells()
-    quartet = netlist.read_subcircuits(cells).get("quartet")
-    if quartet is None:
-        raise MeasurementError("the cell netlist has no quartet")
-    levels = netlist.read_subcircuits([spice.ROOT / path for path in WIRE_LEVELS])
-    try:
-        wires = netlist.wire_lines(levels, WIRES)
-    except ValueError as error:
-        raise MeasurementError(f"wire loads of the aperture bench: {error}") from error
-    lines = [f'.include "{spice.model_header(corner)}"']
-    lines += [f'.include "{path}"' for path in cells]
+    lines = [f'.include "{spice.model_header(corner)}"'] + dqs.clock_loads(WIRES)
     lines += [f'.include "{spice.ROOT / path}"' for path in LEVELS]
-    lines += [f'.lib "{PINS}" pins', f".param vddq={spice.supply_q(corner)}",
-              f".param quartet_clk={netlist.net_capacitance(quartet, 'clk'):.4e}"]
-    return "\n".join(lines + wires) + "\n"
+    lines += [f'.lib "{PINS}" pins', f".param vddq={spice.supply_q(corner)}"]
+    return "\n".join(lines) + "\n"
 
 
 def run(stimulus, code, lead, corner, folder):

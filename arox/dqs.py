@@ -519,22 +519,26 @@ WIRES = {
 WIRE_LEVELS = ["spice/rx_phase.spice", "spice/arox_lane.spice"]
 
 
-def setup_file(settings):
-    """Models, cells, the delay line and channel, the pin loads, the levels' wires and the drawn quartet's
-    clock wire."""
+def clock_loads(wires):
+    """Include lines of the cells, the drawn quartet's clock wire as quartet_clk, and the levels' wires on
+    a bench's nets, each net mapped to its (subcircuit, net, count) parts as in WIRES."""
     cells = spice.simulated_cells()
     quartet = netlist.read_subcircuits(cells).get("quartet")
     if quartet is None:
         raise MeasurementError("the cell netlist has no quartet, whose clock wire loads the slicer clocks")
     levels = netlist.read_subcircuits([spice.ROOT / path for path in WIRE_LEVELS])
     try:
-        wires = netlist.wire_lines(levels, WIRES)
+        found = netlist.wire_lines(levels, wires)
     except ValueError as error:
-        raise MeasurementError(f"wire loads of the strobe bench: {error}") from error
-    lines = [f'.include "{spice.model_header(settings.corner)}"']
-    lines += [f'.include "{path}"' for path in cells]
-    lines += [f".param quartet_clk={netlist.net_capacitance(quartet, 'clk'):.4e}"]
-    lines += wires
+        raise MeasurementError(f"wire loads of the bench: {error}") from error
+    lines = [f'.include "{path}"' for path in cells]
+    return lines + [f".param quartet_clk={netlist.net_capacitance(quartet, 'clk'):.4e}"] + found
+
+
+def setup_file(settings):
+    """Models, cells, the delay line and channel, the pin loads, the levels' wires and the drawn quartet's
+    clock wire."""
+    lines = [f'.include "{spice.model_header(settings.corner)}"'] + clock_loads(WIRES)
     lines += [f'.include "{spice.ROOT / "spice/delay_line.spice"}"',
               f'.include "{spice.ROOT / "bench_models/channel.spice"}"',
               f'.lib "{spice.ROOT / PINS}" {settings.load}']
