@@ -496,6 +496,6 @@ review (Q1, Q2, Q3, Q7, Q8) and the plan findings T1 to T3 are not covered yet a
        transient's own clocks were 54 ps late at its 40 ps step.
      - PRBS errors at ss
      - The lane transient runs at a 10 ps largest step, which put the clocks 54 ps late at 40 ps
-       (``doc/failures.rst``, section 13). thr_dac's code-dependent common mode stays open (four
-       attempts in ``doc/attempts/prbs_ss_extracted_*.md``).
-     - ``make aperture`` (``tests/test_aperture.py``); ``signoff/pending`` (prbs_corners).
+       (``doc/failures.rst``, section 13); the lane then reads 0 errors at tt, ss and ff
+       (``doc/attempts/prbs_ss_extracted_5.md``).
+     - Lane rows prbs_corners and prbs_bits; ``make aperture`` (``tests/test_aperture.py``).

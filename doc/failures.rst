@@ -456,8 +456,9 @@ A note whose fix has not been made says so.
   with 165 mV to spare, those of S11 (code 59) by 1.9 mV, and those of S10 (code 76) by no instant at
   all. Two causes fit: the summer output that carries the DAC current sits lower as the code rises (the
   code-dependent common mode of thr_dac), and the lane transient's own clock timing error described in
-  the next note. Not fixed yet: prbs_corners stands in ``signoff/pending`` with four attempts in
-  doc/attempts/.
+  the next note. Fixed by the next note: at a 10 ps largest step the lane read 0 errors in 256 bits at
+  tt, ss and ff (python3 -m arox.lane, 2026-12-21, extracted layout), and the DQS code lies within 25 ps
+  of the transistor eye's centre (doc/attempts/prbs_ss_extracted_5.md).
 
 - Lane transient, strobe timing against the time step. A profile of the lane's transient (60 bits at tt
   on the codes of the clean-clone CI run of 7d64909, 2026-12-21, extracted layout) compared the deck at
