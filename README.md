@@ -203,7 +203,7 @@ and the logic's flags (`train_flags`). It also measures the slicer's dead band o
 sel_mux latch before it closes), which the budget takes off every sample's distance to its threshold, and
 prints it as `deadband_mv`. It prints `train_clocks`, `margin_mv` (neighbours switching), `margin_quiet_mv`,
 `margin_ratio`, `margin_single_mv` (one trained VREF on the same responses), `noise_mv`, `jitter_ps` and the
-trained codes, and writes `training.json`. The slicers' sampling instant is measured at a DAC code of -48,
+trained codes, and writes `training.json`. The slicers' sampling instant is measured at a DAC code of +48,
 the middle of the trained thresholds, because the instant moves with the code (about 100 ps later at 64
 codes than at code 0 at ss).
 
