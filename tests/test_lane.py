@@ -446,3 +446,21 @@ def test_pattern_source_wave_in_ngspice(tmp_path):
     assert found["mid_rise"] == pytest.approx(0.9, abs=1e-3)
     assert found["last"] == pytest.approx(0.0, abs=1e-6)
     assert found["beyond"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_transient_holds_the_strobe_step(monkeypatch, tmp_path):
+    class Written(Exception):
+        pass
+
+    def stop(deck, folder, name="run", minutes=30):
+        raise Written()
+
+    bits = np.array([0, 1, 1, 0] * 8)
+    setup = lane.Setup("tt", victim=bits, neighbour_a=bits, neighbour_b=bits, stop=20e-9, name="step")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(lane, "model_lines", lambda corner, standins: ["* models"])
+    monkeypatch.setattr(lane.spice, "run", stop)
+    with pytest.raises(Written):
+        lane.simulate(setup, tmp_path)
+    words = (tmp_path / "step" / "lane_tran.spice").read_text().split("\n")[1].split()
+    assert words[0] == ".tran" and float(words[-1]) == pytest.approx(10e-12)
