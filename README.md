@@ -29,7 +29,7 @@ xschem leaf cells. The driver and channels are bench blocks.
 
 ## 2 Results
 
-The figures below come from the clean-clone `.ci/run` of commit 7d64909 on 2026-12-20, each the bench
+The figures below come from the clean-clone `.ci/run` of commit c4ebda4 on 2026-12-21, each the bench
 named in its row as signoff ran it at the corner of its column. QUARTET's extraction (capacitance only)
 serves both phases of the lane and of every block bench, so the lane, decision, DAC, offset, dead-band and
 quartet figures rest on extracted slicers; the rest of the lane is the schematic view with the wire loads
@@ -40,30 +40,30 @@ on the codes that arox_byte found on the model of the same corner.
 
 | Figure | View | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|---|
-| PRBS7 errors at 1.6 Gb/s, both neighbours switching | extracted quartet | 0 | 6 (a) | 0 | 0 | lane |
+| PRBS7 errors at 1.6 Gb/s, both neighbours switching | extracted quartet | 0 | 0 (a) | 0 | 0 | lane |
 | PRBS7 bits compared (bits simulated) | extracted quartet | 256 (295) | 256 (295) | 256 (295) | at least 254 | lane |
-| DQS code trained on the model | model | 141 | 92 | 109 | | lane, model |
-| inner eye height at the CTLE output, at the sampling instants | extracted quartet | 148.7 mV | 109.8 mV | 185.1 mV | at least 60 mV | lane |
-| eye width at the selected thresholds | extracted quartet | 0.82 UI | 0.67 UI | 0.79 UI | at least 0.4 UI | lane |
-| DQS code's distance from the transistor eye centre | extracted quartet | 63.5 ps | 39.1 ps | 39.1 ps | | lane |
-| model eye at the lane's sampling instants and thresholds | model | 194.0 mV | 172.2 mV | 172.3 mV | | lane |
-| model eye against the transistor eye | model | 30.5% | 56.8% | 6.9% | at most 20% (b) | lane |
-| receiver energy per bit from VDD, driver and termination excluded | extracted quartet | 9.56 pJ | 8.02 pJ | 11.08 pJ | at most 18 pJ | lane |
-| lane bench CPU time, block benches and training included | | 31.7 min | 29.0 min | 44.7 min | (c) | lane |
-| training time in word clocks | model | 17,586 | 18,371 | 17,572 | at most 50,000 | model |
+| DQS code trained on the model | model | 29 | 139 | 43 | | lane, model |
+| inner eye height at the CTLE output, at the sampling instants | extracted quartet | 171.3 mV | 116.0 mV | 206.6 mV | at least 60 mV | lane |
+| eye width at the selected thresholds | extracted quartet | 0.83 UI | 0.70 UI | 0.79 UI | at least 0.4 UI | lane |
+| DQS code's distance from the transistor eye centre | extracted quartet | 14.6 ps | 4.9 ps | -24.4 ps | | lane |
+| model eye at the lane's sampling instants and thresholds | model | 198.5 mV | 206.1 mV | 199.0 mV | | lane |
+| model eye against the transistor eye | model | 15.9% | 77.6% | 3.7% | at most 20% (b) | lane |
+| receiver energy per bit from VDD, driver and termination excluded | extracted quartet | 9.06 pJ | 8.20 pJ | 10.75 pJ | at most 18 pJ | lane |
+| lane bench CPU time, block benches and training included | | 40.1 min | 38.9 min | 43.5 min | (c) | lane |
+| training time in word clocks | model | 17,496 | 18,568 | 17,688 | at most 50,000 | model |
 | failed checks at the end of training (time-out flags, verify errors) | model | 0 | 0 | 0 | project row: 0 | model |
-| vertical margin at 1e-12, neighbours switching, dead band subtracted | model | 77.1 mV | 75.7 mV | 81.0 mV | at least 20 mV | model |
+| vertical margin at 1e-12, neighbours switching, dead band subtracted | model | 79.6 mV | 71.7 mV | 80.8 mV | at least 20 mV | model |
 | slicer dead band on the extracted quartet | extracted quartet | 0.25 mV | 0.25 mV | 0.25 mV | | model |
-| margin switching over margin quiet | model | 0.85 | 0.86 | 0.90 | stretch: at least 0.8 | model |
-| margin of one trained VREF on the same responses | model | 35.1 mV | 11.9 mV | 64.7 mV | | model |
+| margin switching over margin quiet | model | 0.85 | 0.84 | 0.90 | stretch: at least 0.8 | model |
+| margin of one trained VREF on the same responses | model | 37.6 mV | 11.4 mV | 64.5 mV | | model |
 | input-referred noise sigma assumed (ctle and summer, .noise) | schematic | 1.67 mV | 1.76 mV | 1.63 mV | plan: 2 mV | model |
-| sampling jitter sigma assumed (6 ps and the supply-noise jitter) | schematic | 14.5 ps | 16.4 ps | 12.5 ps | | model |
+| sampling jitter sigma assumed (6 ps and the supply-noise jitter) | schematic | 13.8 ps | 16.8 ps | 12.3 ps | | model |
 | worst slicer offset after trim, 16 seeds | extracted slice wiring | 3.00 mV | 2.25 mV | 3.25 mV | at most 15 mV | offset |
 | wrong decisions over every three-bit pattern, both phases | extracted quartet | 0 of 25 | 0 of 25 | 0 of 25 | 0 | decision |
-| decision loop, clock to held decision, samples between the thresholds | extracted quartet | 531 ps | 616 ps | 397 ps | | decision |
+| decision loop, clock to held decision, samples between the thresholds | extracted quartet | 531 ps | 622 ps | 397 ps | | decision |
 | wrong decisions of the drawn quartet, every pattern and select state, inputs 10 mV beyond the clocked thresholds | extracted layout | 0 of 25 | 0 of 25 | 0 of 25 | 0 | quartet |
-| loop margin to the other phase's sel_mux latch, 10 mV beyond the threshold | extracted layout | 425.7 ps | 184.0 ps | 609.9 ps | project row: 0 ps | quartet |
-| clock to held decision, 10 mV beyond the threshold | extracted layout | 555.9 ps | 627.5 ps | 415.3 ps | | quartet |
+| loop margin to the other phase's sel_mux latch, 10 mV beyond the threshold | extracted layout | 424.7 ps | 182.8 ps | 609.0 ps | project row: 0 ps | quartet |
+| clock to held decision, 10 mV beyond the threshold | extracted layout | 556.0 ps | 609.3 ps | 415.0 ps | | quartet |
 | QUARTET DRC errors (Magic full rules, KLayout deck), LVS | extracted layout | 0, 0, match (198 devices, 17 ports) | | | 0, 0, match | signoff |
 | QUARTET area and wiring capacitance | extracted layout | 5790.4 um2, 795.7 fF | | | | signoff |
 | largest threshold DAC step at the slicer input | extracted slice wiring | 2.70 mV | 2.75 mV | 2.95 mV | at most 4 mV | dac |
@@ -79,29 +79,29 @@ on the codes that arox_byte found on the model of the same corner.
 | logic bench failures, unknown outputs after reset, time-out flags beyond reach | model | 0, 0, 3 | | | 0, 0, at least 1 | logic |
 | failed trainings over 8 seeds on each of 4 parameter sets | model | 0 of 32 | | | project row: 0 | logic |
 
-(a) At ss every wrong bit is a 1 before a 0 decided against S10 or S11, or the 0 after such a bit. The
-model samples 59 ps before the clock's crossing, from an aperture run whose slicer clock is much sharper
-than the lane's, while under the lane's clock the slicers follow their input about 60 ps after it, so the
-trained DQS code sits about 120 ps early. Row prbs_corners stands in `signoff/pending` with three attempts
-in `doc/attempts/prbs_ss_extracted_*.md`; on the lane's own codes the same design read 0 errors in 256 bits
-at ss.
+(a) At the 40 ps largest step of the lane transient used before, the strobe's edges reached the slicers
+about 54 ps late at tt from the simulator's own truncation error, and the ss lane lost 6 bits in 256 (a 1
+before a 0, against S10 and S11). At the 10 ps step of this run every corner reads 0 errors, and the DQS
+code lies within 25 ps of the transistor eye's centre (`doc/attempts/prbs_ss_extracted_5.md`).
 
-(b) The model's eye stands above the transistor eye at tt and ss because the transistor CTLE output under
-PRBS carries a slow, pattern-dependent baseline that edge responses of 16 UI do not hold, and because of the
-sampling instant of (a). Row model_agreement stands in `signoff/pending`, with three attempts in
-`doc/attempts/`.
+(b) The model's eye stands far above the transistor eye at ss because the transistor CTLE output under
+PRBS carries a slow, pattern-dependent baseline that edge responses of 16 UI do not hold, and because the
+summer output that carries the DAC current sits lower as the code rises, which one sampling instant and
+static thresholds do not hold (`doc/attempts/prbs_ss_extracted_4.md`). Row model_agreement stands in
+`signoff/pending`, with three attempts in `doc/attempts/`.
 
-(c) The lane bench runs its own block benches and training (bench model's work, 12.7 to 15.5 CPU minutes a
-corner) before its PRBS transient of one segment: 3.41 and 3.10 CPU seconds a bit at tt and ss, from each
-ngspice run's own rusage, and 5.85 at ff.
+(c) The lane bench runs its own block benches and training (bench model's work, 12.0 to 14.2 CPU minutes a
+corner in the same run) before its PRBS transient of one segment at a 10 ps largest step: 5.59, 5.46 and
+6.02 CPU seconds a bit at tt, ss and ff, from each ngspice run's own rusage.
 
-That `.ci/run` took 59.5 wall minutes and 285.0 CPU minutes on 8 cores, as `.ci/run` prints them, against
+That `.ci/run` took 57.3 wall minutes and 291.1 CPU minutes on 8 cores, as `.ci/run` prints them, against
 the aim of 30 wall minutes and the limit of 150 CPU minutes, which it misses by far (`signoff/pending`,
-ci_cpu and lane_cpu). It exited 0. `signoff/arox.toml` ended in SIGNOFF OPEN: 21 of 26 rows were met, and
-model_agreement, prbs_corners (ss) and the three flow rows stand in `signoff/pending`; both planted faults
-were caught. `signoff/quartet.toml` ended in SIGNOFF PASS: zero DRC errors, an LVS match, quartet_decisions
-and loop_margin met at tt, ss and ff, and the planted layout fault caught by LVS. The commits after 7d64909
-change documents, `signoff/pending` and one test file's helper only.
+ci_cpu and lane_cpu). It exited 0. `signoff/arox.toml` ended in SIGNOFF OPEN: 22 of 26 rows were met, and
+model_agreement (ss) and the three flow rows stand in `signoff/pending`; both planted faults were caught
+(logic_dqs_jump by logic_bench, ctle_rs_narrow by margin at -47.3 mV at ss). `signoff/quartet.toml` ended
+in SIGNOFF PASS: zero DRC errors, an LVS match, quartet_decisions and loop_margin met at tt, ss and ff, and
+the planted layout fault caught by LVS. The commits after c4ebda4 change documents, `signoff/pending` rows
+without a colon and one test.
 
 The channel's loss and crosstalk are in `doc/plots/channel_loss.png`. The eye plot below is from the first
 lane (2026-12-19, schematic) and has not been redrawn for this design.

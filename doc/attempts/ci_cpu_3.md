@@ -62,5 +62,8 @@ at 5 ps. The lane now runs at 10 ps (5 ps late), which costs about 1.5 times the
 
 Not met. The cuts save about a third of the strobe job, half of the decision and quartet benches and a
 fifth of the front-end edge run, but bench model stays near 10 CPU minutes a corner against 5, and the
-lane's transient grows by half to hold its clock timing. The CPU of the whole `.ci/run` is recorded in
-the README and in signoff/pending (ci_cpu).
+lane's transient grows by half to hold its clock timing. The clean-clone `.ci/run` of commit c4ebda4
+(2026-12-21) took 291.1 CPU minutes and 57.3 wall minutes on 8 cores, against 285.0 and 59.5 for 7d64909:
+bench model 12.8, 12.0 and 14.2 CPU minutes at tt, ss and ff (14.4, 13.5 and 16.4 under the fault), the
+lane 40.1, 38.9 and 43.5, the quartet bench 4.43, 3.60 and 4.83, the DAC bench 2.2 to 2.5, the offset
+bench 13.1 over 48 seeds and the logic bench 7.5.
