@@ -467,7 +467,11 @@ review (Q1, Q2, Q3, Q7, Q8) and the plan findings T1 to T3 are not covered yet a
    * - Q9
      - CI took 146 to 167 CPU minutes before the flow, the 2 Gb/s lane and the fourth fault.
      - CI over its limit on two cores
-     - See ``signoff/pending`` (ci_cpu and lane_cpu) for what was cut and what is still over.
+     - Not met. The strobe job of bench model, the decision and quartet benches and the front-end edge
+       run were cut, and every bench simulates the extraction with its parallel fingers merged, but the
+       lane's transient needs a 10 ps step for its strobe timing, and the clean-clone run of c4ebda4 took
+       291.1 CPU minutes (three attempts in ``doc/attempts/ci_cpu_*.md``; ``signoff/pending``, ci_cpu
+       and lane_cpu).
      - CPU minutes printed by ``.ci/run`` and by each bench.
    * - T4
      - The failing training case would be lost once the front end and DAC change.
