@@ -105,17 +105,6 @@ def pilot_stimulus(vdd, centre):
 # Measurement
 # ------------------------------------------------------------------------------
 
-def rising_crossings(time, value, level):
-    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise MeasurementError("time and clock must be equal one-dimensional arrays")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))) or np.any(np.diff(time) < 0):
-        raise MeasurementError("the clock waveform is not usable")
-    above = value >= level
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    return time[index] + (level - value[index]) / (value[index + 1] - value[index]) * (time[index + 1] - time[index])
-
-
 def edge_offsets(crossings, edges):
     """For each planned edge, the clock crossing within half a period of it, less the edge."""
     crossings = np.asarray(crossings, dtype=float)
@@ -197,14 +186,14 @@ def measure(corner, folder, code, centre):
     pilot = pilot_stimulus(vdd, centre)
     table = run(pilot, code, 0.0, corner, folder / "pilot")
     rises = [(PERIOD - 0.0) + index * PERIOD for index in range(pilot.clocks + 1)]
-    lead = lead_from_pilot(rising_crossings(table["time"], table["clk"], vdd / 2), rises)
+    lead = lead_from_pilot(dqs.crossings(table["time"], table["clk"], vdd / 2), rises)
     lead = round(lead % PERIOD, 12)
 
     stimulus = step_stimulus(vdd, centre)
     table = run(stimulus, code, lead, corner, folder / "steps")
     found = offset.decisions(table["time"], table["q"], table["qb"], stimulus.reads, vdd, table["input"])
     edges = [stimulus.edge(clock) for clock in range(stimulus.clocks)]
-    residual = edge_offsets(rising_crossings(table["time"], table["clk"], vdd / 2), edges)
+    residual = edge_offsets(dqs.crossings(table["time"], table["clk"], vdd / 2), edges)
     return balance_instant(found) - float(np.mean(residual))
 
 

@@ -686,14 +686,9 @@ def characterise(corner, folder, settings=None):
     inner = [edges["line"][inner_index(node)] for node in range(NODES)]
     check_switching(switching, inner)
 
-    # every DQS edge's receiver edge, then each clock edge
-    latency = found["latency"]
-    rx_rise = paired(first, latency, edges["rx_rise"]) + first
-    rx_fall = paired(first + PERIOD / 2, latency, edges["rx_fall"]) + first + PERIOD / 2
+    rx_rise, rx_fall, even, odd = clock_readings(first, codes, found, edges)
     even_guess = expected(codes, found)
     odd_guess = expected(codes, found, "odd")
-    even = paired(first, even_guess, edges["clk_even"][0])
-    odd = paired(first + PERIOD / 2, odd_guess, edges["clk_odd"][0])
     even_fall = paired(first + PERIOD / 2, odd_guess, edges["clk_even"][1])
 
     level_delays, segments = level_readings(LEVELS, held, rx_rise, rx_fall, even, odd, edges["line"])
@@ -711,11 +706,7 @@ def characterise(corner, folder, settings=None):
     # duty of clk_even over the directly simulated codes
     duty = np.array([even_fall[held(code)[0]] - even[held(code)[0]] for code in SEQUENCE])
 
-    # divider: deser_clk first rises on the second clk_odd rise after the release
-    divider = divider_start(release + CODE_EDGE / 2, edges["clk_odd"][0], edges["deser_clk"][0])
-    if divider != 2:
-        raise MeasurementError(f"deser_clk first rose after clk_odd rise {divider} of the divider release")
-    deser_delay = deser_lag(edges["clk_odd"][0], edges["deser_clk"][0], release)
+    divider, deser_delay = divider_readings(release, edges)
 
     # idle strobe: no clock edge while both pads sit at VDDQ
     second = np.array(plan["second"])
@@ -816,13 +807,7 @@ def model_figures(corner, found, plan, switching, release, edges):
     inner = [edges["line"][inner_index(node)] for node in range(NODES)]
     check_switching(switching, inner)
 
-    # receiver and clock edges of the levels
-    first, codes = np.array(plan["first"]), plan["codes"]
-    latency = found["latency"]
-    rx_rise = paired(first, latency, edges["rx_rise"]) + first
-    rx_fall = paired(first + PERIOD / 2, latency, edges["rx_fall"]) + first + PERIOD / 2
-    even = paired(first, expected(codes, found), edges["clk_even"][0])
-    odd = paired(first + PERIOD / 2, expected(codes, found, "odd"), edges["clk_odd"][0])
+    rx_rise, rx_fall, even, odd = clock_readings(np.array(plan["first"]), plan["codes"], found, edges)
 
     def periods(code):
         return held(code, MODEL_LEVELS, MODEL_LEAD)
@@ -832,11 +817,7 @@ def model_figures(corner, found, plan, switching, release, edges):
     delay_even = every_code(*fill_levels(MODEL_LEVELS, level_delays["even"], segments["even"]))
     delay_odd = every_code(*fill_levels(MODEL_LEVELS, level_delays["odd"], segments["odd"]))
 
-    # divider start and deser clock
-    divider = divider_start(release + CODE_EDGE / 2, edges["clk_odd"][0], edges["deser_clk"][0])
-    if divider != 2:
-        raise MeasurementError(f"deser_clk first rose after clk_odd rise {divider} of the divider release")
-    deser_delay = deser_lag(edges["clk_odd"][0], edges["deser_clk"][0], release)
+    divider, deser_delay = divider_readings(release, edges)
 
     # noisy burst against the quiet delay of code 160
     reference = even[periods(CODE_BITS)[0]]
@@ -844,6 +825,24 @@ def model_figures(corner, found, plan, switching, release, edges):
     figures = {"divider_start": divider, "noise_offset_ps": float((noisy.mean() - reference) * 1e12)}
     return Strobe(corner, delay_even, delay_odd, None, None, jitter(noisy, reference), None, None, deser_delay,
                   figures)
+
+
+def clock_readings(first, codes, found, edges):
+    """Each DQS edge's receiver edge, as a time, and each clock edge's delay from its DQS edge."""
+    latency = found["latency"]
+    rx_rise = paired(first, latency, edges["rx_rise"]) + first
+    rx_fall = paired(first + PERIOD / 2, latency, edges["rx_fall"]) + first + PERIOD / 2
+    even = paired(first, expected(codes, found), edges["clk_even"][0])
+    odd = paired(first + PERIOD / 2, expected(codes, found, "odd"), edges["clk_odd"][0])
+    return rx_rise, rx_fall, even, odd
+
+
+def divider_readings(release, edges):
+    """Divider start, which must be the second clk_odd rise after the release, and the deser clock's lag."""
+    divider = divider_start(release + CODE_EDGE / 2, edges["clk_odd"][0], edges["deser_clk"][0])
+    if divider != 2:
+        raise MeasurementError(f"deser_clk first rose after clk_odd rise {divider} of the divider release")
+    return divider, deser_lag(edges["clk_odd"][0], edges["deser_clk"][0], release)
 
 
 def level_readings(levels, periods, rx_rise, rx_fall, even, odd, line_edges):

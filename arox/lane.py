@@ -54,13 +54,13 @@ LATENCY_LIMIT = 31
 # The model bench measures the aperture, and the logic's codes come with it.
 SAMPLING_DELAY = 0.0
 
-# Wall-clock limits of one ngspice run. The ff PRBS transient of 294 bits in one segment took
-# 31 minutes (python3 -m arox.lane --corner ff --jobs 1 --segments 1, 2026-12-20).
-PRBS_MINUTES = 75
-
 # The strobe's edges gather a timing error through the delay line and clock_buffer that follows the
 # largest step: 54 ps late at tt with 40 ps, 25 ps with 20 ps and 5 ps with 10 ps, against a 5 ps run
 MAX_STEP = 10e-12
+
+# Wall-clock limits of one ngspice run. The ff PRBS transient of 295 bits in one segment took 29.6
+# CPU minutes at MAX_STEP (clean-clone .ci/run of commit c4ebda4, 2026-12-21).
+PRBS_MINUTES = 75
 CHARACTERISATION_MINUTES = 20
 
 # Fixed seeds of the three lines

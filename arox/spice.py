@@ -68,8 +68,7 @@ def simulated_cells():
         if not EXTRACTED.search(text):
             paths.append(Path(path))
             continue
-        folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/work") / "cells"
-        folder.mkdir(parents=True, exist_ok=True)
+        folder = work_folder("cells")
         target = folder / f"{Path(path).stem}.merged.spice"
         try:
             merged = netlist.merged_text(text, MERGED)

@@ -32,19 +32,19 @@ def scan(flip, delays=aperture.offset.APERTURE):
 # Crossings and clock delay
 # ------------------------------------------------------------------------------
 
-def test_rising_crossings_known():
+def test_clock_crossings_known():
     time, clock = clock_wave([1.0e-9, 2.25e-9, 3.5e-9])
-    found = aperture.rising_crossings(time, clock, VDD / 2)
+    found = aperture.dqs.crossings(time, clock, VDD / 2)
     assert found == pytest.approx([1.0e-9, 2.25e-9, 3.5e-9], abs=0.5e-12)
 
 
-def test_rising_crossings_garbled():
+def test_clock_crossings_garbled():
     time, clock = clock_wave([1.0e-9, 2.25e-9])
     clock[100] = np.nan
-    with pytest.raises(aperture.MeasurementError):
-        aperture.rising_crossings(time, clock, VDD / 2)
-    with pytest.raises(aperture.MeasurementError):
-        aperture.rising_crossings(time[:-1], clock, VDD / 2)
+    with pytest.raises(aperture.dqs.MeasurementError):
+        aperture.dqs.crossings(time, clock, VDD / 2)
+    with pytest.raises(aperture.dqs.MeasurementError):
+        aperture.dqs.crossings(time[:-1], clock, VDD / 2)
 
 
 def test_edge_offsets_sign():
