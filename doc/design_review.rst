@@ -496,8 +496,9 @@ review (Q1, Q2, Q3, Q7, Q8) and the plan findings T1 to T3 are not covered yet a
      - At ss the slicers of S10 and S11 (codes 59 and 76) add a memory of their own, so that no instant
        and threshold at the CTLE output explain their decisions, and the lane on the logic's codes loses
        2 to 7 bits in 256 on the extracted quartet. The slicer clock's edge is not the cause: under the
-       lane's own clock the aperture is -89.5 ps at code 48 against the offset bench's -59 ps. The lane
-       transient's own clocks were 54 ps late at its 40 ps step.
+       lane's own clock the aperture is -89.5 ps at code 48 against the offset bench's -59 ps (python3 -m
+       arox.aperture --corner ss, 2026-12-21, extracted layout). The lane transient's own clocks were
+       54 ps late at tt at its 40 ps step (``doc/attempts/ci_cpu_3.md``).
      - PRBS errors at ss
      - The lane transient runs at a 10 ps largest step, which put the clocks 54 ps late at 40 ps
        (``doc/failures.rst``, section 13); the lane then reads 0 errors at tt, ss and ff

@@ -469,3 +469,17 @@ A note whose fix has not been made says so.
   not hold it (Gear gave 50 to 56 ps at 20 and 40 ps, trtol of 1 gave 8.4 ps at 1.5 times the CPU).
   Fix: the lane runs at a 10 ps largest step, as the strobe bench does, at about 1.5 times the CPU of
   its transient.
+
+- DAC transfer read before the summer settles. Profiling bench model's DAC transfer (dac.transfer at tt
+  and ss, 2026-12-21, extracted slice wiring) showed that each input level is read 1 ns after its step
+  while the summer output still settles at the larger codes: read 0.2 ns earlier, the thresholds at tt
+  move by 2.5 mV in the median and 4.0 mV at most, and every change of that run's time step moves them
+  too. Cause: the read instant was set for the small codes. Not fixed: a settled read moves every
+  threshold of the model and the aperture step centred on code 48 by a few mV, and stands in
+  ``signoff/pending`` (dac_transfer_read).
+
+- Lane at ff on the schematic quartet. The lane transient did not start at ff with the schematic quartet
+  in place of the extraction: its operating point failed under gmin and source stepping, with the
+  trouble at xline.xcell7 (hand run, 2026-12-21, schematic). On the extraction, which CI simulates, the
+  operating point converges by gmin stepping in about 6,900 iterations. Not fixed, because the schematic
+  quartet serves no bench of CI; it only limits the comparison of extracted and schematic lane CPU to tt.

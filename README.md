@@ -224,11 +224,14 @@ training result, and `--own-codes` the codes of the lane's own edge runs, strobe
 Every ngspice run of the project's benches goes through `arox/spice.py`, one thread a run. Benches share no
 results: the lane bench runs its block benches and its training again rather than take the model bench's.
 The lane transient runs at a 10 ps largest step, because the strobe's edges gather the truncation error of
-the delay line and clock_buffer (54 ps late at tt at 40 ps, 5 ps at 10 ps, against a run at 5 ps). Magic
+the delay line and clock_buffer (54 ps late at tt at 40 ps, 5 ps at 10 ps, against a run at 5 ps; 60
+bits of the lane at tt on the codes of the CI run of 7d64909, 2026-12-21, extracted quartet,
+`doc/attempts/ci_cpu_3.md`). Magic
 writes each finger of a drawn device as its own instance, so every bench simulates QUARTET's extraction
 with the fingers that share every net, width and length merged into one instance of m fingers, their
 junction areas and perimeters summed on the nets they sit on (`arox/netlist.py`, 374 instances become
-189); every net and extracted capacitor is kept. `make aperture` measures the slicers' sampling instant
+189); every net and extracted capacitor is kept, and the front-end edge responses moved by 0.1 mV at most
+(`frontend.edge_responses` at tt with and without, 2026-12-21). `make aperture` measures the slicers' sampling instant
 under the lane's own clock_buffer edge with the even RX_PHASE on the extraction (`python3 -m arox.aperture`,
 outside CI).
 
