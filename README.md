@@ -100,8 +100,10 @@ ci_cpu and lane_cpu). It exited 0. `signoff/arox.toml` ended in SIGNOFF OPEN: 22
 model_agreement (ss) and the three flow rows stand in `signoff/pending`; both planted faults were caught
 (logic_dqs_jump by logic_bench, ctle_rs_narrow by margin at -47.3 mV at ss). `signoff/quartet.toml` ended
 in SIGNOFF PASS: zero DRC errors, an LVS match, quartet_decisions and loop_margin met at tt, ss and ff, and
-the planted layout fault caught by LVS. The commits after c4ebda4 change documents, `signoff/pending` rows
-without a colon and one test.
+the planted layout fault caught by LVS. A second clean-clone `.ci/run`, of commit 5c21482 after refactors
+of the strobe and aperture benches, printed the same lane, model and sign-off figures, exited 0 and took
+50.0 wall minutes and 257.7 CPU minutes on a less loaded machine. The commits after 5c21482 change
+documents and `signoff/pending` rows without a colon.
 
 The channel's loss and crosstalk are in `doc/plots/channel_loss.png`. The eye plot below is from the first
 lane (2026-12-19, schematic) and has not been redrawn for this design.
