@@ -292,12 +292,9 @@ The rules below bind the logic, and the logic bench checks each of them.
 ## 8 Parts not built yet
 
 The OpenROAD flow of the logic, the 2 Gb/s lane and the second planted circuit fault are not built yet.
-The lane runs on the extracted quartet in both phases, but at ss it loses 2 to 7 bits in 256 on the logic's
-codes, because the model's sampling instant comes from an aperture run whose slicer clock is sharper than
-the lane's (`signoff/pending`, prbs_corners, with three attempts in `doc/attempts/`). The offset row is
-measured on one slice with the extracted slice's wiring, not through the quartet (offset_quartet). The lane
-takes its word alignment from its own clock edges, not from the logic's latency register. Each stands in
-`signoff/pending`, with the rows that are not met and the reason for each.
+The offset row is measured on one slice with the extracted slice's wiring, not through the quartet
+(offset_quartet). The lane takes its word alignment from its own clock edges, not from the logic's latency
+register. Each stands in `signoff/pending`, with the rows that are not met and the reason for each.
 
 Three faults are planted by `signoff run`, each a patch applied to a copy of the project.
 `quartet_clock_stub` (in `signoff/quartet.toml`) ends the clock branch of slicer 11 on a floating metal3 stub
